@@ -1,0 +1,151 @@
+"""Components with named ports, and the shapes they are drawn from."""
+
+import dataclasses
+
+import klayout.db as db
+
+from ..tech import CUTS, GRID, LAYERS, METALS, RULES, snap
+
+
+class LayoutError(ValueError):
+    """A parameter outside what the kit or the generator allows."""
+
+
+@dataclasses.dataclass
+class Port:
+    """A named terminal: a net, and a rectangle on a metal layer in the owning cell's nm."""
+
+    net: str
+    layer: str
+    box: db.Box
+
+    def moved(self, dx, dy):
+        return Port(self.net, self.layer, self.box.moved(dx, dy))
+
+
+@dataclasses.dataclass
+class Component:
+    """A layout cell with named ports, and the SPICE subcircuit written for the same parameters."""
+
+    layout: db.Layout
+    cell: db.Cell
+    ports: dict
+    subckt: str
+    pins: list
+    spice: str
+    needs: list = dataclasses.field(default_factory=list)
+
+    @property
+    def name(self):
+        return self.cell.name
+
+    @property
+    def bbox(self):
+        return self.cell.bbox()
+
+    def port(self, name):
+        try:
+            return self.ports[name]
+        except KeyError:
+            raise LayoutError(f"{self.name} has no port {name}; it has {', '.join(self.ports)}") from None
+
+    def netlist(self):
+        """This subcircuit and every one it instantiates, each once, leaves first."""
+        seen, text = set(), []
+
+        def walk(component):
+            for part in component.needs:
+                walk(part)
+            if component.subckt not in seen:
+                seen.add(component.subckt)
+                text.append(component.spice)
+
+        walk(self)
+        return "\n".join(text)
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def layer(layout, name):
+    return layout.layer(*LAYERS[name])
+
+
+def box(cell, name, left, bottom, right, top):
+    shape = db.Box(snap(left), snap(bottom), snap(right), snap(top))
+    cell.shapes(layer(cell.layout(), name)).insert(shape)
+    return shape
+
+
+def label(cell, metal, text, shape):
+    """A net label and pin on a metal, at the middle of the shape."""
+    layout = cell.layout()
+    cell.shapes(layer(layout, f"{metal}_label")).insert(db.Text(text, shape.center().x, shape.center().y))
+    if f"{metal}_pin" in LAYERS:
+        cell.shapes(layer(layout, f"{metal}_pin")).insert(shape)
+
+
+def cut_array(cell, cut, area, size, space, margin_x, margin_y):
+    """As many cuts of the given size and spacing as fit in the area, centred, kept the margins in from its edges.
+
+    `cut` may be a list of layers, which then get the same boxes: Magic accepts a licon under an mcon only where
+    the two coincide.
+    """
+    pitch = size + space
+    inner_w = area.width() - 2 * margin_x
+    inner_h = area.height() - 2 * margin_y
+    if inner_w < size or inner_h < size:
+        return 0
+    columns = (inner_w - size) // pitch + 1
+    rows = (inner_h - size) // pitch + 1
+    left = area.left + snap((area.width() - (columns * pitch - space)) / 2 - GRID / 2)
+    bottom = area.bottom + snap((area.height() - (rows * pitch - space)) / 2 - GRID / 2)
+    for name in [cut] if isinstance(cut, str) else cut:
+        shapes = cell.shapes(layer(cell.layout(), name))
+        for i in range(columns):
+            for j in range(rows):
+                x, y = left + i * pitch, bottom + j * pitch
+                shapes.insert(db.Box(x, y, x + size, y + size))
+    return columns * rows
+
+
+# cut sizes, spacings and the enclosures (lower metal, upper metal) used by via stacks
+CUT_RULES = {
+    "mcon": (RULES["mcon.1"], RULES["mcon.2"], (0, 0), (RULES["met1.4"], RULES["met1.5"])),
+    "via": (RULES["via.1a"], RULES["via.2"], (RULES["via.4a"], RULES["via.5a"]), (RULES["met2.4"], RULES["met2.5"])),
+    "via2": (RULES["via2.1a"], RULES["via2.2"], (RULES["via2.4"], RULES["via2.4a"]), (RULES["met3.4"], RULES["met3.4"])),
+    "via3": (RULES["via3.1"], RULES["via3.2"], (RULES["via3.4"], RULES["via3.5"]), (RULES["met4.3"], RULES["met4.3"])),
+}
+
+
+def via_stack(cell, area, bottom, top):
+    """Metal from `bottom` to `top` over the whole area, with cuts between each pair, kept within the area."""
+    first, last = METALS.index(bottom), METALS.index(top)
+    if last <= first:
+        raise LayoutError(f"a via stack runs upwards, not from {bottom} to {top}")
+    box(cell, bottom, area.left, area.bottom, area.right, area.top)
+    for metal in METALS[first + 1:last + 1]:
+        cut = CUTS[metal]
+        size, space, lower, upper = CUT_RULES[cut]
+        margin = max(lower[1], upper[1])
+        if cut_array(cell, cut, area, size, space, margin, margin) == 0:
+            raise LayoutError(f"{area.width()} x {area.height()} nm holds no {cut} between {bottom} and {top}")
+        box(cell, metal, area.left, area.bottom, area.right, area.top)
+
+
+def place(parent, child, dx, dy):
+    """An instance of the child component in the parent cell, and its ports moved to the parent's nm."""
+    parent.insert(db.CellInstArray(child.cell.cell_index(), db.Trans(db.Vector(snap(dx), snap(dy)))))
+    return {name: port.moved(snap(dx), snap(dy)) for name, port in child.ports.items()}
+
+
+def adopt(layout, component):
+    """The component's cell copied into another layout, with its hierarchy."""
+    if component.layout is layout:
+        return component
+    target = layout.create_cell(component.cell.name)
+    target.copy_tree(component.cell)
+    return dataclasses.replace(component, layout=layout, cell=target)

@@ -1,0 +1,145 @@
+import klayout.db as db
+import pytest
+
+from nukta_pump.build import write
+from nukta_pump.library import CELLS, build
+from nukta_pump.primitives import bd_pair, mosfet
+from nukta_pump.primitives.base import LayoutError, new_layout
+
+DNWELL, NWELL, DIFF, POLY = (64, 18), (64, 20), (65, 20), (66, 20)
+
+
+# parameter limits, each just inside and just past
+
+@pytest.mark.parametrize("kind, w, l, fingers", [
+    ("nfet", 0.42, 0.15, 1),
+    ("pfet", 0.42, 0.35, 1),
+    ("nfet", 100, 0.5, 1),
+])
+def test_sizes_at_the_limits_are_drawn(kind, w, l, fingers):
+    component = mosfet(kind, w, l, fingers)
+    assert component.bbox.width() > 0
+
+
+@pytest.mark.parametrize("kind, w, l, fingers, words", [
+    ("nfet", 0.415, 0.5, 1, "W = 0.42 um"),
+    ("pfet", 1, 0.345, 1, "L = 0.35 um"),
+    ("nfet", 1, 0.145, 1, "L = 0.15 um"),
+    ("nfet", 100.005, 0.5, 1, "largest model bin"),
+    ("nfet", 1, 0.5, 0, "at least one finger"),
+    ("nfet", 1, 0.5, 1.5, "at least one finger"),
+    ("nfet", 1.001, 0.5, 1, "grid"),
+    ("nokit", 1, 0.5, 1, "device kind"),
+])
+def test_bad_parameters_are_refused(kind, w, l, fingers, words):
+    with pytest.raises(LayoutError, match=words):
+        mosfet(kind, w, l, fingers)
+
+
+def test_pair_refuses_a_bad_size_too():
+    with pytest.raises(LayoutError, match="W = 0.42 um"):
+        bd_pair("nfet", 0.4, 0.5, 2)
+
+
+# schematic
+
+def test_mosfet_subcircuit():
+    text = mosfet("nfet", 1, 0.5, 2).spice.splitlines()
+    assert text[0] == ".subckt nfet_w1_l0p5_f2 D G S B"
+    assert text[1] == "XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 m=2"
+
+
+@pytest.mark.parametrize("kind, pins", [("nfet", "D1 D2 S DNW"), ("pfet", "D1 D2 S")])
+def test_pair_gate_and_bulk_follow_the_other_drain(kind, pins):
+    lines = bd_pair(kind, 1, 0.5, 2).spice.splitlines()
+    assert lines[0].endswith(pins)
+    first, second = lines[1].split(), lines[2].split()
+    assert first[1:5] == ["D1", "D2", "S", "D2"]
+    assert second[1:5] == ["D2", "D1", "S", "D1"]
+
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_every_cell_builds_with_its_name(name, tmp_path):
+    gds, spice = write(name, tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert [cell.name for cell in layout.top_cells()] == [name]
+    assert f".subckt {name} " in spice.read_text()
+
+
+def test_ports_are_labelled_on_metal():
+    layout, component = build("bdnfet_w1_l0p5_f2")
+    texts = set()
+    for layer in (68, 69):
+        index = layout.find_layer(layer, 5)
+        texts |= {shape.text.string for shape in component.cell.shapes(index).each() if shape.is_text()}
+    assert texts == {"D1", "D2", "S", "DNW"}
+
+
+# wells of the pair, read back from the drawn GDS
+
+def region(layout, cell, spec):
+    index = layout.find_layer(*spec)
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def wells_of(path):
+    """The bulk wells of the pair, each with the gates inside it, read from a GDS file."""
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cells()[0]
+    deep = region(layout, cell, DNWELL)
+    nwell = region(layout, cell, NWELL)
+    wells = deep - nwell if not deep.is_empty() else nwell
+    gates = region(layout, cell, POLY) & region(layout, cell, DIFF)
+    return [(well, gates & db.Region(well)) for well in wells.each()], gates
+
+
+def device_of(gate_region, gates):
+    """Which device (0 left, 1 right) each gate belongs to, from the gap between the two groups."""
+    xs = sorted(gate.bbox().center().x for gate in gates.each())
+    split = max(range(1, len(xs)), key=lambda i: xs[i] - xs[i - 1])
+    limit = (xs[split - 1] + xs[split]) / 2
+    return {0 if gate.bbox().center().x < limit else 1 for gate in gate_region.each()}
+
+
+def separate_wells(path, fingers):
+    wells, gates = wells_of(path)
+    if len(wells) != 2:
+        return f"{len(wells)} bulk wells instead of 2"
+    owners = [device_of(inside, gates) for _, inside in wells]
+    if any(inside.count() != fingers for _, inside in wells):
+        return "a well does not hold exactly one device's gates"
+    if sorted(tuple(owner) for owner in owners) != [(0,), (1,)]:
+        return f"wells hold gates of devices {owners}"
+    return None
+
+
+@pytest.mark.parametrize("name, fingers", [
+    ("bdnfet_w1_l0p5_f2", 2), ("bdnfet_w50_l0p5_f20", 20),
+    ("bdpfet_w1_l0p35_f2", 2), ("bdpfet_w50_l0p35_f20", 20),
+])
+def test_each_device_of_the_pair_has_its_own_well(name, fingers, tmp_path):
+    gds, _ = write(name, tmp_path)
+    assert separate_wells(gds, fingers) is None
+
+
+@pytest.mark.parametrize("name", ["bdnfet_w1_l0p5_f2", "bdpfet_w1_l0p35_f2"])
+def test_a_shared_well_is_caught(name, tmp_path):
+    gds, _ = write(name, tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.top_cells()[0]
+    if name.startswith("bdnfet"):
+        # the n-well strip between the two p-wells removed, which joins them into one
+        deep = region(layout, cell, DNWELL).bbox()
+        cell.flatten(True)
+        index = layout.find_layer(*NWELL)
+        strip = db.Region(cell.shapes(index)) - db.Region(deep.enlarged(-1030, -1030))
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(strip)
+    else:
+        bridge = region(layout, cell, NWELL).bbox()
+        cell.shapes(layout.find_layer(*NWELL)).insert(bridge)
+    layout.write(str(gds))
+    assert separate_wells(gds, 2) is not None
