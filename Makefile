@@ -2,11 +2,10 @@ PYTHON ?= python3
 VENV ?= .venv
 BIN := $(VENV)/bin
 
-CELLS := $(shell $(PYTHON) -c "import sys; sys.path.insert(0, '.'); from nukta_pump.library import CELLS; print(' '.join(CELLS))" 2>/dev/null)
-
 .PHONY: all venv gds rules test clean
 
-all: venv gds
+all: venv
+	$(BIN)/python -m nukta_pump.build --out build
 
 venv: $(BIN)/python
 
@@ -15,11 +14,14 @@ $(BIN)/python: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-gds: venv
-	$(BIN)/python -m nukta_pump.build --out build
+# gds and rules take the python on PATH, so that signoff's fault copies can call them
+gds:
+	$(PYTHON) -m nukta_pump.build --out build
 
-rules: gds
-	@for cell in $(CELLS); do $(BIN)/python rules/guard_ring.py build/gds/$$cell.gds --allow-empty || exit 1; done
+rules:
+	@status=0; for gds in build/gds/*.gds; do \
+	  echo "$$gds"; $(PYTHON) rules/guard_ring.py $$gds --allow-empty || status=1; \
+	done; exit $$status
 
 test: venv
 	$(BIN)/python -m pytest -q

@@ -1,0 +1,47 @@
+# nukta-pump
+
+nukta-pump is a library of SKY130 layout primitives and the regulated charge pump that is built from them. The pump
+steps a 0.3 V harvester input up to a regulated 0.4 to 0.6 V at 5 uA. Every layout and every schematic netlist is
+generated from the Python source in `nukta_pump/`, and signed off with the `signoff` command.
+
+## Required tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off; only a run whose last line is SIGNOFF PASS is signed off |
+| Magic, Netgen, KLayout, ngspice | called by `signoff` for DRC, LVS, extraction and simulation |
+| the sky130A PDK under `$PDK_ROOT` | layers, rules and device models |
+| Python 3.11 with `venv`, GNU make, patch | the generators, the tests and the fault copies |
+
+The Python packages (`klayout`, `pytest`) come from PyPI into `.venv` through `pyproject.toml`.
+
+## Use
+
+On a fresh machine, this installs the package into `.venv` and writes every layout and netlist into `build/`:
+
+    make all
+
+This sets up the same environment and runs the tests:
+
+    make test
+
+The sign-off of the primitive library runs from the project's root once `build/` exists:
+
+    signoff run signoff/primitives.toml
+
+Its verdict is the last line. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists
+what is not built or not met yet, with the reason. `make rules` runs the project's guard-ring rule deck
+(`rules/guard_ring.py`) over every GDS in `build/gds/`.
+
+## Layout
+
+| folder | content |
+|---|---|
+| `nukta_pump/` | `tech.py` (sky130A layers and rule values), `primitives/` (one module per primitive), `library.py` (the signed-off cells), `build.py` (writes `build/`) |
+| `signoff/` | configurations, the copies of the locked limits, and `pending` |
+| `rules/` | the guard-ring rule deck |
+| `tests/` | pytest; own inputs in `tests/cases/`, outside files in `tests/fixtures/`, fault patches in `tests/faults/` |
+| `doc/` | primitive datasheets, the design review table and the CI time table |
+
+`.ci/run` is the continuous-integration script. It installs what it needs, runs `make test`, builds, runs
+`signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
