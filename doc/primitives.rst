@@ -1,0 +1,236 @@
+Primitive library
+=================
+
+Each primitive is a Python generator in ``nukta_pump/primitives/`` that draws a layout cell with ``klayout.db`` and
+writes a SPICE subcircuit for the same parameters with separate code. A generator returns a component with named
+ports, so that a larger cell is assembled by connecting ports. ``nukta_pump/library.py`` lists the cells that are
+signed off on their own in ``signoff/primitives.toml``, and ``make all`` writes their GDS and netlists into
+``build/``.
+
+All dimensions are in um. The areas below are the ``area_um2`` figures of the run
+``signoff run signoff/primitives.toml`` of 2026-12-22 (signoff 1.6c), which passed DRC in the kit's KLayout deck and
+in Magic's full rules, LVS and extraction for every cell.
+
+mosfet
+------
+
+One ``nfet_01v8_lvt`` or ``pfet_01v8_lvt`` with vertical fingers. Sources and drains alternate, so an even finger
+count starts and ends on a source. The gates join in a poly bar above the diffusion, contacted to the gate bus. The
+sources join in a bus below the diffusion and the drains in a met2 bar across the middle of the fingers. Each
+source and drain carries a full column of stacked licon and mcon. The well and its tie are drawn by the wrapper.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - name
+     - meaning
+     - range
+   * - ``kind``
+     - ``nfet`` (nfet_01v8_lvt) or ``pfet`` (pfet_01v8_lvt)
+     -
+   * - ``w``
+     - width of one finger
+     - 0.42 to 100, on the 5 nm grid
+   * - ``l``
+     - gate length
+     - at least 0.15 for the nfet and 0.35 for the pfet
+   * - ``fingers``
+     - number of gates
+     - at least 1
+
+A parameter outside its range is refused with an error that names the limit. The widths follow the model bins of
+the kit, which has no bin for an nfet_01v8_lvt under W = 0.42 um or for any finger over 100 um.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - place
+   * - D
+     - met2
+     - bar across the middle of the fingers
+   * - G
+     - met1
+     - bus above the poly bar
+   * - S
+     - met1
+     - bus below the diffusion
+   * - B
+     - (well)
+     - subcircuit pin only, tied by the wrapper
+
+The subcircuit is one kit device with the finger count as its multiplier, ``XM1 D G S B model W= L= m=``.
+
+guard_ring
+----------
+
+A closed ring of p-tap (``ptap``) or n-tap (``ntap``) around any component, with li and a met1 strap over its
+whole length and a stacked licon and mcon column along each side. It ties the bulk pin of the inner component to a
+named net. The ring stands 0.3 um clear of the inner cell's outline. An n-tap ring also draws the n-well that fills
+it, with 0.18 um of n-well beyond the tap.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - name
+     - meaning
+   * - ``inner``
+     - the component inside the ring
+   * - ``tap``
+     - ``ptap`` or ``ntap``
+   * - ``net``
+     - net of the ring, which replaces the inner component's bulk pin
+   * - ``bulk``
+     - the inner pin that the ring ties (default ``B``)
+   * - ``clearance``
+     - gap from the inner outline to the tap (default 0.3)
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - place
+   * - the ring's net
+     - met1
+     - left side of the ring
+   * - ``ring_left``, ``ring_right``, ``ring_top``, ``ring_bottom``
+     - met1
+     - each side of the ring, for routing
+   * - the inner ports
+     - as inside
+     - unchanged
+
+.. list-table:: Signed-off cells
+   :header-rows: 1
+
+   * - cell
+     - content
+     - area (um2)
+   * - ``nfet_w1_l0p5_f2_ptap``
+     - nfet, W = 1, L = 0.5, 2 fingers, p-tap ring
+     - 15.288
+   * - ``pfet_w1_l0p35_f2_ntap``
+     - pfet, W = 1, L = 0.35, 2 fingers, n-tap ring and n-well
+     - 14.954
+
+dnw_wrap
+--------
+
+A deep n-well around one or more p-tap-ringed nfet cells placed side by side. The n-well covers the deep n-well's
+edge, 0.4 um outside and 1.03 um inside it, and a 1 um strip between neighbouring cells. Each cell therefore lies
+in its own isolated p-well, a hole in that n-well, whose p-tap ring is its pin. An n-tap ring with li and a met1
+strap on the edge n-well ties the deep n-well to a named net.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - name
+     - meaning
+   * - ``inners``
+     - the p-tap-ringed cells, left to right
+   * - ``net``
+     - net of the deep n-well and its n-well
+   * - ``name``
+     - cell name (default: the inner names joined)
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - place
+   * - the deep n-well's net
+     - met1
+     - left side of the n-tap ring
+   * - ``dnw_left``, ``dnw_right``, ``dnw_top``, ``dnw_bottom``
+     - met1
+     - each side of the n-tap ring
+   * - the inner ports
+     - as inside
+     - prefixed with the cell's place (``0/D``) when there are several
+
+.. list-table:: Signed-off cells
+   :header-rows: 1
+
+   * - cell
+     - content
+     - area (um2)
+   * - ``nfet_w1_l0p5_f2_ptap_dnw``
+     - ``nfet_w1_l0p5_f2_ptap`` in a deep n-well, pins D, G, S, B, DNW
+     - 54.317
+
+bd_pair
+-------
+
+The bulk-driven cross-coupled pair of the DT-CCCP stage. The gate and the bulk of each device follow the other
+device's drain, so the two bulks differ by the stage swing and each device has a well of its own. In the nfet form
+each device sits in its own isolated p-well of one deep n-well. In the pfet form each device sits in its own n-well,
+1.5 um from the other. The gate bus of each device runs out to both sides of its own ring, so that gate and bulk are
+one net. The drain of the left device reaches the right ring on met2, the drain of the right device reaches the left
+ring on met3, and the two source buses join on met2.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - name
+     - meaning
+   * - ``kind``
+     - ``nfet`` or ``pfet``
+   * - ``w``, ``l``, ``fingers``
+     - size of each device, as for ``mosfet``
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - meaning
+   * - D1
+     - met2
+     - drain of the left device, gate and bulk of the right one
+   * - D2
+     - met2
+     - drain of the right device, gate and bulk of the left one
+   * - S
+     - met2
+     - both sources
+   * - DNW
+     - met1
+     - deep n-well (nfet form only)
+
+.. list-table:: Signed-off cells
+   :header-rows: 1
+
+   * - cell
+     - content
+     - area (um2)
+   * - ``bdnfet_w50_l0p5_f20``
+     - nfet form, 20 fingers of 50 um (1,000 um per device), L = 0.5, the core's finger size
+     - 2329.2
+   * - ``bdnfet_w1_l0p5_f2``
+     - nfet form, 2 fingers of 1 um, L = 0.5
+     - 94.926
+   * - ``bdpfet_w50_l0p35_f20``
+     - pfet form, 20 fingers of 50 um (1,000 um per device), L = 0.35
+     - 1695.6
+   * - ``bdpfet_w1_l0p35_f2``
+     - pfet form, 2 fingers of 1 um, L = 0.35
+     - 35.939
+
+The well test in ``tests/test_primitives.py`` reads the drawn GDS of all four pair cells and requires exactly two
+bulk wells, each holding the gates of one device only. The same test run on a copy whose wells were joined reports
+the shared well (design review finding 9).
+
+Checks
+------
+
+``rules/guard_ring.py`` is the project's guard-ring rule deck. It reads a GDS and reports every deep n-well
+without a closed n-tap ring around its p-wells (``dnw.ring``) and every isolated p-well without a closed p-tap ring
+around its gates (``pwell.ring``), and the same for the li over each ring. A ring must be closed; a gap of one grid
+step fails. A file that is missing or cannot be read, or a layout with nothing to judge, is an error unless
+``--allow-empty`` is given. ``make rules`` runs it on every cell in ``build/gds/``.
+
+The fault ``removed_guard_ring`` (``tests/faults/removed_guard_ring.patch``) drops the p-tap from both rings of the
+nfet pair in a copy. In the run named above it failed LVS, and the rule deck reported ``pwell.ring`` for both wells.
