@@ -1,6 +1,8 @@
 """The cells that the primitive library signs off, at the sizes the pump uses and at one small size."""
 
 from .primitives import bd_pair, dnw_wrap, guard_ring, mosfet
+from .primitives import df_pair as df_pair_cells
+from .primitives import mim_array as mim_array_cells
 from .primitives.base import new_layout
 from .primitives.guard_ring import label_ports
 
@@ -29,6 +31,8 @@ CELLS = {
     "bdpfet_w50_l0p35_f20": lambda layout: bd_pair("pfet", 50, 0.35, 20, layout=layout),
     "bdpfet_w1_l0p35_f2": lambda layout: bd_pair("pfet", 1, 0.35, 2, layout=layout),
 }
+CELLS.update(mim_array_cells.CELLS)
+CELLS.update(df_pair_cells.CELLS)
 
 
 def build(name):

@@ -1,0 +1,3 @@
+"""Array of cap_mim_m3_1 units."""
+
+CELLS = {}
