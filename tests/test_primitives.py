@@ -143,3 +143,58 @@ def test_a_shared_well_is_caught(name, tmp_path):
         cell.shapes(layout.find_layer(*NWELL)).insert(bridge)
     layout.write(str(gds))
     assert separate_wells(gds, 2) is not None
+
+
+# mim_array
+
+from nukta_pump.primitives.mim_array import mim_array  # noqa: E402
+
+
+@pytest.mark.parametrize("args, kwargs, words", [
+    ((0.995, 1, 1), {}, "capm.1"),
+    ((10, 1, 3), {"split": True}, "even number of columns"),
+    ((10, 0, 2), {}, "at least one row"),
+    ((10.001, 1, 1), {}, "grid"),
+])
+def test_mim_array_refuses_bad_parameters(args, kwargs, words):
+    with pytest.raises(LayoutError, match=words):
+        mim_array(*args, **kwargs)
+
+
+def test_mim_array_at_the_smallest_unit():
+    assert mim_array(1, 1, 1).bbox.width() > 0
+
+
+def via3_count(component):
+    return sum(1 for _ in component.cell.begin_shapes_rec(component.layout.find_layer(70, 44)))
+
+
+def test_band_lines_the_edge_of_the_full_grid():
+    # 10 um capm: 24 x 24 cuts filled; a band of two rows keeps 24 * 24 - 20 * 20
+    assert via3_count(mim_array(10, 1, 1)) == 576
+    assert via3_count(mim_array(10, 1, 1, band=2)) == 576 - 400
+    assert via3_count(mim_array(2, 1, 1, band=3)) == via3_count(mim_array(2, 1, 1))
+
+
+@pytest.mark.parametrize("kwargs, first, devices", [
+    ({}, ".subckt mim_u20_r2_c2 TOP BOT", ["XC TOP BOT sky130_fd_pr__cap_mim_m3_1 W=20 L=20 m=4"]),
+    ({"split": True, "dummies": True}, ".subckt mim_u20_r2_c2_split_dummy TA BA TB BB DUM",
+     ["XCA TA BA sky130_fd_pr__cap_mim_m3_1 W=20 L=20 m=2", "XCB TB BB sky130_fd_pr__cap_mim_m3_1 W=20 L=20 m=2",
+      "XCD DUM DUM sky130_fd_pr__cap_mim_m3_1 W=20 L=20 m=12"]),
+])
+def test_mim_array_subcircuit(kwargs, first, devices):
+    lines = mim_array(20, 2, 2, **kwargs).spice.splitlines()
+    assert lines[0] == first
+    assert lines[1:-1] == devices
+
+
+def test_split_halves_are_one_drawing_turned_over(tmp_path):
+    # the A half's met3 and met4, turned by 180 degrees about the array's centre, cover the B half's
+    layout, component = build("mim_array")
+    cell = component.cell
+    capm = region(layout, cell, (89, 44))
+    centre = capm.bbox().center()
+    turn = db.Trans(db.Trans.R180, db.Vector(2 * centre.x, 2 * centre.y))
+    for layer in ((70, 20), (71, 20)):
+        shapes = region(layout, cell, layer)
+        assert (shapes.transformed(turn) ^ shapes).is_empty()

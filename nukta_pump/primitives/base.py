@@ -88,11 +88,11 @@ def label(cell, metal, text, shape):
         cell.shapes(layer(layout, f"{metal}_pin")).insert(shape)
 
 
-def cut_array(cell, cut, area, size, space, margin_x, margin_y):
+def cut_array(cell, cut, area, size, space, margin_x, margin_y, keep=None):
     """As many cuts of the given size and spacing as fit in the area, centred, kept the margins in from its edges.
 
     `cut` may be a list of layers, which then get the same boxes: Magic accepts a licon under an mcon only where
-    the two coincide.
+    the two coincide. `keep(i, j, columns, rows)` may pick the places of the grid that get a cut.
     """
     pitch = size + space
     inner_w = area.width() - 2 * margin_x
@@ -103,13 +103,13 @@ def cut_array(cell, cut, area, size, space, margin_x, margin_y):
     rows = (inner_h - size) // pitch + 1
     left = area.left + snap((area.width() - (columns * pitch - space)) / 2 - GRID / 2)
     bottom = area.bottom + snap((area.height() - (rows * pitch - space)) / 2 - GRID / 2)
+    places = [(i, j) for i in range(columns) for j in range(rows) if keep is None or keep(i, j, columns, rows)]
     for name in [cut] if isinstance(cut, str) else cut:
         shapes = cell.shapes(layer(cell.layout(), name))
-        for i in range(columns):
-            for j in range(rows):
-                x, y = left + i * pitch, bottom + j * pitch
-                shapes.insert(db.Box(x, y, x + size, y + size))
-    return columns * rows
+        for i, j in places:
+            x, y = left + i * pitch, bottom + j * pitch
+            shapes.insert(db.Box(x, y, x + size, y + size))
+    return len(places)
 
 
 # cut sizes, spacings and the enclosures (lower metal, upper metal) used by via stacks

@@ -1,0 +1,1 @@
+"""Project checks that stand in where the sign-off extraction cannot serve."""
