@@ -66,8 +66,11 @@ First review
      - 6 to 11 nF in 30 x 30 um MIM units is 4,800 to 7,500 units, 37 to 88 minutes for one Magic extraction.
      - high
      - MIM units of about 100 x 100 um, switch fingers of 50 to 100 um, and a timed extraction before the
-       floorplan is fixed. The primitive pairs are drawn with 50 um fingers.
-     - MIM array extraction timing (issue 3), ``doc/ci_times.rst``. Not built yet.
+       floorplan is fixed. The primitive pairs are drawn with 50 um fingers. The flying arrays line each capm with
+       a band of two via3 rows instead of filling it.
+     - ``make time-mim`` of 2026-12-22: ``signoff extract`` of a 2 nF array of 100 x 100 um units took 128.8 s
+       with a full via3 fill and 2.7 s with the band, on two cores (``doc/ci_times.rst``). The full pump is still
+       to be timed before its floorplan is fixed.
    * - 7
      - Halving one flying capacitor may not fail any row.
      - Halving one third-stage capacitor of one branch moved start-up from 0.160 to 0.180 ms and left VOUT in

@@ -223,6 +223,190 @@ The well test in ``tests/test_primitives.py`` reads the drawn GDS of all four pa
 bulk wells, each holding the gates of one device only. The same test run on a copy whose wells were joined reports
 the shared well (design review finding 9).
 
+mim_array
+---------
+
+An array of ``cap_mim_m3_1`` units with common plates. Units stand in columns. The met3 bottom plates of a column
+merge into one strip and so do the met4 top plates, and the strips join in a met3 bus and a met4 bus. The top plate
+(``c0``, met4 side) is the terminal that faces a switching node. The bottom plate sees only the substrate, because
+nothing is drawn under the array. Units stand 1.6 um apart across columns and 1 um within a column.
+
+A split array gives alternate columns to halves A and B. A's buses lie above the array and B's below, so the two
+halves are one drawing turned by 180 degrees and carry the same wiring. The optional dummy ring places a unit at
+every place around the array and its buses, with both plates of each dummy tied to one net, DUM. The dummies are
+shorted devices, which LVS drops.
+
+The via3 between capm and the met4 plate either fills the capm or lines its edge in a band of a few rows. The band
+keeps the cut count of a large array down. On two cores, ``signoff extract`` of a 2 nF array (100 units of
+100 x 100 um) took 128.8 s and 2.1 GB with a full via3 fill and 2.7 s and 150 MB with a band of two rows
+(``make time-mim``, 2026-12-22). The flying-capacitor arrays therefore use the band.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - name
+     - meaning
+     - range
+   * - ``unit``
+     - side of one square capm unit
+     - at least 1 (capm.1), on the 5 nm grid
+   * - ``rows``, ``columns``
+     - units in each column, and columns
+     - at least 1; an even column count when split
+   * - ``split``
+     - two matched halves on alternate columns
+     - default off
+   * - ``dummies``
+     - ring of dummy units
+     - default off
+   * - ``band``
+     - rows of via3 along each capm edge
+     - default none, a full fill
+   * - ``name``
+     - cell name
+     - default from the parameters
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - meaning
+   * - TOP, BOT
+     - met4, met3
+     - top and bottom plate (not split)
+   * - TA, BA, TB, BB
+     - met4, met3
+     - top and bottom plate of half A and of half B (split)
+   * - DUM
+     - met3
+     - both plates of every dummy
+
+The subcircuit lists the units as kit devices with the unit count as the multiplier, one line for each half when
+split, and the dummies as one shorted line.
+
+.. list-table:: Signed-off cells
+   :header-rows: 1
+
+   * - cell
+     - content
+     - capacitance
+     - area (um2)
+   * - ``mim_array``
+     - split, 2 rows of 4 columns of 30 um units, dummy ring, full via3
+     - 7.61 pF per half
+     - 24898
+   * - ``mim_u100_r5_c5``
+     - 5 x 5 units of 100 um, via3 band of two rows
+     - 522.8 pF
+     - 259160
+
+The benches run on the extracted netlists. ``benches/mim.sp`` drives each half's top plate and reads its
+capacitance from the current into its own bottom plate, then drives all four plates together, so that the bottom
+plates' current is what they see of substrate and dummies. ``benches/mim_fly.sp`` does the same for the flying
+array and compares its capacitance with the drawn capm area times the typical 2 fF/um2 (500 pF).
+
+.. list-table:: Figures of the run ``signoff run signoff/primitives.toml`` of 2026-12-22
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - corner
+   * - ``mim_half_match``
+     - at most 0.5 %
+     - 0 %
+     - all five
+   * - ``mim_bottom_plate``
+     - at most 5 %
+     - 0.925 %
+     - fs_cold
+   * - ``mim_fly_bottom_plate`` (own row)
+     - at most 5 %
+     - 0.700 %
+     - fs_cold
+   * - ``mim_fly_hand_match`` (own row)
+     - -2 to 2 %
+     - +4.56 %, open
+     - tt
+
+The hand match is open as a fault of the extraction, not of the array. Magic's extraction with the kit's technology
+adds the met4-to-met3 overlap (84.03 aF/um2) between the two plates over the whole capm area, 21.3 pF of the
+522.8 pF, although capm shields met4 from met3 there. The same term adds 0.34 pF to each half of ``mim_array``,
+equally, so it leaves the half match alone. The 25 devices alone give 501.5 pF, 0.3 % above the hand figure, which
+is the model's 0.15 um width offset, 25 x 2 fF/um2 x 100.15 x 100.15 um2. ``make mim-check`` sums the extracted
+devices of ``mim_u100_r5_c5`` (``nukta_pump/checks/mim_devices.py``) and stands in for the row. Note that every
+extracted simulation of the pump will therefore see about 4 % more flying capacitance than the array has.
+
+df_pair
+-------
+
+A matched pair of ``nfet_01v8_lvt`` or ``pfet_01v8_lvt`` in one diffusion row with a common source, dummy fingers
+at both ends and a p-tap or n-tap guard ring tied to B. Each drain column sits between two fingers of the same
+device, so the pattern is laid out in units of two fingers: ABAB for ``interdigitated`` and ABBA ABBA for
+``centroid``, a one-dimensional common centroid. The gates of A meet in poly heads above the row on the G1 bus and
+those of B below on the G2 bus. Each end's dummies share one poly head tied to the outer source column, so every
+dummy is a shorted device with gate, drain and source on S, and LVS drops it. D1, S and D2 are met2 bars across the
+row. The schematic holds the two devices only.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - name
+     - meaning
+     - range
+   * - ``kind``, ``w``, ``l``
+     - device and finger size, as for ``mosfet``
+     -
+   * - ``fingers``
+     - fingers of each device
+     - a multiple of 2 (``interdigitated``) or 4 (``centroid``)
+   * - ``pattern``
+     - ``interdigitated`` or ``centroid``
+     - default ``centroid``
+   * - ``dummies``
+     - dummy fingers at each end
+     - at least 1, default 2
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - meaning
+   * - D1, D2
+     - met2
+     - drains of A and B
+   * - G1, G2
+     - met1
+     - gates of A and B
+   * - S
+     - met2
+     - common source and the dummies
+   * - B
+     - met1
+     - guard ring, the bulk of both devices
+
+.. list-table:: Signed-off cells
+   :header-rows: 1
+
+   * - cell
+     - content
+     - area (um2)
+   * - ``df_pair``
+     - nfet, W = 2, L = 2, 4 fingers each, centroid, 2 dummies per end
+     - 136.83
+   * - ``df_pair_pfet_interdigitated``
+     - pfet, W = 1, L = 0.5, 4 fingers each, interdigitated, 1 dummy per end
+     - 41.36
+
+``benches/pair_offset.sp`` biases ``df_pair`` as a differential stage at 10 nA per side, with a 20 nA tail, both
+drains held at the corner's supply and the gates at a 0.4 V common mode, which keeps the tail node above ground at
+the cold corners. It sweeps the differential gate voltage and prints the signed offset where the drain currents are
+equal. In the run named above the offset over 20 mismatch samples at tt was 4.37 mV at three sigma, against the
+stretch bar of 10 mV. L = 2 um was chosen over 1 um because, at the same gate area, the kit's mismatch falls faster
+with L than with W; at L = 1 um the three-sigma offset on the same seeds was 9.58 mV.
+
 Checks
 ------
 

@@ -8,10 +8,13 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
 
 
-def run_deck(deck, stand_in, folder):
-    """Runs a bench deck with a stand-in netlist included after its title line; the exit code and printed figures."""
+def run_deck(deck, stand_in, folder, extra=()):
+    """Runs a bench deck with a stand-in netlist included after its title line, and any extra lines after that.
+
+    Returns whether the run failed, and the figures it printed as "name = number".
+    """
     lines = (ROOT / deck).read_text().splitlines()
-    text = "\n".join([lines[0], f".include {stand_in}", *lines[1:]]) + "\n"
+    text = "\n".join([lines[0], f".include {stand_in}", *extra, *lines[1:]]) + "\n"
     path = Path(folder) / "run.sp"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,

@@ -1,0 +1,42 @@
+CI times
+========
+
+Each step of ``.ci/run`` with the time it took in the run named, on this project's 8-core machine unless a core
+count is given. The limit for a whole CI run is 60 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time
+     - run
+   * - system packages and tool check
+     - under 1 s
+     - ``.ci/run`` on a clean clone, 2026-12-22
+   * - ``make test``, with the venv install
+     - 16 s
+     - the same
+   * - ``make all`` and ``make rules``
+     - 2 s
+     - the same
+   * - ``signoff run signoff/primitives.toml``
+     - 30 s (DRC 21 s, faults 9 s)
+     - ``signoff run signoff/primitives.toml`` of 2026-12-22
+
+Extraction of one MIM array, for planning the pump's floorplan:
+
+.. list-table::
+   :header-rows: 1
+
+   * - array
+     - time
+     - memory
+     - run
+   * - 2 nF, 100 units of 100 x 100 um, full via3
+     - 128.8 s
+     - 2.1 GB
+     - ``make time-mim`` on two cores, 2026-12-22
+   * - 2 nF, 100 units of 100 x 100 um, band of two via3 rows
+     - 2.7 s
+     - 150 MB
+     - the same

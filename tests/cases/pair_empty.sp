@@ -1,0 +1,1 @@
+* extraction that wrote no df_pair
