@@ -11,17 +11,20 @@ count is given. The limit for a whole CI run is 60 minutes.
      - time
      - run
    * - system packages and tool check
-     - under 1 s
-     - ``.ci/run`` on a clean clone, 2026-12-22
-   * - ``make test``, with the venv install
-     - 16 s
+     - 1 s
+     - ``.ci/run`` on a clean clone with an empty HOME, 2026-12-22, 48 s in all
+   * - ``make test``, with the venv install (102 tests)
+     - 18 s
      - the same
    * - ``make all`` and ``make rules``
-     - 2 s
+     - 4 s
      - the same
    * - ``signoff run signoff/primitives.toml``
-     - 30 s (DRC 21 s, faults 9 s)
-     - ``signoff run signoff/primitives.toml`` of 2026-12-22
+     - 25 s (DRC 20 s, faults 5 s)
+     - the same
+   * - ``make mim-check``
+     - 3 s
+     - ``make mim-check``, 2026-12-22
 
 Extraction of one MIM array, for planning the pump's floorplan:
 
