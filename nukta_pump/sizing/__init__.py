@@ -1,0 +1,1 @@
+"""Sizing study of the pump core: batch ngspice runs driven by Optuna."""

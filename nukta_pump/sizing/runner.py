@@ -1,0 +1,85 @@
+"""One ngspice run of a bench at one corner, in a folder of its own and on one thread."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "pump.limits.toml"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*(error|fatal)\b.*$", re.IGNORECASE | re.MULTILINE)
+PASSIVES = {None: "nom", "low": "low", "high": "high"}
+RESCAP = {None: "typical", "low": "low", "high": "high"}
+
+
+class RunError(RuntimeError):
+    """A run that gave no trustworthy figures."""
+
+
+def corners(limits=LIMITS):
+    with open(limits, "rb") as stream:
+        return {corner["name"]: corner for corner in tomllib.load(stream)["corner"]}
+
+
+def header(corner, seed=1):
+    """Model and corner lines for the kit's combined library, as signoff writes them."""
+    process, res, cap = corner["process"], corner.get("res"), corner.get("cap")
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{PASSIVES[res]}.spice",
+             f"continuous/parameters_cap_{PASSIVES[cap]}.spice"]
+    files += [f"continuous/models_{part}.spice" for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/res_{RESCAP[res]}__cap_{RESCAP[cap]}.spice",
+              f"rescap/res_{RESCAP[res]}__cap_{RESCAP[cap]}__lin.spice"]
+    lines = [f"* run at {corner['name']}"]
+    lines += [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0),
+                                                            ("corner_factor", 1), ("process_mc_factor", 1),
+                                                            ("mismatch_factor", 1))]
+    lines += [f".include {MODELS / name}" for name in files]
+    lines += [f".option seed={seed}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    return lines
+
+
+def parse(text, expected):
+    """The figures printed as "name = number"; every expected one must be there and finite."""
+    error = ERROR.search(text)
+    if error:
+        raise RunError(f"ngspice: {error.group(0).strip()}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in expected:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise RunError(f"figure {match.group(1)} is not a number: {match.group(2)!r}") from None
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        raise RunError(f"no value printed for {', '.join(missing)}")
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        raise RunError(f"{', '.join(bad)} is not finite")
+    return figures
+
+
+def run(netlist, bench, corner, folder, expected, params=None, ngspice="ngspice"):
+    """Runs the bench deck on the netlist at the corner in `folder`; the expected figures as a dict."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    title, *body = Path(bench).read_text().splitlines()
+    extra = [f".param {name}={value}" for name, value in (params or {}).items()]
+    deck = "\n".join([title, *header(corner), *extra, ".include netlist.spice", *body]) + "\n"
+    (folder / "netlist.spice").write_text(netlist)
+    (folder / "run.sp").write_text(deck)
+    if shutil.which(ngspice) is None:
+        raise RunError(f"{ngspice} is not on PATH")
+    done = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "OMP_NUM_THREADS": "1"})
+    (folder / "run.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RunError(f"ngspice exited with {done.returncode}; see {folder / 'run.out'}")
+    return parse(done.stdout + done.stderr, expected)
