@@ -1,6 +1,6 @@
 dtcccp_core start-up into 5 uA, with a bench comparator of 20 mV hysteresis
 * the core and its output capacitor come from the schematic; the bench parts below are ideal
-.param fclk=25k vhi=0.51 vlo=0.49 regulate=1
+.param fclk=25k vhi=0.51 vlo=0.49 regulate=1 gap=0
 
 * gear integration: trapezoidal ringing on the ideal plate drives would count as drawn charge
 .option method=gear
@@ -27,9 +27,9 @@ Bstop stop 0 v = {regulate} * v(off)
 Cramp ramp 0 1n
 Bramp 0 ramp i = 1n * {fclk} * (1 - v(stop)) - 1m * v(stop) * v(ramp)
 
-* complementary plate drives with no gap, held at ck low and ckb high while stopped
-Bck cks 0 v = (1 - v(stop)) * v(vin) * 0.5 * (1 + tanh(30 * sin(2 * pi * v(ramp))))
-Bckb ckbs 0 v = v(vin) - v(cks)
+* complementary plate drives, held at ck low and ckb high while stopped; gap > 0 puts both low around each edge
+Bck cks 0 v = (1 - v(stop)) * v(vin) * 0.5 * (1 + tanh(30 * (sin(2 * pi * v(ramp)) - sin(pi * {fclk} * {gap}))))
+Bckb ckbs 0 v = v(vin) - (1 - v(stop)) * v(vin) * 0.5 * (1 + tanh(30 * (sin(2 * pi * v(ramp)) + sin(pi * {fclk} * {gap}))))
 Vck cks ck 0
 Vckb ckbs ckb 0
 
