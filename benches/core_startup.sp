@@ -54,12 +54,19 @@ else
   let startup_ms = (settled - t_supply) * 1e3
 end
 
-* regulated window: from start-up to the end
-let window = time gt settled
+* regulated window: from the comparator's first stop, or from start-up where it never stops, to the end
+let stopped = v(stop) gt 0.5
+let first_stop = vecmin(time + (1 - stopped) * 1)
+let t_from = settled
+if first_stop < t_end
+  if first_stop > settled
+    let t_from = first_stop
+  end
+end
+let window = time gt t_from
 let vout_min_v = vecmin(v(vout) + (1 - window) * 10)
 let vout_max_v = vecmax(v(vout) * window)
 let ripple_mv = (vout_max_v - vout_min_v) * 1e3
-let t_from = settled
 meas tran q_in integ i(vin) from=$&t_from to=6m
 meas tran q_drive integ v(drawn) from=$&t_from to=6m
 meas tran vout_avg avg v(vout) from=$&t_from to=6m
