@@ -35,6 +35,11 @@ time-mim:
 	  /usr/bin/time -f "$$cell: %e s, %M kB" taskset -c 0,1 signoff extract signoff/timing/mim_extract.toml $$cell; \
 	done
 
+# three trials of the sizing study, no sizes written
+.PHONY: study-ci
+study-ci:
+	$(PYTHON) -m nukta_pump.sizing.study --trials 3 --seed 1 --out build/sizing/ci
+
 test: venv
 	$(BIN)/python -m pytest -q
 

@@ -75,6 +75,8 @@ def run(netlist, bench, corner, folder, expected, params=None, ngspice="ngspice"
     deck = "\n".join([title, *header(corner), *extra, ".include netlist.spice", *body]) + "\n"
     (folder / "netlist.spice").write_text(netlist)
     (folder / "run.sp").write_text(deck)
+    # this ngspice is built with OpenMP and takes two threads unless told here
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     if shutil.which(ngspice) is None:
         raise RunError(f"{ngspice} is not on PATH")
     done = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
