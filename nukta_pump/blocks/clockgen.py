@@ -21,11 +21,13 @@ from ..tech import DEVICES
 
 NFET, PFET = DEVICES["nfet"]["model"], DEVICES["pfet"]["model"]
 
-# W and L in um of each device of a cell; the nfets of a NAND stack are widened with the stack height
+# W and L in um of each device of a cell; the nol cells are those of the non-overlap generator
 SIZES = {
     "inverter": {"nfet": (3.0, 0.5), "pfet": (2.0, 0.5)},
     "nand2": {"nfet": (6.0, 0.5), "pfet": (2.0, 0.5)},
     "nand3": {"nfet": (9.0, 0.5), "pfet": (2.0, 0.5)},
+    "nol_inverter": {"nfet": (3.0, 0.5), "pfet": (2.0, 0.5)},
+    "nol_nand2": {"nfet": (6.0, 0.5), "pfet": (2.0, 0.5)},
     "plain": {"nfet": (1.0, 0.5), "pfet": (1.0, 0.5)},
 }
 
@@ -39,34 +41,40 @@ def device(name, kind, drain, gate, source, bulk, size):
     return f"X{name} {drain} {gate} {source} {bulk} {model} W={w:g} L={l:g}"
 
 
-def inverter_spice(sizes=SIZES):
-    cell = sizes["inverter"]
-    return "\n".join([".subckt gtb_inv A Y VINC VSS",
-                      device("N", "nfet", "Y", "A", "VSS", "A", cell["nfet"]),
-                      device("P", "pfet", "Y", "A", "VINC", "A", cell["pfet"]),
-                      ".ends gtb_inv", ""])
+def inverter_spice(name, size):
+    return "\n".join([f".subckt {name} A Y VINC VSS",
+                      device("N", "nfet", "Y", "A", "VSS", "A", size["nfet"]),
+                      device("P", "pfet", "Y", "A", "VINC", "A", size["pfet"]),
+                      f".ends {name}", ""])
 
 
-def nand_spice(inputs, sizes=SIZES):
+def nand_spice(name, inputs, size):
     """NAND of `inputs` inputs; the first input's nfet sits at the output end of the stack."""
-    cell = sizes[f"nand{inputs}"]
-    names = "ABC"[:inputs]
-    lines = [f".subckt gtb_nand{inputs} {' '.join(names)} Y VINC VSS"]
+    pins = "ABC"[:inputs]
+    lines = [f".subckt {name} {' '.join(pins)} Y VINC VSS"]
     stack = ["Y"] + [f"s{i}" for i in range(1, inputs)] + ["VSS"]
-    for i, name in enumerate(names):
-        lines.append(device(f"N{name}", "nfet", stack[i], name, stack[i + 1], name, cell["nfet"]))
-    for name in names:
-        lines.append(device(f"P{name}", "pfet", "Y", name, "VINC", name, cell["pfet"]))
-    lines += [f".ends gtb_nand{inputs}", ""]
+    for i, pin in enumerate(pins):
+        lines.append(device(f"N{pin}", "nfet", stack[i], pin, stack[i + 1], pin, size["nfet"]))
+    for pin in pins:
+        lines.append(device(f"P{pin}", "pfet", "Y", pin, "VINC", pin, size["pfet"]))
+    lines += [f".ends {name}", ""]
     return "\n".join(lines)
 
 
-def plain_inverter_spice(sizes=SIZES):
-    cell = sizes["plain"]
+def plain_inverter_spice(size):
     return "\n".join([".subckt plain_inv A Y VINC VSS",
-                      device("N", "nfet", "Y", "A", "VSS", "VSS", cell["nfet"]),
-                      device("P", "pfet", "Y", "A", "VINC", "VINC", cell["pfet"]),
+                      device("N", "nfet", "Y", "A", "VSS", "VSS", size["nfet"]),
+                      device("P", "pfet", "Y", "A", "VINC", "VINC", size["pfet"]),
                       ".ends plain_inv", ""])
+
+
+def cells_spice(sizes=SIZES):
+    return "\n".join([inverter_spice("gtb_inv", sizes["inverter"]),
+                      nand_spice("gtb_nand2", 2, sizes["nand2"]),
+                      nand_spice("gtb_nand3", 3, sizes["nand3"]),
+                      inverter_spice("nol_inv", sizes["nol_inverter"]),
+                      nand_spice("nol_nand2", 2, sizes["nol_nand2"]),
+                      plain_inverter_spice(sizes["plain"])])
 
 
 def divider_spice():
@@ -107,10 +115,10 @@ def nonoverlap_spice():
     """Two break-before-make cells; CK follows PHI and CKB follows PHIB."""
     lines = [".subckt nonoverlap PHI PHIB CKP CKN CKBP CKBN VINC VSS"]
     for plate, high, low in (("CK", "PHI", "PHIB"), ("CKB", "PHIB", "PHI")):
-        lines += [f"X{plate}P {high} {plate}NB {plate}P VINC VSS gtb_nand2",
-                  f"X{plate}M {low} {plate}P {plate}M VINC VSS gtb_nand2",
-                  f"X{plate}N {plate}M {plate}N VINC VSS gtb_inv",
-                  f"X{plate}NB {plate}N {plate}NB VINC VSS gtb_inv"]
+        lines += [f"X{plate}P {high} {plate}NB {plate}P VINC VSS nol_nand2",
+                  f"X{plate}M {low} {plate}P {plate}M VINC VSS nol_nand2",
+                  f"X{plate}N {plate}M {plate}N VINC VSS nol_inv",
+                  f"X{plate}NB {plate}N {plate}NB VINC VSS nol_inv"]
     lines += [".ends nonoverlap", ""]
     return "\n".join(lines)
 
@@ -132,5 +140,4 @@ def clockgen_spice():
 
 def netlist(sizes=SIZES):
     """The clockgen subcircuit and every cell it uses, in order of use."""
-    return "\n".join([inverter_spice(sizes), nand_spice(2, sizes), nand_spice(3, sizes), plain_inverter_spice(sizes),
-                      divider_spice(), gate_spice(), nonoverlap_spice(), clockgen_spice()])
+    return "\n".join([cells_spice(sizes), divider_spice(), gate_spice(), nonoverlap_spice(), clockgen_spice()])
