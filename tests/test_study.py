@@ -180,3 +180,16 @@ def test_neighbourhood_from_the_command_line(tmp_path, monkeypatch):
 def test_nothing_to_do_is_an_error(tmp_path):
     with pytest.raises(SystemExit):
         study.main(["--out", str(tmp_path)])
+
+
+def test_plate_gap_reaches_the_bench_at_the_named_corners(monkeypatch, tmp_path):
+    seen = []
+
+    def fake(netlist, bench, corner, folder, expected, params=None):
+        seen.append((corner["name"], params))
+        return {name: 0.0 for name in expected}
+
+    monkeypatch.setattr(study.runner, "run", fake)
+    study.plate_gap(sizes_file.load(), tmp_path, 1, jobs=1)
+    assert sorted(seen) == [("ff_hot", {"gap": "1u"}), ("fs_cold", {"gap": "1u"})]
+    assert (tmp_path / "gap.csv").exists()

@@ -106,26 +106,29 @@ def score(figures, area_um2, errors):
     return max(values["startup_ms"] for values in figures.values()), True
 
 
-def evaluate(sizes, folder, jobs, third_stage_units=None):
-    """Figures of every corner that ran, and the error text of every corner that did not."""
+def evaluate(sizes, folder, jobs, third_stage_units=None, params=None, names=None):
+    """Figures of every corner that ran, and the error text of every corner that did not.
+
+    `params` go to the bench, and `names` narrows the corners.
+    """
     text = core_netlist(sizes, third_stage_units)
     folder = Path(folder)
     figures, errors = {}, {}
 
-    corners = runner.corners()
+    corners = {name: corner for name, corner in runner.corners().items() if names is None or name in names}
 
     # in this process where a single job is asked for
     if jobs == 1:
         for name, corner in corners.items():
             try:
-                figures[name] = runner.run(text, BENCH, corner, folder / name, FIGURES)
+                figures[name] = runner.run(text, BENCH, corner, folder / name, FIGURES, params)
             except runner.RunError as error:
                 errors[name] = str(error)
         return figures, errors
 
     # one corner per process
     with ProcessPoolExecutor(max_workers=min(jobs, len(corners))) as pool:
-        futures = {name: pool.submit(runner.run, text, BENCH, corner, folder / name, FIGURES)
+        futures = {name: pool.submit(runner.run, text, BENCH, corner, folder / name, FIGURES, params)
                    for name, corner in corners.items()}
         for name, future in futures.items():
             try:
@@ -274,6 +277,17 @@ def fault_half_third(sizes, out, jobs=5):
     return rows
 
 
+def plate_gap(sizes, out, gap_us, jobs=5, names=("fs_cold", "ff_hot")):
+    """Runs the point with both plates low for `gap_us` around every edge into OUT/gap.csv; the rows."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    figures, errors = evaluate(sizes, out / "gap", jobs, params={"gap": f"{gap_us}u"}, names=names)
+    rows = corner_rows(f"plate_gap_{gap_us}us", sizes, figures, errors)
+    write_csv(out / "gap.csv", rows)
+    show(f"plates both low for {gap_us} us at each edge", sizes, figures, errors)
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m nukta_pump.sizing.study", description=__doc__)
     parser.add_argument("--trials", type=int, help="trial count of the study; no study without it")
@@ -286,9 +300,12 @@ def main(argv=None):
     parser.add_argument("--fault-half-third", type=Path, nargs="?", const=True, metavar="SIZES_FILE",
                         help="run this point, or the --neighbourhood one, or sizes/pump.toml, with the third "
                              "stage's flying capacitors halved")
+    parser.add_argument("--gap-us", type=float, metavar="MICROSECONDS",
+                        help="run the --neighbourhood point, or sizes/pump.toml, at fs_cold and ff_hot with both "
+                             "plates low this long at each edge")
     args = parser.parse_args(argv)
-    if args.trials is None and args.neighbourhood is None and args.fault_half_third is None:
-        parser.error("give --trials, --neighbourhood or --fault-half-third")
+    if args.trials is None and args.neighbourhood is None and args.fault_half_third is None and args.gap_us is None:
+        parser.error("give --trials, --neighbourhood, --fault-half-third or --gap-us")
     if args.trials is not None and args.trials < 1:
         parser.error("--trials must be at least 1")
     if args.jobs < 1:
@@ -296,7 +313,12 @@ def main(argv=None):
 
     # the points to rerun, read before any run
     reruns = []
-    for wanted, action in ((args.neighbourhood, neighbourhood), (args.fault_half_third, fault_half_third)):
+
+    def gap(sizes, out, jobs):
+        return plate_gap(sizes, out, args.gap_us, jobs)
+
+    for wanted, action in ((args.neighbourhood, neighbourhood), (args.fault_half_third, fault_half_third),
+                           (True if args.gap_us is not None else None, gap)):
         if wanted is None:
             continue
         path = (args.neighbourhood or sizes_file.DEFAULT) if wanted is True else wanted
