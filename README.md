@@ -13,7 +13,7 @@ generated from the Python source in `nukta_pump/`, and signed off with the `sign
 | the sky130A PDK under `$PDK_ROOT` | layers, rules and device models |
 | Python 3.11 with `venv`, GNU make, patch | the generators, the tests and the fault copies |
 
-The Python packages (`klayout`, `pytest`) come from PyPI into `.venv` through `pyproject.toml`.
+The Python packages (`klayout`, `optuna`, `tqdm`, `pytest`) come from PyPI into `.venv` through `pyproject.toml`.
 
 ## Use
 
@@ -32,6 +32,18 @@ The sign-off of the primitive library runs from the project's root once `build/`
 Its verdict is the last line. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists
 what is not built or not met yet, with the reason. `make rules` runs the project's guard-ring rule deck
 (`rules/guard_ring.py`) over every GDS in `build/gds/`.
+
+## Sizing
+
+The core's sizes live in `sizes/pump.toml`, which the schematic and the layout read. The study that chooses them
+runs outside CI, with a fixed seed and trial count, five corners at once and one ngspice thread each:
+
+    .venv/bin/python -m nukta_pump.sizing.study --trials 100 --seed 7 --out build/sizing/study100
+
+`--neighbourhood FILE`, `--fault-half-third FILE` and `--gap-us 1` rerun a chosen point with its pfet and output
+capacitor moved, with the third stage's flying capacitors halved, and with a gap between the plate phases.
+`python -m nukta_pump.sizing.sweep` sweeps one size about a base point. `make study-ci` runs three trials, as CI
+does. `doc/sizing.rst` gives the results.
 
 ## Layout
 
