@@ -193,3 +193,21 @@ def test_plate_gap_reaches_the_bench_at_the_named_corners(monkeypatch, tmp_path)
     study.plate_gap(sizes_file.load(), tmp_path, 1, jobs=1)
     assert sorted(seen) == [("ff_hot", {"gap": "1u"}), ("fs_cold", {"gap": "1u"})]
     assert (tmp_path / "gap.csv").exists()
+
+
+def test_parallel_trials_all_run_and_none_is_lost(monkeypatch, tmp_path):
+    monkeypatch.setattr(study.runner, "run", lambda netlist, bench, corner, folder, expected, params=None:
+                        {name: 0.6 if name == "vopen_v" else 0.0 for name in expected})
+    search, best = study.study(6, 3, tmp_path, jobs=1, parallel=3)
+    assert len(search.get_trials()) == 6
+    assert sorted(trial.number for trial in search.get_trials()) == list(range(6))
+
+
+def test_no_feasible_trial_still_writes_the_nearest(monkeypatch, tmp_path):
+    monkeypatch.setattr(study.runner, "run", lambda netlist, bench, corner, folder, expected, params=None:
+                        {name: 1.0 if name == "stalled" else 0.0 for name in expected})
+    path = tmp_path / "pump.toml"
+    search, best = study.study(2, 3, tmp_path, jobs=1, write=path)
+    assert best is None
+    assert "no trial is feasible" in path.read_text().splitlines()[0]
+    sizes_file.load(path)

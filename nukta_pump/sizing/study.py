@@ -6,7 +6,7 @@ import csv
 import json
 import math
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import optuna
@@ -156,17 +156,20 @@ def write_csv(path, rows):
         writer.writerows(rows)
 
 
-def study(trials, seed, out, jobs=5, write=None):
-    """Runs the study and writes its summary; returns the study and the best feasible trial, or None."""
+def study(trials, seed, out, jobs=5, write=None, parallel=1):
+    """Runs the study and writes its summary; returns the study and the best feasible trial, or None.
+
+    With `parallel` above 1, that many trials run at once. The sampler then sees the trials in the order they
+    finish, so the same seed need not give the same study.
+    """
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    sampler = optuna.samplers.TPESampler(seed=seed)
+    sampler = optuna.samplers.TPESampler(seed=seed, constant_liar=parallel > 1)
     search = optuna.create_study(study_name=out.name, direction="minimize", sampler=sampler)
+    bar = tqdm(total=trials, desc=f"study {out.name}", unit="trial")
 
-    # trials one after another, so that a seed gives the same study
-    bar = tqdm(range(trials), desc=f"study {out.name}", unit="trial")
-    for _ in bar:
+    def one():
         trial = search.ask()
         sizes = suggest(trial)
         area = mim_area_um2(sizes)
@@ -179,7 +182,16 @@ def study(trials, seed, out, jobs=5, write=None):
         if errors:
             trial.set_user_attr("error", "; ".join(f"{name}: {text}" for name, text in errors.items()))
         search.tell(trial, value)
+        bar.update(1)
         bar.set_postfix(best=f"{search.best_value:.3g}")
+
+    if parallel == 1:
+        for _ in range(trials):
+            one()
+    else:
+        with ThreadPoolExecutor(max_workers=parallel) as pool:
+            for future in [pool.submit(one) for _ in range(trials)]:
+                future.result()
     bar.close()
 
     done = search.get_trials(deepcopy=False)
@@ -203,10 +215,15 @@ def study(trials, seed, out, jobs=5, write=None):
                            "corners": best.user_attrs["corners"]}
     (out / "best.json").write_text(json.dumps(summary, indent=2) + "\n")
 
-    if best is not None and write is not None:
+    if write is not None and best is not None:
         note = (f"sizing study {out.name}, seed {seed}, {trials} trials: trial {best.number}, "
                 f"slowest start-up {best.value:.3f} ms")
         sizes_file.dump(best.user_attrs["sizes"], write, note)
+    elif write is not None:
+        nearest = min(done, key=lambda trial: trial.value)
+        note = (f"sizing study {out.name}, seed {seed}, {trials} trials: no trial is feasible; trial "
+                f"{nearest.number} misses least, score {nearest.value:.3f}")
+        sizes_file.dump(nearest.user_attrs["sizes"], write, note)
     return search, best
 
 
@@ -294,7 +311,8 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--out", type=Path, required=True, help="folder of the runs and summaries")
     parser.add_argument("--write", type=Path, help="sizes file to receive the best feasible point")
-    parser.add_argument("--jobs", type=int, default=5, help="corners run at once")
+    parser.add_argument("--jobs", type=int, default=5, help="corners run at once in each trial")
+    parser.add_argument("--parallel", type=int, default=1, help="trials run at once")
     parser.add_argument("--neighbourhood", type=Path, metavar="SIZES_FILE",
                         help="rerun this point with its pfet and output capacitor moved")
     parser.add_argument("--fault-half-third", type=Path, nargs="?", const=True, metavar="SIZES_FILE",
@@ -329,7 +347,7 @@ def main(argv=None):
 
     status = 0
     if args.trials is not None:
-        search, best = study(args.trials, args.seed, args.out, args.jobs, args.write)
+        search, best = study(args.trials, args.seed, args.out, args.jobs, args.write, args.parallel)
         done = search.get_trials(deepcopy=False)
         failed = sum("error" in trial.user_attrs for trial in done)
         if best is None:
