@@ -1,0 +1,65 @@
+driver plate edges, boosted gate levels and settled plate levels
+.param cload=2.7n gap=0.3u fclk=25k tr=20n t_max=1u
+
+Xdut ckp ckn ckbp ckbn plate plateb vin 0 driver
+Vin vin 0 {vdd}
+
+* phases with break-before-make: ckp rises at 5 us and ckn a gap later; ckn falls half a period on and ckp a gap after
+Vckp ckp 0 pulse(0 {vdd} 5u {tr} {tr} {0.5 / fclk - tr} {1 / fclk})
+Vckn ckn 0 pulse(0 {vdd} {5u + gap} {tr} {tr} {0.5 / fclk - 2 * gap - tr} {1 / fclk})
+Vckbp ckbp 0 pulse({vdd} 0 {5u + gap} {tr} {tr} {0.5 / fclk - 2 * gap - tr} {1 / fclk})
+Vckbn ckbn 0 pulse({vdd} 0 5u {tr} {tr} {0.5 / fclk - tr} {1 / fclk})
+
+Cplate plate 0 {cload}
+Cplateb plateb 0 {cload}
+
+* the limit as a node voltage, so that the control block can read it
+Vtmax tmax 0 {t_max}
+
+* both plates under half the supply at once, the gap that lets the core pump backwards
+Bboth both 0 v = (v(plate) < {vdd / 2}) * (v(plateb) < {vdd / 2})
+
+.control
+set noaskquit
+tran 5n 125u 0 20n
+
+* third period only, from 85 us; a plate that never crosses leaves its measure undefined and the run fails
+let vdd = vecmax(v(vin))
+let t_limit_us = 1e6 * vecmax(v(tmax))
+let hi = 0.9 * vdd
+let lo = 0.1 * vdd
+meas tran fall_a trig v(plate) val=$&hi fall=1 td=85u targ v(plate) val=$&lo fall=1 td=85u
+meas tran rise_a trig v(plate) val=$&lo rise=1 td=85u targ v(plate) val=$&hi rise=1 td=85u
+meas tran fall_b trig v(plateb) val=$&hi fall=1 td=85u targ v(plateb) val=$&lo fall=1 td=85u
+meas tran rise_b trig v(plateb) val=$&lo rise=1 td=85u targ v(plateb) val=$&hi rise=1 td=85u
+let t_rise_us = 1e6 * ((rise_a gt rise_b) * rise_a + (rise_a le rise_b) * rise_b)
+let t_fall_us = 1e6 * ((fall_a gt fall_b) * fall_a + (fall_a le fall_b) * fall_b)
+
+* latency from the late phase to the plate, and the time both plates spend low
+let mid = 0.5 * vdd
+meas tran delay trig v(ckn) val=$&mid rise=1 td=85u targ v(plate) val=$&mid fall=1 td=85u
+meas tran both_low integ v(both) from=85u to=125u
+let t_delay_us = 1e6 * delay
+let t_both_low_us = 1e6 * both_low
+
+* gate levels: the weaker of the two plates for each device
+meas tran gn_a max v(xdut.gn) from=85u to=125u
+meas tran gn_b max v(xdut.gnb) from=85u to=125u
+meas tran gp_a min v(xdut.gp) from=85u to=125u
+meas tran gp_b min v(xdut.gpb) from=85u to=125u
+let vgn_max_v = (gn_a lt gn_b) * gn_a + (gn_a ge gn_b) * gn_b
+let vgp_min_v = (gp_a gt gp_b) * gp_a + (gp_a le gp_b) * gp_b
+
+* settled levels just before the next phase edge: plate low late in its low half, high late in its high half
+meas tran low_a find v(plate) at=104.5u
+meas tran high_b find v(plateb) at=104.5u
+meas tran high_a find v(plate) at=124.8u
+meas tran low_b find v(plateb) at=124.8u
+let plate_low_v = (low_a gt low_b) * low_a + (low_a le low_b) * low_b
+let plate_high_v = (high_a lt high_b) * high_a + (high_a ge high_b) * high_b
+
+let edge_ok = (t_rise_us le t_limit_us) * (t_fall_us le t_limit_us)
+let level_ok = (plate_low_v le 0.05 * vdd) * (plate_high_v ge 0.95 * vdd)
+print t_rise_us t_fall_us vgp_min_v vgn_max_v plate_low_v plate_high_v edge_ok level_ok t_delay_us t_both_low_us
+.endc
+.end

@@ -1,0 +1,127 @@
+import re
+
+import pytest
+
+from nukta_pump import sizes as sizes_file
+from nukta_pump.blocks import driver
+
+
+@pytest.fixture(scope="module")
+def text():
+    return driver.netlist(2.7e-9)
+
+
+def subckts(text):
+    found, name = {}, None
+    for line in text.splitlines():
+        if line.startswith(".subckt"):
+            name = line.split()[1]
+            found[name] = [line]
+        elif line.startswith(".ends"):
+            name = None
+        elif name:
+            found[name].append(line)
+    return found
+
+
+def instances(lines):
+    return [line.split() for line in lines[1:] if line.strip() and not line.startswith("*")]
+
+
+def value(words, key):
+    return float(next(word for word in words if word.startswith(f"{key}=")).split("=")[1])
+
+
+def mim_farads(body):
+    words = body[1].split()
+    return value(words, "W") * value(words, "L") * value(words, "m") * driver.MIM_DENSITY
+
+
+def test_top_ports_and_the_two_chains(text):
+    found = subckts(text)
+    assert found["driver"][0].split()[2:] == driver.PORTS
+    chains = [words for words in instances(found["driver"]) if words[-1] == "driver_chain"]
+    # each chain yields an nfet gate of one plate and the pfet gate of the other
+    assert [words[3:5] for words in chains] == [["GN", "GPB"], ["GNB", "GP"]]
+
+
+def test_output_bulks_follow_the_other_plate(text):
+    devices = {words[0]: words for words in instances(subckts(text)["driver"]) if words[0].startswith("XM")}
+    assert devices["XMP"][1:5] == ["PLATE", "GP", "VIN", "PLATEB"]
+    assert devices["XMN"][1:5] == ["PLATE", "GN", "VSS", "PLATEB"]
+    assert devices["XMPB"][4] == devices["XMNB"][4] == "PLATE"
+
+
+def test_no_ideal_element_and_every_capacitor_is_mim(text):
+    found = subckts(text)
+    for name, body in found.items():
+        for words in instances(body):
+            assert words[0][0] == "X", f"{name}: {words[0]} is not a kit device or a subcircuit"
+            if words[-1].startswith("mim_"):
+                assert found[words[-1]][1].split()[3] == "sky130_fd_pr__cap_mim_m3_1"
+    boosts = [words for name in found if name.startswith("driver_") for words in instances(found[name])
+              if words[-1].startswith("mim_")]
+    # two caps per half, two halves per stage: three front stages and the final one
+    assert len(boosts) == 4 * 4
+
+
+def test_boost_capacitors_against_the_output_gates(text):
+    found = subckts(text)
+    devices = {words[0]: words for words in instances(found["driver"]) if words[0].startswith("XM")}
+
+    def gate(words):
+        return driver.gate_capacitance(value(words, "W") * value(words, "m"), value(words, "L"))
+
+    caps = {words[0]: mim_farads(found[words[-1]]) for words in instances(found["driver_final"])
+            if words[-1].startswith("mim_")}
+    # the capacitor behind each on-level is at least five times its gate, the off-level one at least three
+    assert caps["XCNX"] >= 5 * gate(devices["XMN"]) and caps["XCPU"] >= 5 * gate(devices["XMP"])
+    assert caps["XCNU"] >= 3 * gate(devices["XMN"]) and caps["XCPX"] >= 3 * gate(devices["XMP"])
+    for name, ratio in (("XCNX", driver.BOOST["n"]["high"]), ("XCPU", driver.BOOST["p"]["low"])):
+        device = devices["XMN" if name[2] == "N" else "XMP"]
+        assert caps[name] == pytest.approx(ratio * gate(device), rel=0.01)
+
+
+def test_pre_boost_logic_is_gate_tied_bulk(text):
+    devices = instances(subckts(text)["driver_dtmos"])
+    assert len(devices) == 2
+    for words in devices:
+        assert words[2] == words[4], f"{words[0]} bulk {words[4]} is not its gate {words[2]}"
+    pfet = next(words for words in devices if words[5] == driver.PFET)
+    assert value(pfet, "L") == 0.5
+
+
+def test_device_rules(text):
+    for name, body in subckts(text).items():
+        for words in instances(body):
+            if words[5:6] and words[5] in (driver.NFET, driver.PFET):
+                w, l = value(words, "W"), value(words, "L")
+                assert 0.42 <= w <= 100, f"{name} {words[0]} W={w}"
+                if words[5] == driver.PFET:
+                    assert l >= 0.35, f"{name} {words[0]} L={l}"
+            elif words[-1].startswith(("driver", "mim_")):
+                assert not any(word.startswith("m=") for word in words), f"{name} {words[0]} repeats by m="
+
+
+def test_sizes_follow_the_load():
+    small, large = driver.sizing(2.7e-9), driver.sizing(5.5e-9)
+    assert large["output"]["p"] / small["output"]["p"] == pytest.approx(5.5 / 2.7)
+    assert large["final"]["p"]["cap_low"] / small["final"]["p"]["cap_low"] == pytest.approx(5.5 / 2.7)
+    assert large["stages"][0] == small["stages"][0]
+    assert re.search(r"XMP PLATE GP VIN PLATEB \S+ W=50\.000 L=0\.35 m=70\b", driver.netlist(2.7e-9))
+
+
+def test_plate_load_from_the_sizes_file():
+    sizes = sizes_file.load()
+    flying = sizes["core"]["flying"]
+    expected = sizes["core"]["branches"] * 3 * flying["units"] * flying["unit"] ** 2 * 2e-15
+    assert driver.plate_load(sizes) == pytest.approx(expected)
+    sizes["core"]["branches"] = 6
+    assert driver.plate_load(sizes) == pytest.approx(2 * expected)
+
+
+def test_bench_defaults_are_replaced_and_unknown_ones_refused():
+    deck = "title\n.param cload=2.7n gap=0.3u\nC1 a 0 {cload}\n"
+    assert ".param cload=5.5e-09 gap=0.3u" in driver.with_params(deck, cload=5.5e-9)
+    with pytest.raises(ValueError, match="sets no fclk"):
+        driver.with_params(deck, fclk=50e3)
