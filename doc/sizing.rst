@@ -80,3 +80,139 @@ the sum of its normalised misses, and a trial whose runs fail scores 1000, so th
 
 ``make study-ci`` runs three trials of seed 1 in CI to keep the machinery working. The study itself runs outside
 CI.
+
+Study results
+-------------
+
+The study of record is ``python -m nukta_pump.sizing.study --trials 100 --seed 7 --jobs 5 --parallel 4 --out
+build/sizing/study100 --write sizes/pump.toml`` of 2026-12-22, 100 trials with four at a time. Because trials ran in
+parallel, the sampler saw them in the order they finished, so a rerun with the same seed may differ. Its summary is
+committed as ``doc/runs/study100_trials.csv`` and ``doc/runs/study100_best.json``, both written by that command.
+
+No trial was feasible. Of the 98 trials that ran, 74 started at tt and at all three cold corners, each within
+3.62 ms. None of those 74 reached 0.5 V open loop at ff_hot (0.436 V at best, trial 89), and 65 of them stalled
+there. The trials that did reach 0.5 V at ff_hot, up to 0.623 V, stalled at a cold corner. Two trials (81 and 86) failed at
+ff_hot because the comparator first stopped within the last instant of the run, which left the bench no window to
+average over. They were scored as failures, not dropped. The study wrote the trial that misses least, trial 96, to
+``sizes/pump.toml``, and its first line says so. This is the first recorded attempt at the ff_hot rows.
+
+.. list-table:: Chosen point, trial 96
+   :header-rows: 1
+
+   * - size
+     - value
+   * - branches
+     - 4
+   * - nfet switch
+     - 349 fingers of 50 um (17,450 um), L = 0.5 um
+   * - pfet switch
+     - 77 fingers of 50 um (3,850 um), L = 0.35 um
+   * - flying capacitor
+     - 29 units (580 pF) on each node, 27.8 nF in all
+   * - start-up diode
+     - 15 fingers of 50 um, L = 0.5 um
+   * - output capacitor
+     - 183 MIM units (3.66 nF) over 997 pfet fingers of 50 x 2 um
+   * - MIM area
+     - 8.79 mm2
+
+.. list-table:: Trial 96 at the five corners
+   :header-rows: 1
+
+   * - corner
+     - start-up (ms)
+     - VOUT min to max (V)
+     - ripple (mV)
+     - open-loop VOUT (V)
+     - efficiency (%)
+     - ceiling VOUT / (4 VIN) (%)
+   * - tt
+     - 0.16
+     - 0.488 to 0.525
+     - 36.2
+     - 0.917
+     - 17.9
+     - 42.2
+   * - fs_cold
+     - 0.92
+     - 0.460 to 0.513
+     - 53.2
+     - 0.933
+     - 8.1
+     - 40.5
+   * - ss_cold
+     - 0.46
+     - 0.490 to 0.515
+     - 25.8
+     - 0.971
+     - 28.3
+     - 41.9
+   * - sf_cold
+     - 1.20
+     - 0.490 to 0.521
+     - 31.7
+     - 0.782
+     - 33.1
+     - 42.1
+   * - ff_hot
+     - 0.66
+     - 0.401 to 0.481
+     - 80.2 (over 80)
+     - 0.426 (under 0.5)
+     - 6.1
+     - 36.8
+
+At ff_hot the point regulates inside 0.4 to 0.6 V, but with 80.2 mV of ripple against the 80 mV row, and its
+open-loop VOUT of 0.426 V leaves none of the margin that the study asks for. The efficiency ceiling takes the middle
+of the regulated window. The input power includes the plate drives' charge at VIN, so the efficiency falls where
+the pfets leak, at ff_hot, and where the comparator cycles fastest, at fs_cold. No point reaches the 43 % stretch
+row, whose ceiling at 0.5 V is 41.7 %.
+
+pfet width against the two binding corners
+------------------------------------------
+
+The pfet switches set the conflict between sf_cold and ff_hot (design review finding 4). The sweep below holds the
+largest nfet and flying capacitor of the search space (400 fingers of 50 um at L = 0.5 um, 30 units on each node,
+3 branches, ``nukta_pump/sizing/points/pfet_sweep.toml``) and moves the pfet width at L = 0.35 um. It is the run
+``python -m nukta_pump.sizing.sweep --base nukta_pump/sizing/points/pfet_sweep.toml --size pfet_fingers --values 80
+100 120 140 160 --corners sf_cold ff_hot`` of 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pfet width (um)
+     - sf_cold open-loop VOUT (V)
+     - sf_cold start-up (ms)
+     - ff_hot open-loop VOUT (V)
+     - ff_hot start-up (ms)
+   * - 4,000
+     - 0.363
+     - stalls at 0.36 V
+     - 0.404
+     - stalls at 0.40 V
+   * - 5,000
+     - 0.523
+     - 3.10
+     - 0.364
+     - stalls at 0.36 V
+   * - 6,000
+     - 0.630
+     - 2.12
+     - 0.324
+     - stalls at 0.32 V
+   * - 7,000
+     - 0.703
+     - 1.66
+     - 0.269
+     - stalls at 0.27 V
+   * - 8,000
+     - 0.753
+     - 1.42
+     - 0.193
+     - stalls at 0.19 V
+
+sf_cold needs about 5,000 um of pfet to carry 5 uA at the stage swing of 0.3 V, while every micron of it leaks at
+ff_hot with its gate at its source, and the leakage drags ff_hot below 0.4 V. Both corners reach 0.38 V at best,
+near 4,500 um. The cross-coupled pfet sees a gate swing of VIN only, which fixes both its on-current at sf_cold and
+its off-current at ff_hot. The remedy that the architecture names is a larger pfet gate swing from the boosted
+driver, below the flying node when on and above the stage output when off.
