@@ -28,7 +28,9 @@ First review
      - C_OUT is sized from the largest packet at ff_hot with high capacitance plus the restart droop, and the
        gate restarts the phases as soon as PUMP_OFF falls. Ripple at every corner is a constraint of the sizing
        study.
-     - Core and sizing study (issue 4), ripple row of ``signoff/pump.toml``. Not built yet.
+     - The sizing study of record (``doc/sizing.rst``) holds ripple within 80 mV at every corner as a condition,
+       with the packet at ff_hot. The chosen point, 3.66 nF of MIM over 997 pfet fingers, met it at four corners
+       and missed at ff_hot by 0.2 mV (80.2 mV). The pump's ripple row of ``signoff/pump.toml`` is not built yet.
    * - 2
      - Static logic at 0.3 V fails at fs_cold and is too slow at ss_cold.
      - The pfet's off-current at fs_cold is 73 times the nfet's on-current, while two static stages take 16 us at
@@ -44,7 +46,9 @@ First review
      - high
      - A gate-tied diode from the second stage's output to VOUT starts the last stage. The sizing study counts a
        stall as a failure and reruns the chosen point at plus and minus 30 % pfet width and 20 % C_OUT.
-     - Core and sizing study (issue 4). Not built yet.
+     - The sizing study of record counts a stall as a miss at every corner, and 74 of its 98 trials that ran
+       started at tt and all three cold corners. The neighbourhood of the chosen point (``doc/sizing.rst``) reruns
+       it at plus and minus 30 % pfet width and 20 % C_OUT.
    * - 4
      - pfet width trades the cold corners against ff_hot.
      - At 5 uA open loop, 2,000 um of pfet per branch gave 0.43 V at ff_hot and 0.06 V at sf_cold. The weakest pfet
@@ -52,7 +56,10 @@ First review
      - high
      - sf_cold is in the corner set, every sizing trial runs all five corners, and a trial needs at least 0.5 V
        open loop at 5 uA at every corner.
-     - Sizing study (issue 4). Not built yet.
+     - The sizing study of record and the pfet width sweep (``doc/sizing.rst``). No width serves both corners
+       with the pfet gate swinging VIN: 5,000 um starts sf_cold (0.523 V open loop) and leaves ff_hot at
+       0.364 V, and no trial of the study reached 0.5 V open loop at ff_hot while starting cold. Open: the larger
+       pfet gate swing from the boosted driver is the next attempt.
    * - 5
      - A gap between the two plate phases reverses the pump.
      - At fs_cold, 1 us with both phases low let the stage pfets discharge the flying capacitors, and the open-loop

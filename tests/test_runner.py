@@ -54,3 +54,12 @@ def test_open_loop_output_against_the_slow_switching_resistance(tmp_path):
     figures = run(netlist, BENCH, corners()["tt"], tmp_path, FIGURES)
     assert figures["vopen_v"] == pytest.approx(1.1, abs=0.02)
     assert figures["stalled"] == 0
+
+
+def test_a_parameter_overrides_the_bench_default(tmp_path):
+    bench = tmp_path / "param.sp"
+    bench.write_text("param bench\n.param gap=0\nV1 a 0 {gap}\nR1 a 0 1k\n.control\nop\nlet gap_v = v(a)\n"
+                     "print gap_v\n.endc\n.end\n")
+    assert run("* nothing\n", bench, corners()["tt"], tmp_path / "default", ["gap_v"])["gap_v"] == 0
+    moved = run("* nothing\n", bench, corners()["tt"], tmp_path / "moved", ["gap_v"], {"gap": "1u"})
+    assert moved["gap_v"] == pytest.approx(1e-6)

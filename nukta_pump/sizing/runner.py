@@ -71,8 +71,12 @@ def run(netlist, bench, corner, folder, expected, params=None, ngspice="ngspice"
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     title, *body = Path(bench).read_text().splitlines()
+
+    # overrides go after the bench's own .param lines, because the last definition of a parameter wins
     extra = [f".param {name}={value}" for name, value in (params or {}).items()]
-    deck = "\n".join([title, *header(corner), *extra, ".include netlist.spice", *body]) + "\n"
+    at = next((i for i, line in enumerate(body) if line.strip().lower().startswith((".control", ".end"))), len(body))
+    body = body[:at] + extra + body[at:]
+    deck = "\n".join([title, *header(corner), ".include netlist.spice", *body]) + "\n"
     (folder / "netlist.spice").write_text(netlist)
     (folder / "run.sp").write_text(deck)
     # this ngspice is built with OpenMP and takes two threads unless told here
