@@ -116,7 +116,7 @@ def test_plate_load_from_the_sizes_file():
     flying = sizes["core"]["flying"]
     expected = sizes["core"]["branches"] * 3 * flying["units"] * flying["unit"] ** 2 * 2e-15
     assert driver.plate_load(sizes) == pytest.approx(expected)
-    sizes["core"]["branches"] = 6
+    sizes["core"]["branches"] *= 2
     assert driver.plate_load(sizes) == pytest.approx(2 * expected)
 
 
