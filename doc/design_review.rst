@@ -67,7 +67,9 @@ First review
      - high
      - The plates switch complementary with no intended gap. Break-before-make is kept inside each driver's output
        inverter, where a floating plate does no harm.
-     - Core with a 1 us gap at fs_cold (issue 4) and the driver's gap rows (issue 5). Not built yet.
+     - The chosen core with a 1 us gap (``doc/sizing.rst``): open-loop VOUT at fs_cold fell from 0.933 to
+       0.501 V and ripple rose to 113 mV, and ff_hot stalled at 0.25 V. The driver's gap rows (issue 5) are not
+       built yet.
    * - 6
      - Extraction of the pump would not fit in CI.
      - 6 to 11 nF in 30 x 30 um MIM units is 4,800 to 7,500 units, 37 to 88 minutes for one Magic extraction.
@@ -85,7 +87,9 @@ First review
      - high
      - The fault halves the third-stage cell that all branches share, in layout and schematic. If no row fails at
        the chosen sizes, the fault stays a listed miss and the pump is not trimmed to catch it.
-     - Faulted core at every corner (issue 4), fault ``half_flying_cap`` of ``signoff/pump.toml``. Not built yet.
+     - The chosen core with the third-stage cell at 14 units instead of 29, at every corner (``doc/sizing.rst``):
+       start-up at sf_cold took 5.28 ms and ripple at fs_cold reached 93.6 mV, both rows that the chosen point
+       meets. The fault ``half_flying_cap`` of ``signoff/pump.toml`` follows with the pump.
    * - 8
      - 30 to 40 pF boost capacitors switch 5.5 nF too slowly.
      - A 40 pF boost switched 5.5 nF in 1.6 to 1.9 us at fs_cold, and a wider output nfet was slower because its

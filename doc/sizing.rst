@@ -168,6 +168,68 @@ of the regulated window. The input power includes the plate drives' charge at VI
 the pfets leak, at ff_hot, and where the comparator cycles fastest, at fs_cold. No point reaches the 43 % stretch
 row, whose ceiling at 0.5 V is 41.7 %.
 
+Neighbourhood, halved capacitor and plate gap
+---------------------------------------------
+
+The chosen point was rerun by ``python -m nukta_pump.sizing.study --out build/sizing/followup --neighbourhood
+sizes/pump.toml --fault-half-third sizes/pump.toml`` and, for the gap, by ``python -m nukta_pump.sizing.study --out
+build/sizing/followup_gap --gap-us 1``, both on 2026-12-22. Their summaries are committed as
+``doc/runs/followup_neighbourhood.csv``, ``doc/runs/followup_fault.csv`` and ``doc/runs/followup_gap.csv``.
+
+.. list-table:: Neighbourhood: start-up (ms), open-loop VOUT (V) and ripple (mV)
+   :header-rows: 1
+
+   * - point
+     - tt
+     - fs_cold
+     - ss_cold
+     - sf_cold
+     - ff_hot
+   * - chosen
+     - 0.16, 0.917, 36.2
+     - 0.92, 0.933, 53.2
+     - 0.46, 0.970, 25.8
+     - 1.20, 0.781, 31.7
+     - 0.66, 0.426, 80.2
+   * - pfet + 30 %
+     - 0.16, 0.902, 31.2
+     - 0.84, 0.939, 73.4
+     - 0.46, 0.973, 25.1
+     - 0.88, 0.860, 34.6
+     - stalls at 0.38 V, 0.387
+   * - pfet - 30 %
+     - 0.14, 0.933, 25.8
+     - 0.98, 0.929, 32.9
+     - 0.48, 0.963, 28.4
+     - 2.26, 0.594, 26.2
+     - 0.40, 0.465, 81.4
+   * - C_OUT + 20 %
+     - 0.18, 0.916, 25.2
+     - 1.24, 0.909, 29.2
+     - 0.52, 0.970, 27.3
+     - 1.32, 0.774, 26.3
+     - 0.72, 0.425, 72.9
+   * - C_OUT - 20 %
+     - 0.14, 0.919, 31.9
+     - 0.62, 0.946, 40.1
+     - 0.40, 0.971, 28.9
+     - 1.08, 0.787, 34.9
+     - 0.60, 0.428, 89.1
+
+Every neighbour starts at tt and the three cold corners within 2.3 ms. Wider pfets stall ff_hot, as the sweep
+above predicts, and narrower ones lift it to 0.465 V open loop while sf_cold falls to 0.594 V. More output
+capacitance brings the ff_hot ripple under 80 mV (72.9 mV) but leaves its open-loop VOUT at 0.425 V.
+
+The faulted copy halves the flying capacitors of the third-stage cell that every branch shares, from 29 to 14
+units (design review finding 7). It misses rows that the chosen point meets: start-up at sf_cold takes 5.28 ms,
+over the 5 ms row, and the ripple at fs_cold reaches 93.6 mV, over 80 mV. At ff_hot it stalls at 0.33 V. The
+fault is therefore caught by the start-up and ripple rows at the chosen sizes.
+
+With both plates low for 1 us around every edge (design review finding 5), the chosen point's open-loop VOUT at
+fs_cold falls from 0.933 to 0.501 V, its ripple rises from 53.2 to 113.3 mV and its start-up from 0.92 to 2.14 ms.
+At ff_hot it stalls at 0.25 V. The plates must therefore switch with no intended gap, and the driver's
+break-before-make must stay inside each output inverter.
+
 pfet width against the two binding corners
 ------------------------------------------
 
