@@ -11,20 +11,23 @@ count is given. The limit for a whole CI run is 60 minutes.
      - time
      - run
    * - system packages and tool check
-     - 1 s
-     - ``.ci/run`` on a clean clone with an empty HOME, 2026-12-22, 48 s in all
-   * - ``make test``, with the venv install (102 tests)
-     - 18 s
+     - under 1 s
+     - ``.ci/run`` on a clean clone with an empty HOME, 2026-12-22 at 00:20, 133 s in all
+   * - ``make test``, with the venv install (179 tests)
+     - 52 s
      - the same
    * - ``make all`` and ``make rules``
-     - 4 s
+     - 3 s
      - the same
    * - ``signoff run signoff/primitives.toml``
-     - 25 s (DRC 20 s, faults 5 s)
+     - 32 s (DRC 24 s, faults 7 s)
+     - the same
+   * - ``make study-ci``, three trials at five corners
+     - 44 s
      - the same
    * - ``make mim-check``
-     - 3 s
-     - ``make mim-check``, 2026-12-22
+     - 2 s
+     - the same
 
 Extraction of one MIM array, for planning the pump's floorplan:
 
