@@ -1,8 +1,8 @@
 Design review
 =============
 
-The first architecture was reviewed before any design work, and the plan was read again later for a second set of
-cases. Each row gives the failing case, its severity, the fix that the design carries and the test or run that
+The findings come from two readings of the plan, the first before any design work and the second with a later
+set of cases. Each row gives the failing case, its severity, the fix that the design carries and the test or run that
 covers it. A row whose block is not built yet names the block and the run that will cover it, and its case stands
 in ``signoff/pending`` until then.
 

@@ -47,7 +47,7 @@ ideal drives would count as drawn charge.
 
 The open-loop figure was compared with the slow-switching output resistance N / (2 k f C). A stand-in core of
 ideal switches and capacitors (``tests/cases/ideal_core.spice``, 3 branches of 1 nF per capacitor) gives
-R = 3 / (2 x 3 x 25 kHz x 1 nF) = 20 kohm and so 1.2 V - 5 uA x 20 kohm = 1.100 V by hand. The bench gave
+R = 3 / (2 x 3 x 25 kHz x 1 nF) = 20 kohm and so 1.2 V - 5 uA x 20 kohm = 1.100 V from the formula. The bench gave
 1.106 V (``tests/test_runner.py``, which holds it to 20 mV).
 
 Study
