@@ -152,5 +152,7 @@ written. None of the blocks they concern is built yet, so each sets a rule for t
      - Trips of 0.47 and 0.53 V pass both mismatch rows. With 8 nF out and a 350 pC packet the ripple reaches
        94 mV. Even 40 mV of hysteresis gives 40 + 44 + 3 = 87 mV at 8 nF.
      - The hysteresis is measured in every mismatch sample and held to 40 mV. C_OUT covers 40 mV of hysteresis
-       plus the largest packet and the restart droop: (350 pC + 5 uA x 5 us) / 40 mV = 9.4 nF at least.
+       plus the largest packet and the restart droop: (350 pC + 5 uA x 5 us) / 40 mV = 9.4 nF at least. The
+       sizing study ran with a 20 mV bench hysteresis, and its chosen output capacitor, 3.66 nF of MIM over
+       99,700 um2 of pfet gate (about 0.8 nF at 8 fF/um2), is short of this.
      - ``monitor:spec:hysteresis_mismatch``
