@@ -54,8 +54,8 @@ Study
 -----
 
 Each trial writes a netlist from the generators and runs the bench at all five corners in parallel, each run in its
-own folder on one thread. The sampler is Optuna's TPE with a fixed seed and a fixed trial count, one trial after
-another. The objective is the longest start-up time over the corners. A trial is feasible only if at every corner
+own folder on one thread. The sampler is Optuna's TPE with a fixed seed and a fixed trial count. Trials run one
+after another unless ``--parallel`` asks for more at once. The objective is the longest start-up time over the corners. A trial is feasible only if at every corner
 it does not stall, its open-loop VOUT at 5 uA is at least 0.5 V, VOUT stays within 0.4 to 0.6 V and the ripple
 within 80 mV over the regulated window, and the MIM area stays within 10 mm2. An infeasible trial scores 100 plus
 the sum of its normalised misses, and a trial whose runs fail scores 1000, so that none is dropped.
