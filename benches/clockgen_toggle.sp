@@ -1,5 +1,5 @@
 clockgen at 50 kHz: phase period, swing, break-before-make and supply power
-.param tclk=20u cload=5f
+.param tclk=20u cwire=5f
 
 Xdut clk_ext pump_off ckp ckn ckbp ckbn vinc 0 clockgen
 
@@ -8,18 +8,23 @@ Vinc vinc 0 pwl(0 0 1u 0 2u {vdd})
 Vclk clk_ext 0 pulse(0 {vdd} 10u 20n 20n {tclk / 2 - 20n} {tclk})
 Voff pump_off 0 0
 
-* inputs of the driver
-Cckp ckp 0 {cload}
-Cckn ckn 0 {cload}
-Cckbp ckbp 0 {cload}
-Cckbn ckbn 0 {cload}
+* the driver's first gates on a supply of their own, so that I(VINC) is the clock path's, and wiring
+Vload vload 0 {vdd}
+Xckp ckp ckp_load vload 0 gtb_inv
+Xckn ckn ckn_load vload 0 gtb_inv
+Xckbp ckbp ckbp_load vload 0 gtb_inv
+Xckbn ckbn ckbn_load vload 0 gtb_inv
+Cckp ckp 0 {cwire}
+Cckn ckn 0 {cwire}
+Cckbp ckbp 0 {cwire}
+Cckbn ckbn 0 {cwire}
 
 .control
 set noaskquit
 tran 10n 410u 0 10n uic
 
 let half = vecmax(v(vinc)) / 2
-let t_from = 20u
+let t_from = 60u
 let t_to = 400u
 let n = length(time)
 let window = (time gt t_from) and (time lt t_to)
@@ -39,12 +44,18 @@ foreach out ckp ckn ckbp ckbn
   end
 end
 
-* one CKN transition per rising CLK_EXT edge
-let above = v(clk_ext) gt half
-let clk_edges = mean(inside and above[1,n-1] and not above[0,n-2]) * (n - 1)
+* one CKN transition per rising CLK_EXT edge; the clock edges are counted in a window moved back by the delay
+* from a clock edge to the CKN edge it causes, which reaches several microseconds in the cold
 let above = v(ckn) gt half
 let ckn_edges = mean(inside and (above[1,n-1] ne above[0,n-2])) * (n - 1)
 let ckn_rises = mean(inside and above[1,n-1] and not above[0,n-2]) * (n - 1)
+meas tran t_ckn when v(ckn)=$&half cross=1 td=$&t_from
+let above = v(clk_ext) gt half
+let clk_rises = above[1,n-1] and not above[0,n-2]
+let t_cause = vecmax(clk_rises * (time[1,n-1] lt t_ckn) * time[1,n-1])
+let delay = t_ckn - t_cause
+let moved = (time[1,n-1] gt t_from - delay) and (time[1,n-1] lt t_to - delay)
+let clk_edges = mean(moved and clk_rises) * (n - 1)
 
 * period from successive CKN rises
 meas tran t_first when v(ckn)=$&half rise=1 td=$&t_from

@@ -1,19 +1,8 @@
-"""Clock path: divide-by-two, the PUMP_OFF gate and the break-before-make generator, all from VINC.
+"""Clock path of the pump: divide-by-two, the PUMP_OFF gate and the break-before-make generator, all on VINC.
 
 Every logic device has its bulk tied to its own gate, each nfet in its own isolated p-well and each pfet in its own
-n-well. The one exception is the inverter that receives PUMP_OFF, whose bulks sit on the rails, because the 0.5 V
+n-well. The two devices driven by PUMP_OFF are the one exception. Their bulks sit on the rails, because the 0.5 V
 from the VSENSE domain would forward-bias a gate-tied p-well.
-
-The gate holds the divider preset (Q high) while PUMP_OFF is high and forces PHI high through the NAND that joins
-Q and the inverted PUMP_OFF. When PUMP_OFF falls, PHI falls at once because Q is already high, and that is the
-release packet. The preset itself is released only while CLK_EXT is high. A release in the high half of CLK_EXT
-lets the divider go at once, and its next rising edge is 10 to 20 us away. A release in the low half keeps the
-preset through the coming rising edge, which is then skipped, so the first divider edge after a release is never
-less than 10 us away. The hold latch reads a copy of the clock two inverters later than the one the flip-flop
-sees, so the preset is still on when the flip-flop's input latch takes a skipped edge.
-
-PHI and its complement drive two break-before-make cells, one for each output inverter of the driver. Each cell
-turns its conducting device off, and only the feedback from that control lets the other device turn on.
 """
 
 from ..primitives.mosfet import check
@@ -21,24 +10,43 @@ from ..tech import DEVICES
 
 NFET, PFET = DEVICES["nfet"]["model"], DEVICES["pfet"]["model"]
 
-# W and L in um of each device of a cell; the nol cells are those of the non-overlap generator
+# W and L in um and the finger count of the nfet and the pfet of each cell; pfets use 2 um fingers, where the
+# model gives them the most current at sf_cold per nA of leakage at ff_hot
 SIZES = {
-    "inverter": {"nfet": (3.0, 0.5), "pfet": (2.0, 0.5)},
-    "nand2": {"nfet": (6.0, 0.5), "pfet": (2.0, 0.5)},
-    "nand3": {"nfet": (9.0, 0.5), "pfet": (2.0, 0.5)},
-    "nol_inverter": {"nfet": (3.0, 0.5), "pfet": (2.0, 0.5)},
-    "nol_nand2": {"nfet": (6.0, 0.5), "pfet": (2.0, 0.5)},
-    "plain": {"nfet": (1.0, 0.5), "pfet": (1.0, 0.5)},
+    "inverter": {"nfet": (4.0, 0.5, 1), "pfet": (2.0, 0.5, 1)},
+    "nand2": {"nfet": (8.0, 0.5, 1), "pfet": (2.0, 0.5, 1)},
+    "nand3": {"nfet": (12.0, 0.5, 1), "pfet": (2.0, 0.5, 1)},
+    # without forward bias a pfet finger carries 0.16 nA at sf_cold, so RUN needs forty of them
+    "plain": {"nfet": (4.0, 0.5, 1), "pfet": (2.0, 0.5, 40)},
+    "phase_nand2": {"nfet": (18.0, 0.5, 1), "pfet": (2.0, 0.5, 2)},
+    "phase_inverter": {"nfet": (9.0, 0.5, 1), "pfet": (2.0, 0.5, 3)},
+    "pfet_nand2": {"nfet": (24.0, 0.5, 1), "pfet": (2.0, 0.5, 1)},
+    "nfet_nand2": {"nfet": (14.0, 0.5, 1), "pfet": (2.0, 0.5, 1)},
+    "nfet_inverter": {"nfet": (8.0, 0.5, 1), "pfet": (2.0, 0.5, 2)},
+    "feedback_inverter": {"nfet": (4.0, 0.5, 1), "pfet": (2.0, 0.5, 1)},
+}
+
+# subcircuit and input count of each sized cell
+CELLS = {
+    "inverter": ("gtb_inv", 1),
+    "nand2": ("gtb_nand2", 2),
+    "nand3": ("gtb_nand3", 3),
+    "phase_nand2": ("gtb_phase_nand2", 2),
+    "phase_inverter": ("gtb_phase_inv", 1),
+    "pfet_nand2": ("gtb_pfet_nand2", 2),
+    "nfet_nand2": ("gtb_nfet_nand2", 2),
+    "nfet_inverter": ("gtb_nfet_inv", 1),
+    "feedback_inverter": ("gtb_feedback_inv", 1),
 }
 
 PORTS = ["CLK_EXT", "PUMP_OFF", "CKP", "CKN", "CKBP", "CKBN", "VINC", "VSS"]
 
 
 def device(name, kind, drain, gate, source, bulk, size):
-    w, l = size
-    check(kind, w, l, 1)
+    w, l, fingers = size
+    check(kind, w, l, fingers)
     model = NFET if kind == "nfet" else PFET
-    return f"X{name} {drain} {gate} {source} {bulk} {model} W={w:g} L={l:g}"
+    return f"X{name} {drain} {gate} {source} {bulk} {model} W={w:g} L={l:g} m={fingers}"
 
 
 def inverter_spice(name, size):
@@ -61,20 +69,24 @@ def nand_spice(name, inputs, size):
     return "\n".join(lines)
 
 
-def plain_inverter_spice(size):
-    return "\n".join([".subckt plain_inv A Y VINC VSS",
-                      device("N", "nfet", "Y", "A", "VSS", "VSS", size["nfet"]),
-                      device("P", "pfet", "Y", "A", "VINC", "VINC", size["pfet"]),
-                      ".ends plain_inv", ""])
+def stop_nand_spice(plain, other):
+    """NAND of PUMP_OFF (A, rail bulks, at the ground end of the stack) and a logic signal (B, gate-tied bulks)."""
+    return "\n".join([".subckt stop_nand2 A B Y VINC VSS",
+                      device("NA", "nfet", "s1", "A", "VSS", "VSS", plain["nfet"]),
+                      device("NB", "nfet", "Y", "B", "s1", "B", other["nfet"]),
+                      device("PA", "pfet", "Y", "A", "VINC", "VINC", plain["pfet"]),
+                      device("PB", "pfet", "Y", "B", "VINC", "B", other["pfet"]),
+                      ".ends stop_nand2", ""])
 
 
 def cells_spice(sizes=SIZES):
-    return "\n".join([inverter_spice("gtb_inv", sizes["inverter"]),
-                      nand_spice("gtb_nand2", 2, sizes["nand2"]),
-                      nand_spice("gtb_nand3", 3, sizes["nand3"]),
-                      inverter_spice("nol_inv", sizes["nol_inverter"]),
-                      nand_spice("nol_nand2", 2, sizes["nol_nand2"]),
-                      plain_inverter_spice(sizes["plain"])])
+    texts = [stop_nand_spice(sizes["plain"], sizes["nand2"])]
+    for cell, (name, inputs) in CELLS.items():
+        if inputs == 1:
+            texts.append(inverter_spice(name, sizes[cell]))
+        else:
+            texts.append(nand_spice(name, inputs, sizes[cell]))
+    return "\n".join(texts)
 
 
 def divider_spice():
@@ -95,30 +107,50 @@ def divider_spice():
 
 
 def gate_spice():
-    """Holds PHI high while PUMP_OFF is high, and holds the divider preset until CLK_EXT is high."""
-    return "\n".join([
-        ".subckt clock_gate PUMP_OFF CLKB_LATE Q PRE_N PHI PHIB VINC VSS",
-        "XOFF PUMP_OFF RUN VINC VSS plain_inv",
+    """PHI from the divider's Q, held high while PUMP_OFF is high, and the divider's preset.
 
-        # hold latch, set by PUMP_OFF and cleared by the first clock high after it falls
+    PHI is the NAND of Q and RUN, and RUN the NAND of PUMP_OFF and STOPPABLE. STOPPABLE is high while PHI is high,
+    and while PHI is low once plate CK's feedback (CKNB) has fallen, so PUMP_OFF stops the phases at once unless
+    the CK cell is still in a transition, and then as soon as it has finished it. Forcing PHI high in the middle
+    of that transition would let CKP fall on a stale CKNB while CKN is still high. The hold latch then presets the
+    divider (Q high) behind PHI, which RUN already holds high.
+
+    When PUMP_OFF falls, RUN rises and PHI falls at once, since Q is already high, and that edge is the release
+    packet. The hold latch keeps the preset until CLK_EXT is high. A release in the high half of CLK_EXT frees the
+    divider at once, and its next rising edge is 10 to 20 us away. A release in the low half keeps the preset
+    through the coming rising edge, so that edge is skipped and the next one is 20 to 30 us away. The latch reads
+    CLKB_LATE, one inverter behind the flip-flop's clock, and the preset ends three gates later still, so it holds
+    while the input latch takes a skipped edge.
+    """
+    return "\n".join([
+        ".subckt clock_gate PUMP_OFF CLKB_LATE Q CKNB PRE_N PHI PHIB VINC VSS",
+        "XSTOPPABLE PHIB CKNB STOPPABLE VINC VSS gtb_nand2",
+        "XSTOP PUMP_OFF STOPPABLE RUN VINC VSS stop_nand2",
+
+        # hold latch, set by RUN and cleared by the first clock high after RUN rises
         "XWAIT HOLD CLKB_LATE WAIT VINC VSS gtb_nand2",
         "XHOLD RUN WAIT HOLD VINC VSS gtb_nand2",
         "XPRE HOLD PRE_N VINC VSS gtb_inv",
 
         # phase
-        "XPHI Q RUN PHI VINC VSS gtb_nand2",
-        "XPHIB PHI PHIB VINC VSS gtb_inv",
+        "XPHI Q RUN PHI VINC VSS gtb_phase_nand2",
+        "XPHIB PHI PHIB VINC VSS gtb_phase_inv",
         ".ends clock_gate", ""])
 
 
 def nonoverlap_spice():
-    """Two break-before-make cells; CK follows PHI and CKB follows PHIB."""
-    lines = [".subckt nonoverlap PHI PHIB CKP CKN CKBP CKBN VINC VSS"]
+    """Two break-before-make cells, CK following PHI and CKB following PHIB.
+
+    In each cell the phase turns the conducting device off, and the other device turns on only after the
+    feedback from the first device's control has crossed, through the second NAND or through the feedback
+    inverter.
+    """
+    lines = [".subckt nonoverlap PHI PHIB CKP CKN CKBP CKBN CKNB VINC VSS"]
     for plate, high, low in (("CK", "PHI", "PHIB"), ("CKB", "PHIB", "PHI")):
-        lines += [f"X{plate}P {high} {plate}NB {plate}P VINC VSS nol_nand2",
-                  f"X{plate}M {low} {plate}P {plate}M VINC VSS nol_nand2",
-                  f"X{plate}N {plate}M {plate}N VINC VSS nol_inv",
-                  f"X{plate}NB {plate}N {plate}NB VINC VSS nol_inv"]
+        lines += [f"X{plate}P {plate}NB {high} {plate}P VINC VSS gtb_pfet_nand2",
+                  f"X{plate}M {plate}P {low} {plate}M VINC VSS gtb_nfet_nand2",
+                  f"X{plate}N {plate}M {plate}N VINC VSS gtb_nfet_inv",
+                  f"X{plate}NB {plate}N {plate}NB VINC VSS gtb_feedback_inv"]
     lines += [".ends nonoverlap", ""]
     return "\n".join(lines)
 
@@ -133,11 +165,63 @@ def clockgen_spice():
         "XLATE CLK CLKB_LATE VINC VSS gtb_inv",
 
         "XDIV CLK PRE_N Q VINC VSS clock_divider",
-        "XGATE PUMP_OFF CLKB_LATE Q PRE_N PHI PHIB VINC VSS clock_gate",
-        "XNOL PHI PHIB CKP CKN CKBP CKBN VINC VSS nonoverlap",
+        "XGATE PUMP_OFF CLKB_LATE Q CKNB PRE_N PHI PHIB VINC VSS clock_gate",
+        "XNOL PHI PHIB CKP CKN CKBP CKBN CKNB VINC VSS nonoverlap",
         ".ends clockgen", ""])
 
 
 def netlist(sizes=SIZES):
     """The clockgen subcircuit and every cell it uses, in order of use."""
     return "\n".join([cells_spice(sizes), divider_spice(), gate_spice(), nonoverlap_spice(), clockgen_spice()])
+
+
+# limits on the figures of benches/clockgen_toggle.sp and benches/clockgen_gate.sp
+PERIOD_US = 40.0
+PERIOD_TOLERANCE = 0.01
+SWING_PCT = 10.0
+FLOAT_US = 1.0
+FLOAT_CORNERS = ("fs_cold", "ff_hot")
+POWER_NW = 200.0
+STOP_US = 20.0
+RESTART_US = 2.0
+QUIET_US = 10.0
+
+TOGGLE_FIGURES = ["period_us", "period_min_us", "period_max_us", "swing_low_pct", "swing_high_pct", "clk_edges",
+                  "ckn_edges", "gap_ck_rise_us", "gap_ck_fall_us", "gap_ckb_rise_us", "gap_ckb_fall_us", "float_us",
+                  "both_low_us", "both_high_us", "p_nw"]
+GATE_FIGURES = ["stop_us", "held_wrong", "restart_us", "switched_us", "release_edges_min",
+                "release_edges_max", "next_us", "gap_min_us"]
+
+
+def toggle_misses(figures, corner):
+    """The limits that the toggle bench's figures miss at `corner`, as text; none for a pass."""
+    low, high = PERIOD_US * (1 - PERIOD_TOLERANCE), PERIOD_US * (1 + PERIOD_TOLERANCE)
+    checks = [
+        (low <= figures["period_min_us"] and figures["period_max_us"] <= high,
+         f"period {figures['period_min_us']:.3f} to {figures['period_max_us']:.3f} us is outside {low:g} to {high:g} us"),
+        (figures["swing_low_pct"] < SWING_PCT, f"an output stays above {SWING_PCT:g} % of VINC"),
+        (figures["swing_high_pct"] > 100 - SWING_PCT, f"an output stays below {100 - SWING_PCT:g} % of VINC"),
+        (figures["ckn_edges"] == figures["clk_edges"],
+         f"{figures['ckn_edges']:g} CKN edges for {figures['clk_edges']:g} rising CLK_EXT edges"),
+        (figures["p_nw"] <= POWER_NW, f"{figures['p_nw']:.1f} nW from VINC is over {POWER_NW:g} nW"),
+    ]
+    for name in ("gap_ck_rise_us", "gap_ck_fall_us", "gap_ckb_rise_us", "gap_ckb_fall_us"):
+        checks.append((figures[name] > 0, f"{name} is {figures[name]:.3f} us, so both devices conduct"))
+    if corner in FLOAT_CORNERS:
+        checks.append((figures["float_us"] < FLOAT_US, f"a plate floats for {figures['float_us']:.3f} us"))
+    return [text for passed, text in checks if not passed]
+
+
+def gate_misses(figures):
+    """The limits that the gate bench's figures miss, as text; none for a pass."""
+    checks = [
+        (figures["stop_us"] <= STOP_US, f"the phases run on for {figures['stop_us']:.2f} us after PUMP_OFF rises"),
+        (figures["held_wrong"] == 0, f"{figures['held_wrong']:g} releases from a wrong held state"),
+        (figures["restart_us"] <= RESTART_US, f"the first edge comes {figures['restart_us']:.2f} us after release"),
+        (figures["release_edges_min"] == figures["release_edges_max"] == 1,
+         f"{figures['release_edges_min']:g} to {figures['release_edges_max']:g} edges of an output in the first "
+         f"{QUIET_US:g} us after release"),
+        (figures["next_us"] >= QUIET_US, f"a second edge comes {figures['next_us']:.2f} us after release"),
+        (figures["gap_min_us"] > 0, f"the smallest gap is {figures['gap_min_us']:.3f} us"),
+    ]
+    return [text for passed, text in checks if not passed]
