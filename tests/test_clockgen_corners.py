@@ -13,9 +13,8 @@ GATE = ROOT / "benches" / "clockgen_gate.sp"
 CORNERS = runner.corners()
 SEEDS = range(1, 21)
 
-pytestmark = [pytest.mark.slow,
-              pytest.mark.skipif("CLOCKGEN_CORNERS" not in os.environ,
-                                 reason="about 25 minutes of ngspice; set CLOCKGEN_CORNERS=1 to run")]
+# about 25 minutes of ngspice, so the default selection leaves these out; pytest -m corners runs them
+pytestmark = [pytest.mark.slow, pytest.mark.corners]
 
 
 def run_mismatch(bench, corner, folder, expected, seed):

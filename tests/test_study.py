@@ -1,6 +1,5 @@
 import csv
 import json
-import shutil
 
 import pytest
 
@@ -158,8 +157,6 @@ def test_fault_halves_the_third_stage_only(tmp_path, monkeypatch):
 
 
 @pytest.mark.slow
-@pytest.mark.skipif(shutil.which("ngspice") is None or not runner.MODELS.is_dir(),
-                    reason="needs ngspice and the sky130 models")
 def test_one_real_trial(tmp_path):
     search, _ = study.study(1, 1, tmp_path / "real", jobs=5)
     trial = search.trials[0]
