@@ -18,11 +18,9 @@ pytestmark = [pytest.mark.slow, pytest.mark.corners]
 
 
 def run_mismatch(bench, corner, folder, expected, seed):
-    """runner.run with device mismatch on: the runner's header with its switch line set and the seed given."""
+    """runner.run with device mismatch on and the seed given."""
     folder.mkdir(parents=True, exist_ok=True)
-    header = runner.header(CORNERS[corner], seed)
-    assert ".param MC_MM_SWITCH=0" in header
-    header = [".param MC_MM_SWITCH=1" if line == ".param MC_MM_SWITCH=0" else line for line in header]
+    header = runner.header(CORNERS[corner], seed, mismatch=True)
     title, *body = bench.read_text().splitlines()
     (folder / "netlist.spice").write_text(clockgen.netlist())
     (folder / "run.sp").write_text("\n".join([title, *header, ".include netlist.spice", *body]) + "\n")

@@ -21,6 +21,8 @@ def test_header_follows_the_corner():
     lines = "\n".join(header(corners()["fs_cold"]))
     assert "parameters_fet_fs.spice" in lines and "res_high__cap_low.spice" in lines
     assert ".temp -20" in lines and ".param vdd=0.3" in lines
+    assert ".param MC_MM_SWITCH=0" in lines
+    assert ".param MC_MM_SWITCH=1" in "\n".join(header(corners()["tt"], 3, mismatch=True))
 
 
 def test_missing_ngspice_fails(tmp_path):

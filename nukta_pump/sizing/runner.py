@@ -26,8 +26,8 @@ def corners(limits=LIMITS):
         return {corner["name"]: corner for corner in tomllib.load(stream)["corner"]}
 
 
-def header(corner, seed=1):
-    """Model and corner lines for the kit's combined library, as signoff writes them."""
+def header(corner, seed=1, mismatch=False):
+    """Model and corner lines for the kit's combined library, as signoff writes them; device mismatch on if asked."""
     process, res, cap = corner["process"], corner.get("res"), corner.get("cap")
     files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{PASSIVES[res]}.spice",
              f"continuous/parameters_cap_{PASSIVES[cap]}.spice"]
@@ -36,7 +36,7 @@ def header(corner, seed=1):
               f"rescap/res_{RESCAP[res]}__cap_{RESCAP[cap]}.spice",
               f"rescap/res_{RESCAP[res]}__cap_{RESCAP[cap]}__lin.spice"]
     lines = [f"* run at {corner['name']}"]
-    lines += [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0),
+    lines += [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", int(mismatch)), ("MC_PR_SWITCH", 0),
                                                             ("corner_factor", 1), ("process_mc_factor", 1),
                                                             ("mismatch_factor", 1))]
     lines += [f".include {MODELS / name}" for name in files]
