@@ -56,6 +56,7 @@ let t_cause = vecmax(clk_rises * (time[1,n-1] lt t_ckn) * time[1,n-1])
 let delay = t_ckn - t_cause
 let moved = (time[1,n-1] gt t_from - delay) and (time[1,n-1] lt t_to - delay)
 let clk_edges = mean(moved and clk_rises) * (n - 1)
+let missed_edges = clk_edges - ckn_edges
 
 * period from successive CKN rises
 meas tran t_first when v(ckn)=$&half rise=1 td=$&t_from
@@ -148,7 +149,7 @@ end
 meas tran i_supply avg i(vinc) from=$&t_from to=$&t_to
 let p_nw = -i_supply * 2 * half * 1e9
 
-print period_us period_min_us period_max_us swing_low_pct swing_high_pct clk_edges ckn_edges
+print period_us period_min_us period_max_us swing_low_pct swing_high_pct clk_edges ckn_edges missed_edges
 print gap_ck_rise_us gap_ck_fall_us gap_ckb_rise_us gap_ckb_fall_us float_us both_low_us both_high_us p_nw
 .endc
 

@@ -63,6 +63,10 @@ if first_stop < t_end
     let t_from = first_stop
   end
 end
+* a first stop in the last 100 us leaves no window to average over, so the window is then the last 100 us
+if t_from > t_end - 100u
+  let t_from = t_end - 100u
+end
 let window = time gt t_from
 let vout_min_v = vecmin(v(vout) + (1 - window) * 10)
 let vout_max_v = vecmax(v(vout) * window)

@@ -1,5 +1,5 @@
 driver output inverters: current through both devices of a plate at once, against the load's charging current
-.param cload=2.7n gap=0.3u fclk=25k tr=20n cross_max=10
+.param cload=2.7n gap=0.3u fclk=25k tr=20n
 
 Xdut ckp ckn ckbp ckbn plate plateb vin 0 driver
 Vin vin 0 {vdd}
@@ -13,11 +13,10 @@ Vckbn ckbn 0 pulse({vdd} 0 5u {tr} {tr} {0.5 / fclk - tr} {1 / fclk})
 Cplate plate 0 {cload}
 Cplateb plateb 0 {cload}
 
-* the limit and the load as node voltages, so that the control block can read them
-Vcross cross 0 {cross_max}
+* the load as a node voltage, so that the control block can read it
 Vcload load 0 {cload}
 
-.save v(plate) v(plateb) v(cross) v(load)
+.save v(plate) v(plateb) v(load)
 .save @m.xdut.xmp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmn.msky130_fd_pr__nfet_01v8_lvt[id]
 .save @m.xdut.xmpb.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmnb.msky130_fd_pr__nfet_01v8_lvt[id]
 
@@ -43,7 +42,6 @@ let load_a = vecmax(abs(cl * deriv(v(plate))) * window)
 let load_b = vecmax(abs(cl * deriv(v(plateb))) * window)
 let i_load_ua = 1e6 * ((load_a lt load_b) * load_a + (load_a ge load_b) * load_b)
 let cross_pct = 100 * i_cross_ua / i_load_ua
-let cross_ok = cross_pct le vecmax(v(cross))
-print i_cross_ua i_load_ua cross_pct cross_ok
+print i_cross_ua i_load_ua cross_pct
 .endc
 .end

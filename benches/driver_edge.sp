@@ -1,5 +1,5 @@
 driver plate edges, boosted gate levels and settled plate levels
-.param cload=2.7n gap=0.3u fclk=25k tr=20n t_max=1u
+.param cload=2.7n gap=0.3u fclk=25k tr=20n
 
 Xdut ckp ckn ckbp ckbn plate plateb vin 0 driver
 Vin vin 0 {vdd}
@@ -13,9 +13,6 @@ Vckbn ckbn 0 pulse({vdd} 0 5u {tr} {tr} {0.5 / fclk - tr} {1 / fclk})
 Cplate plate 0 {cload}
 Cplateb plateb 0 {cload}
 
-* the limit as a node voltage, so that the control block can read it
-Vtmax tmax 0 {t_max}
-
 * both plates under half the supply at once, the gap that lets the core pump backwards
 Bboth both 0 v = (v(plate) < {vdd / 2}) * (v(plateb) < {vdd / 2})
 
@@ -25,7 +22,6 @@ tran 5n 125u 0 20n
 
 * third period only, from 85 us; a plate that never crosses leaves its measure undefined and the run fails
 let vdd = vecmax(v(vin))
-let t_limit_us = 1e6 * vecmax(v(tmax))
 let hi = 0.9 * vdd
 let lo = 0.1 * vdd
 meas tran fall_a trig v(plate) val=$&hi fall=1 td=85u targ v(plate) val=$&lo fall=1 td=85u
@@ -58,8 +54,9 @@ meas tran low_b find v(plateb) at=124.8u
 let plate_low_v = (low_a gt low_b) * low_a + (low_a le low_b) * low_b
 let plate_high_v = (high_a lt high_b) * high_a + (high_a ge high_b) * high_b
 
-let edge_ok = (t_rise_us le t_limit_us) * (t_fall_us le t_limit_us)
-let level_ok = (plate_low_v le 0.05 * vdd) * (plate_high_v ge 0.95 * vdd)
-print t_rise_us t_fall_us vgp_min_v vgn_max_v plate_low_v plate_high_v edge_ok level_ok t_delay_us t_both_low_us
+let plate_low_pct = 100 * plate_low_v / vdd
+let plate_high_pct = 100 * plate_high_v / vdd
+print t_rise_us t_fall_us vgp_min_v vgn_max_v plate_low_v plate_high_v plate_low_pct plate_high_pct
+print t_delay_us t_both_low_us
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Writes the GDS and the schematic netlist of every library cell into build/."""
+"""Writes the GDS and the schematic netlist of every library cell, and the netlist of every block, into build/."""
 
 import argparse
 import sys
@@ -6,7 +6,17 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import sizes as sizes_file
+from .blocks import clockgen, core, driver, stage
 from .library import CELLS, build
+
+# block cell: writer of its netlist from the sizes
+BLOCKS = {
+    "dtcccp_stage": stage.netlist,
+    "dtcccp_core": core.netlist,
+    "driver": driver.netlist,
+    "clockgen": clockgen.netlist,
+}
 
 
 def write(name, folder):
@@ -21,16 +31,28 @@ def write(name, folder):
     return gds, spice
 
 
+def write_block(name, folder, sizes):
+    spice = folder / "spice" / f"{name}.spice"
+    spice.parent.mkdir(parents=True, exist_ok=True)
+    spice.write_text(f"* {name}, written by nukta_pump.build from {sizes_file.DEFAULT.name}\n" + BLOCKS[name](sizes))
+    return [spice]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cells", nargs="*", help="cells to write (default: all)")
+    parser.add_argument("cells", nargs="*", help="cells and blocks to write (default: all)")
     parser.add_argument("--out", default="build", type=Path)
     args = parser.parse_args(argv)
-    unknown = [name for name in args.cells if name not in CELLS]
+    unknown = [name for name in args.cells if name not in CELLS and name not in BLOCKS]
     if unknown:
         sys.exit(f"unknown cell: {', '.join(unknown)}")
-    for name in args.cells or CELLS:
-        for path in write(name, args.out):
+    names = args.cells or [*CELLS, *BLOCKS]
+    try:
+        sizes = sizes_file.load() if any(name in BLOCKS for name in names) else None
+    except sizes_file.SizesError as error:
+        sys.exit(str(error))
+    for name in names:
+        for path in write(name, args.out) if name in CELLS else write_block(name, args.out, sizes):
             print(path)
 
 

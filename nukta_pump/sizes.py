@@ -1,18 +1,23 @@
 """The chosen sizes of the pump, read by schematic and layout alike."""
 
+import json
 import tomllib
 from pathlib import Path
 
 DEFAULT = Path(__file__).resolve().parent.parent / "sizes" / "pump.toml"
 
+DEVICE = ["w", "l", "fingers"]
+CLOCKGEN_CELLS = ["inverter", "nand2", "nand3", "plain", "phase_nand2", "phase_inverter", "pfet_nand2", "nfet_nand2",
+                  "nfet_inverter", "feedback_inverter"]
 REQUIRED = {
     "core": ["branches"],
-    "core.nfet": ["w", "l", "fingers"],
-    "core.pfet": ["w", "l", "fingers"],
+    "core.nfet": DEVICE,
+    "core.pfet": DEVICE,
     "core.flying": ["unit", "units"],
-    "core.startup": ["w", "l", "fingers"],
+    "core.startup": DEVICE,
     "output.mim": ["unit", "units"],
-    "output.pfet": ["w", "l", "fingers"],
+    "output.pfet": DEVICE,
+    **{f"clockgen.{cell}.{kind}": DEVICE for cell in CLOCKGEN_CELLS for kind in ("nfet", "pfet")},
 }
 
 
@@ -38,21 +43,51 @@ def check(sizes):
     return sizes
 
 
-def load(path=DEFAULT):
+def read(path):
     try:
         with open(path, "rb") as stream:
-            return check(tomllib.load(stream))
+            return tomllib.load(stream)
     except OSError as error:
         raise SizesError(f"cannot read {path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise SizesError(f"{path}: {error}") from None
 
 
+def load(path=DEFAULT):
+    return check(read(path))
+
+
+def point(path):
+    """A point of a study or sweep: the tables of its file laid over the chosen sizes."""
+    return check(merged(read(DEFAULT), read(path)))
+
+
+def merged(base, changes):
+    """The base sizes with the tables of `changes` laid over them, neither changed."""
+    result = {key: merged(value, {}) if isinstance(value, dict) else value for key, value in base.items()}
+    for key, value in changes.items():
+        if isinstance(value, dict) and isinstance(result.get(key), dict):
+            result[key] = merged(result[key], value)
+        else:
+            result[key] = merged(value, {}) if isinstance(value, dict) else value
+    return result
+
+
+def tables(sizes, prefix=""):
+    """(dotted name, values) of every table that holds values, in order."""
+    values = {key: value for key, value in sizes.items() if not isinstance(value, dict)}
+    if values and prefix:
+        yield prefix, values
+    for key, value in sizes.items():
+        if isinstance(value, dict):
+            yield from tables(value, f"{prefix}.{key}" if prefix else key)
+
+
 def dump(sizes, path, note):
-    """Writes the sizes as TOML, with a first comment line."""
+    """Writes the checked sizes as TOML, with a first comment line."""
+    check(sizes)
     lines = [f"# {note}"]
-    for dotted in REQUIRED:
-        table = section(sizes, dotted)
+    for dotted, values in tables(sizes):
         lines += ["", f"[{dotted}]"]
-        lines += [f"{key} = {value!r}" for key, value in table.items() if not isinstance(value, dict)]
+        lines += [f"{key} = {json.dumps(value)}" for key, value in values.items()]
     Path(path).write_text("\n".join(lines) + "\n")

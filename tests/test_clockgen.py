@@ -2,21 +2,16 @@ import copy
 
 import pytest
 
-from deck import ROOT, run_deck
+from nukta_pump import sim
+from nukta_pump import sizes as sizes_file
 from nukta_pump.blocks import clockgen
 from nukta_pump.primitives.base import LayoutError
 from nukta_pump.tech import DEVICES
 
-CASES = ROOT / "tests" / "cases"
+CASES = sim.ROOT / "tests" / "cases"
+STAND_IN = CASES / "clockgen_ideal.sp"
 NFET, PFET = DEVICES["nfet"]["model"], DEVICES["pfet"]["model"]
-
-# stand-in settings: on-delays of the four devices, levels as fractions of VINC, supply and phase
-STAND_IN = {
-    "period": "40u", "shift": -0.125, "held": 1, "stop_delay": "1u", "restart": "0.5u", "ckn_off_delay": "10n",
-    "ck_rise_gap": "0.3u", "ck_fall_gap": "0.4u", "ckb_rise_gap": "0.5u", "ckb_fall_gap": "0.6u",
-    "ckp_low": 0, "ckp_high": 1, "ckn_low": 0, "ckn_high": 1, "ckbp_low": 0, "ckbp_high": 1, "ckbn_low": 0,
-    "ckbn_high": 1, "supply_nw": 100,
-}
+SIZES = sizes_file.load()
 
 
 def subckts(text):
@@ -58,11 +53,11 @@ def flatten(text, top="clockgen"):
 
 @pytest.fixture(scope="module")
 def devices():
-    return flatten(clockgen.netlist())
+    return flatten(clockgen.netlist(SIZES))
 
 
 def test_ports():
-    pins, _ = subckts(clockgen.netlist())["clockgen"]
+    pins, _ = subckts(clockgen.netlist(SIZES))["clockgen"]
     assert pins == ["CLK_EXT", "PUMP_OFF", "CKP", "CKN", "CKBP", "CKBN", "VINC", "VSS"]
 
 
@@ -87,14 +82,14 @@ def test_device_sizes(devices):
 
 
 def test_a_size_below_the_model_bins_is_refused():
-    sizes = copy.deepcopy(clockgen.SIZES)
-    sizes["nand2"]["nfet"] = (0.3, 0.5, 1)
+    sizes = copy.deepcopy(SIZES)
+    sizes["clockgen"]["nand2"]["nfet"]["w"] = 0.3
     with pytest.raises(LayoutError):
         clockgen.netlist(sizes)
 
 
 def test_the_block_holds_only_subcircuits_and_kit_devices():
-    cells = subckts(clockgen.netlist())
+    cells = subckts(clockgen.netlist(SIZES))
     for name, (_, elements) in cells.items():
         for words in elements:
             assert words[0].startswith("X"), f"{name}: {' '.join(words)}"
@@ -105,7 +100,7 @@ def test_the_block_holds_only_subcircuits_and_kit_devices():
 
 
 def test_the_gate_sits_ahead_of_the_non_overlap_generator():
-    cells = subckts(clockgen.netlist())
+    cells = subckts(clockgen.netlist(SIZES))
     top = {words[-1]: words[1:-1] for words in cells["clockgen"][1]}
     gate_pins = dict(zip(cells["clock_gate"][0], top["clock_gate"]))
     nol_pins = dict(zip(cells["nonoverlap"][0], top["nonoverlap"]))
@@ -113,80 +108,84 @@ def test_the_gate_sits_ahead_of_the_non_overlap_generator():
     assert [nol_pins[pin] for pin in ("CKP", "CKN", "CKBP", "CKBN")] == ["CKP", "CKN", "CKBP", "CKBN"]
 
 
-# bench measurements on the ideal stand-in
+# bench measurements on the ideal stand-in, whose .param lines give the defaults
 
-def bench(tmp_path, deck, **settings):
-    values = {**STAND_IN, **settings}
-    extra = [".param vdd=0.3"] + [f".param {name}={value}" for name, value in values.items()]
-    return run_deck(deck, CASES / "clockgen_ideal.sp", tmp_path, extra)
+def bench(tmp_path, name, **settings):
+    return sim.run(STAND_IN, sim.ROOT / "benches" / f"{name}.sp", sim.corners()["tt"], tmp_path,
+                   clockgen.FIGURES[name], settings)
 
 
 def toggle(tmp_path, **settings):
-    return bench(tmp_path, "benches/clockgen_toggle.sp", **settings)
+    return bench(tmp_path, "clockgen_toggle", **settings)
 
 
 def gate(tmp_path, **settings):
-    return bench(tmp_path, "benches/clockgen_gate.sp", **settings)
+    return bench(tmp_path, "clockgen_gate", **settings)
+
+
+def toggle_misses(figures, corner="fs_cold"):
+    return clockgen.misses("clockgen_toggle", figures, corner)
 
 
 def test_toggle_reads_back_the_stand_in(tmp_path):
-    failed, figures = toggle(tmp_path)
-    assert not failed
+    figures = toggle(tmp_path)
     assert figures["period_us"] == pytest.approx(40, abs=0.01)
     assert figures["ckn_edges"] == figures["clk_edges"] == 17
+    assert figures["missed_edges"] == 0
     expected = {"gap_ck_rise_us": 0.29, "gap_ck_fall_us": 0.4, "gap_ckb_rise_us": 0.5, "gap_ckb_fall_us": 0.6,
                 "float_us": 0.6, "both_low_us": 0.1, "both_high_us": 0.3, "p_nw": 100}
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=0.02, abs=0.005), name
-    assert clockgen.toggle_misses(figures, "fs_cold") == []
+    assert toggle_misses(figures) == []
 
 
-@pytest.mark.parametrize("settings, words", [
-    ({"period": "40.45u"}, "period"),
-    ({"period": "39.55u"}, "period"),
-    ({"ckp_low": 0.105}, "above 10 %"),
-    ({"ckbn_high": 0.895}, "below 90 %"),
-    ({"supply_nw": 201}, "over 200 nW"),
-    ({"ckn_off_delay": "0.35u"}, "gap_ck_rise_us"),
-    ({"ckb_fall_gap": "1.01u"}, "floats"),
+@pytest.mark.parametrize("settings, row", [
+    ({"period": "40.45u"}, "clockgen_period_max"),
+    ({"period": "39.55u"}, "clockgen_period_min"),
+    ({"ckp_low": 0.105}, "clockgen_swing_low"),
+    ({"ckbn_high": 0.895}, "clockgen_swing_high"),
+    ({"supply_nw": 201}, "clockgen_power"),
+    ({"ckn_off_delay": "0.35u"}, "clockgen_gap_ck_rise"),
+    ({"ckb_fall_gap": "1.01u"}, "clockgen_float"),
 ])
-def test_toggle_limits(tmp_path, settings, words):
-    failed, figures = toggle(tmp_path, **settings)
-    assert not failed
-    misses = clockgen.toggle_misses(figures, "fs_cold")
-    assert len(misses) == 1 and words in misses[0]
+def test_toggle_limits(tmp_path, settings, row):
+    misses = toggle_misses(toggle(tmp_path, **settings))
+    assert len(misses) == 1 and misses[0].startswith(f"{row}:")
 
 
-@pytest.mark.parametrize("settings", [
-    {"period": "40.35u", "ckp_low": 0.095, "ckbn_high": 0.905, "supply_nw": 199, "ckn_off_delay": "0.25u",
-     "ckb_fall_gap": "0.99u"},
-])
-def test_toggle_just_inside_every_limit(tmp_path, settings):
-    failed, figures = toggle(tmp_path, **settings)
-    assert not failed
-    assert clockgen.toggle_misses(figures, "fs_cold") == []
+def test_toggle_just_inside_every_limit(tmp_path):
+    figures = toggle(tmp_path, period="40.35u", ckp_low=0.095, ckbn_high=0.905, supply_nw=199,
+                     ckn_off_delay="0.25u", ckb_fall_gap="0.99u")
+    assert toggle_misses(figures) == []
 
 
 def test_a_long_float_passes_where_it_is_not_limited(tmp_path):
-    failed, figures = toggle(tmp_path, ckb_fall_gap="1.5u")
-    assert not failed
-    assert clockgen.toggle_misses(figures, "ss_cold") == []
-    assert clockgen.toggle_misses(figures, "ff_hot") != []
+    figures = toggle(tmp_path, ckb_fall_gap="1.5u")
+    assert toggle_misses(figures, "ss_cold") == []
+    assert toggle_misses(figures, "ff_hot") != []
+
+
+def test_a_missed_edge_fails_the_division_row():
+    figures = {name: 0.0 for name in clockgen.FIGURES["clockgen_toggle"]}
+    figures.update(period_min_us=40, period_max_us=40, swing_high_pct=100, p_nw=1, gap_ck_rise_us=0.1,
+                   gap_ck_fall_us=0.1, gap_ckb_rise_us=0.1, gap_ckb_fall_us=0.1)
+    assert toggle_misses(figures) == []
+    for missed in (1, -1):
+        misses = toggle_misses({**figures, "missed_edges": missed})
+        assert len(misses) == 1 and misses[0].startswith("clockgen_division:")
 
 
 @pytest.mark.parametrize("first, second", [("ckp", "ckbn"), ("ckbn", "ckp")])
 def test_toggle_takes_the_worst_output(tmp_path, first, second):
-    failed, figures = toggle(tmp_path, **{f"{first}_low": 0.05, f"{second}_low": 0.08, f"{first}_high": 0.93,
-                                          f"{second}_high": 0.96})
-    assert not failed
+    figures = toggle(tmp_path, **{f"{first}_low": 0.05, f"{second}_low": 0.08, f"{first}_high": 0.93,
+                                  f"{second}_high": 0.96})
     assert figures["swing_low_pct"] == pytest.approx(8, abs=0.05)
     assert figures["swing_high_pct"] == pytest.approx(93, abs=0.05)
 
 
 @pytest.mark.parametrize("gaps", [("0.7u", "0.2u"), ("0.2u", "0.7u")])
 def test_toggle_takes_the_longest_float_and_the_worst_skew(tmp_path, gaps):
-    failed, figures = toggle(tmp_path, ck_rise_gap=gaps[0], ckb_fall_gap=gaps[1])
-    assert not failed
+    figures = toggle(tmp_path, ck_rise_gap=gaps[0], ckb_fall_gap=gaps[1])
     assert figures["float_us"] == pytest.approx(0.7, abs=0.015)
     # both low: ckb_rise_gap - ck_fall_gap and ck_rise_gap - ckb_fall_gap
     assert figures["both_low_us"] == pytest.approx(max(0.1, float(gaps[0][:-1]) - float(gaps[1][:-1])), abs=0.01)
@@ -194,19 +193,24 @@ def test_toggle_takes_the_longest_float_and_the_worst_skew(tmp_path, gaps):
 
 @pytest.mark.parametrize("settings", [{"ckn_high": 0}, {"period": "400u"}])
 def test_toggle_fails_without_the_edges_it_measures(tmp_path, settings):
-    failed, _ = toggle(tmp_path, **settings)
-    assert failed
+    with pytest.raises(sim.RunError):
+        toggle(tmp_path, **settings)
 
 
 @pytest.mark.parametrize("netlist", ["absent.sp", "pair_empty.sp"])
 def test_a_missing_stand_in_fails(tmp_path, netlist):
-    failed, figures = run_deck("benches/clockgen_toggle.sp", CASES / netlist, tmp_path, [".param vdd=0.3"])
-    assert failed and not figures
+    with pytest.raises(sim.RunError):
+        sim.run(CASES / netlist, sim.ROOT / "benches" / "clockgen_toggle.sp", sim.corners()["tt"], tmp_path,
+                clockgen.FIGURES["clockgen_toggle"])
+
+
+def test_a_figure_that_a_row_needs_is_missing():
+    with pytest.raises(clockgen.limits.LimitsError, match="needs clockgen_toggle.period_max_us"):
+        toggle_misses({"period_min_us": 40})
 
 
 def test_gate_reads_back_the_stand_in(tmp_path):
-    failed, figures = gate(tmp_path, shift=0)
-    assert not failed
+    figures = gate(tmp_path, shift=0)
     assert figures["restart_us"] == pytest.approx(0.5, abs=0.02)
     assert figures["switched_us"] == pytest.approx(1.0, abs=0.02)
     assert figures["next_us"] == pytest.approx(20.5, abs=0.05)
@@ -214,25 +218,23 @@ def test_gate_reads_back_the_stand_in(tmp_path):
     assert figures["release_edges_min"] == figures["release_edges_max"] == 1
     assert figures["held_wrong"] == 0
     assert figures["gap_min_us"] == pytest.approx(0.29, abs=0.005)
-    assert clockgen.gate_misses(figures) == []
+    assert clockgen.misses("clockgen_gate", figures, "tt") == []
 
 
 # the stop delay must not be shorter than the restart delay, which the stand-in takes as the shorter of the two;
 # the stop cases end 0.3 us after the stop delay, and no stop lands within 0.5 us of a free-running edge, where
 # the stand-in would cut a pulse short
-@pytest.mark.parametrize("settings, words", [
-    ({"restart": "2.05u", "stop_delay": "3u"}, ["first edge"]),
-    ({"restart": "0.1u", "period": "19.6u"}, ["edges of an output", "second edge"]),
-    ({"stop_delay": "19.75u", "ckb_fall_gap": "0.2u"}, ["run on"]),
-    ({"held": 0}, ["wrong held state"]),
+@pytest.mark.parametrize("settings, rows", [
+    ({"restart": "2.05u", "stop_delay": "3u"}, ["clockgen_restart"]),
+    ({"restart": "0.1u", "period": "19.6u"}, ["release_single_packet", "release_quiet"]),
+    ({"stop_delay": "19.75u", "ckb_fall_gap": "0.2u"}, ["clockgen_stop"]),
+    ({"held": 0}, ["clockgen_held_state"]),
 ])
-def test_gate_limits(tmp_path, settings, words):
-    failed, figures = gate(tmp_path, shift=0, **settings)
-    assert not failed
-    misses = clockgen.gate_misses(figures)
-    assert all(any(word in miss for miss in misses) for word in words)
+def test_gate_limits(tmp_path, settings, rows):
+    misses = clockgen.misses("clockgen_gate", gate(tmp_path, shift=0, **settings), "tt")
+    assert all(any(miss.startswith(f"{row}:") for miss in misses) for row in rows)
     if settings.get("held", 1):
-        assert len(misses) == len(words)
+        assert len(misses) == len(rows)
 
 
 @pytest.mark.parametrize("settings", [
@@ -241,11 +243,9 @@ def test_gate_limits(tmp_path, settings, words):
     {"stop_delay": "19.65u", "ckb_fall_gap": "0.2u"},
 ])
 def test_gate_just_inside_every_limit(tmp_path, settings):
-    failed, figures = gate(tmp_path, shift=0, **settings)
-    assert not failed
-    assert clockgen.gate_misses(figures) == []
+    assert clockgen.misses("clockgen_gate", gate(tmp_path, shift=0, **settings), "tt") == []
 
 
 def test_gate_fails_without_a_release_edge(tmp_path):
-    failed, _ = gate(tmp_path, shift=0, ckbp_high=0)
-    assert failed
+    with pytest.raises(sim.RunError):
+        gate(tmp_path, shift=0, ckbp_high=0)

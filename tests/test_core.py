@@ -58,7 +58,9 @@ def test_sizes_round_trip_and_refuse_a_gap(sizes, tmp_path):
     assert sizes_file.load(path) == sizes
     broken = copy.deepcopy(sizes)
     del broken["core"]["pfet"]["l"]
-    sizes_file.dump(broken, path, "written by a test")
+    with pytest.raises(sizes_file.SizesError, match=r"\[core.pfet\] lacks l"):
+        sizes_file.dump(broken, path, "written by a test")
+    path.write_text(path.read_text().replace("l = 0.35\n", "", 1))
     with pytest.raises(sizes_file.SizesError, match=r"\[core.pfet\] lacks l"):
         sizes_file.load(path)
     path.write_text("[core\n")

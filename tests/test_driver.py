@@ -4,11 +4,14 @@ import pytest
 
 from nukta_pump import sizes as sizes_file
 from nukta_pump.blocks import driver
+from nukta_pump.primitives.base import LayoutError
+
+SIZES = sizes_file.load()
 
 
 @pytest.fixture(scope="module")
 def text():
-    return driver.netlist(2.7e-9)
+    return driver.netlist(SIZES, 2.7e-9)
 
 
 def subckts(text):
@@ -108,7 +111,7 @@ def test_sizes_follow_the_load():
     assert large["output"]["p"] / small["output"]["p"] == pytest.approx(5.5 / 2.7)
     assert large["final"]["p"]["cap_low"] / small["final"]["p"]["cap_low"] == pytest.approx(5.5 / 2.7)
     assert large["stages"][0] == small["stages"][0]
-    assert re.search(r"XMP PLATE GP VIN PLATEB \S+ W=50\.000 L=0\.35 m=70\b", driver.netlist(2.7e-9))
+    assert re.search(r"XMP PLATE GP VIN PLATEB \S+ W=50 L=0\.35 m=70\b", driver.netlist(SIZES, 2.7e-9))
 
 
 def test_plate_load_from_the_sizes_file():
@@ -120,8 +123,22 @@ def test_plate_load_from_the_sizes_file():
     assert driver.plate_load(sizes) == pytest.approx(2 * expected)
 
 
-def test_bench_defaults_are_replaced_and_unknown_ones_refused():
-    deck = "title\n.param cload=2.7n gap=0.3u\nC1 a 0 {cload}\n"
-    assert ".param cload=5.5e-09 gap=0.3u" in driver.with_params(deck, cload=5.5e-9)
-    with pytest.raises(ValueError, match="sets no fclk"):
-        driver.with_params(deck, fclk=50e3)
+@pytest.mark.parametrize("width, finger", [(37.6667, "37.665"), (100.0 / 3, "33.335"), (0.42, "0.42"), (151, "37.75")])
+def test_widths_are_split_into_fingers_on_the_grid(width, finger):
+    words = driver.fet("XM", driver.NFET, "d", "g", "s", "b", width, 0.5).split()
+    assert value(words, "W") == float(finger) and f"W={finger}" in words
+    assert value(words, "m") == -(-width // driver.FINGER)
+
+
+@pytest.mark.parametrize("model, width, length, words", [
+    (driver.NFET, 0.4, 0.5, "W = 0.42 um"), (driver.PFET, 1.0, 0.3, "L = 0.35 um"), (driver.NFET, 1.0, 0.5004, "grid"),
+])
+def test_a_size_that_the_generator_refuses_is_refused(model, width, length, words):
+    with pytest.raises(LayoutError, match=words):
+        driver.fet("XM", model, "d", "g", "s", "b", width, length)
+
+
+def test_the_plate_load_sets_the_sizes():
+    sizes = sizes_file.load()
+    assert driver.netlist(sizes) == driver.netlist(sizes, driver.plate_load(sizes))
+    assert driver.netlist(sizes) != driver.netlist(sizes, 2.7e-9)

@@ -29,6 +29,7 @@ def test_sizes_at_the_limits_are_drawn(kind, w, l, fingers):
     ("nfet", 1, 0.5, 0, "at least one finger"),
     ("nfet", 1, 0.5, 1.5, "at least one finger"),
     ("nfet", 1.001, 0.5, 1, "grid"),
+    ("nfet", 1, 0.5004, 1, "grid"),
     ("nokit", 1, 0.5, 1, "device kind"),
 ])
 def test_bad_parameters_are_refused(kind, w, l, fingers, words):

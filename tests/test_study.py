@@ -4,9 +4,10 @@ import json
 import pytest
 
 from nukta_pump import sizes as sizes_file
-from nukta_pump.sizing import runner, study
+from nukta_pump import sim
+from nukta_pump.sizing import study
 
-CORNERS = list(runner.corners())
+CORNERS = list(sim.corners())
 PASSING = {"stalled": 0.0, "startup_ms": 1.0, "vout_min_v": 0.45, "vout_max_v": 0.55, "ripple_mv": 50.0,
            "p_in_nw": 3000.0, "eff_pct": 60.0, "vopen_v": 0.8}
 SMALL_AREA = 1e6
@@ -19,7 +20,7 @@ def at_every_corner(**changes):
 def fake_run(failing=(), startup=None):
     def run(netlist, bench, corner, folder, expected, params=None):
         if corner["name"] in failing:
-            raise runner.RunError("ngspice: error: timestep too small")
+            raise sim.RunError("ngspice: error: timestep too small")
         figures = {**PASSING}
         if startup:
             figures["startup_ms"] = startup[corner["name"]]
@@ -31,22 +32,31 @@ def test_passing_figures_are_feasible():
     assert study.score(at_every_corner(), SMALL_AREA, {}) == (1.0, True)
 
 
+@pytest.mark.parametrize("corner", [CORNERS[0], CORNERS[-1]])
 @pytest.mark.parametrize("name, value", [
     ("vopen_v", 0.499), ("ripple_mv", 80.1), ("vout_min_v", 0.399), ("vout_max_v", 0.601), ("stalled", 1.0),
+    ("startup_ms", 5.01),
 ])
-def test_just_past_a_limit_at_one_corner(name, value):
+def test_just_past_a_limit_at_one_corner(name, value, corner):
     figures = at_every_corner()
-    figures[CORNERS[-1]][name] = value
+    figures[corner][name] = value
     objective, feasible = study.score(figures, SMALL_AREA, {})
     assert not feasible
     assert study.PENALTY < objective < study.PENALTY + 1.5
 
 
 @pytest.mark.parametrize("name, value", [
-    ("vopen_v", 0.5), ("ripple_mv", 80.0), ("vout_min_v", 0.4), ("vout_max_v", 0.6),
+    ("vopen_v", 0.5), ("ripple_mv", 80.0), ("vout_min_v", 0.4), ("vout_max_v", 0.6), ("startup_ms", 5.0),
 ])
 def test_at_a_limit_is_feasible(name, value):
     assert study.score(at_every_corner(**{name: value}), SMALL_AREA, {})[1]
+
+
+def test_the_rows_come_from_the_configurations():
+    rows = {row.name: (row.figure, row.low, row.high) for row in study.judged_rows()}
+    assert rows == {"startup": ("startup_ms", None, 5), "vout_min": ("vout_min_v", 0.4, None),
+                    "vout_max": ("vout_max_v", None, 0.6), "ripple": ("ripple_mv", None, 80),
+                    "open_loop": ("vopen_v", 0.5, None)}
 
 
 def test_worse_misses_rank_lower():
@@ -83,7 +93,7 @@ def test_output_pfet_stays_under_its_share_of_the_mim(units, share):
 
 
 def test_failed_corner_penalises_the_trial(tmp_path, monkeypatch):
-    monkeypatch.setattr(runner, "run", fake_run(failing={CORNERS[1]}))
+    monkeypatch.setattr(sim, "run", fake_run(failing={CORNERS[1]}))
     search, best = study.study(2, 1, tmp_path / "failing", jobs=1)
     assert best is None
     trials = search.get_trials()
@@ -100,14 +110,14 @@ def test_failed_corner_penalises_the_trial(tmp_path, monkeypatch):
 
 
 def test_every_trial_failing_exits_non_zero(tmp_path, monkeypatch):
-    monkeypatch.setattr(runner, "run", fake_run(failing=set(CORNERS)))
+    monkeypatch.setattr(sim, "run", fake_run(failing=set(CORNERS)))
     assert study.main(["--trials", "2", "--jobs", "1", "--out", str(tmp_path / "dead")]) == 1
     assert (tmp_path / "dead" / "trials.csv").exists()
 
 
 def test_written_sizes_load_back(tmp_path, monkeypatch):
     startup = {corner: 1.0 + index for index, corner in enumerate(CORNERS)}
-    monkeypatch.setattr(runner, "run", fake_run(startup=startup))
+    monkeypatch.setattr(sim, "run", fake_run(startup=startup))
     written = tmp_path / "pump.toml"
     assert study.main(["--trials", "3", "--seed", "7", "--jobs", "1", "--out", str(tmp_path / "good"),
                        "--write", str(written)]) == 0
@@ -116,11 +126,12 @@ def test_written_sizes_load_back(tmp_path, monkeypatch):
     assert best["startup_ms"] == max(startup.values())
     assert written.read_text().startswith("# sizing study good, seed 7, 3 trials")
     loaded = sizes_file.load(written)
-    assert sizes_file.check(loaded) == best["sizes"]
+    assert {key: loaded[key] for key in best["sizes"]} == best["sizes"]
+    assert loaded["clockgen"] == sizes_file.load()["clockgen"]
 
 
 def test_same_seed_same_points(tmp_path, monkeypatch):
-    monkeypatch.setattr(runner, "run", fake_run())
+    monkeypatch.setattr(sim, "run", fake_run())
     first, _ = study.study(3, 5, tmp_path / "first", jobs=1)
     second, _ = study.study(3, 5, tmp_path / "second", jobs=1)
     assert [trial.params for trial in first.trials] == [trial.params for trial in second.trials]
@@ -147,7 +158,7 @@ def test_fault_halves_the_third_stage_only(tmp_path, monkeypatch):
         seen.append(netlist)
         return {name: PASSING[name] for name in expected}
 
-    monkeypatch.setattr(runner, "run", run)
+    monkeypatch.setattr(sim, "run", run)
     base = sizes_file.load()
     rows = study.fault_half_third(base, tmp_path, jobs=1)
     assert len(rows) == len(CORNERS) and all(row["feasible"] for row in rows)
@@ -166,7 +177,7 @@ def test_one_real_trial(tmp_path):
 
 
 def test_neighbourhood_from_the_command_line(tmp_path, monkeypatch):
-    monkeypatch.setattr(runner, "run", fake_run())
+    monkeypatch.setattr(sim, "run", fake_run())
     assert study.main(["--out", str(tmp_path), "--jobs", "1", "--neighbourhood", str(sizes_file.DEFAULT)]) == 0
     with open(tmp_path / "neighbourhood.csv") as stream:
         rows = list(csv.DictReader(stream))
@@ -186,14 +197,14 @@ def test_plate_gap_reaches_the_bench_at_the_named_corners(monkeypatch, tmp_path)
         seen.append((corner["name"], params))
         return {name: 0.0 for name in expected}
 
-    monkeypatch.setattr(study.runner, "run", fake)
+    monkeypatch.setattr(sim, "run", fake)
     study.plate_gap(sizes_file.load(), tmp_path, 1, jobs=1)
     assert sorted(seen) == [("ff_hot", {"gap": "1u"}), ("fs_cold", {"gap": "1u"})]
     assert (tmp_path / "gap.csv").exists()
 
 
 def test_parallel_trials_all_run_and_none_is_lost(monkeypatch, tmp_path):
-    monkeypatch.setattr(study.runner, "run", lambda netlist, bench, corner, folder, expected, params=None:
+    monkeypatch.setattr(sim, "run", lambda netlist, bench, corner, folder, expected, params=None:
                         {name: 0.6 if name == "vopen_v" else 0.0 for name in expected})
     search, best = study.study(6, 3, tmp_path, jobs=1, parallel=3)
     assert len(search.get_trials()) == 6
@@ -201,7 +212,7 @@ def test_parallel_trials_all_run_and_none_is_lost(monkeypatch, tmp_path):
 
 
 def test_no_feasible_trial_still_writes_the_nearest(monkeypatch, tmp_path):
-    monkeypatch.setattr(study.runner, "run", lambda netlist, bench, corner, folder, expected, params=None:
+    monkeypatch.setattr(sim, "run", lambda netlist, bench, corner, folder, expected, params=None:
                         {name: 1.0 if name == "stalled" else 0.0 for name in expected})
     path = tmp_path / "pump.toml"
     search, best = study.study(2, 3, tmp_path, jobs=1, write=path)

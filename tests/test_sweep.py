@@ -1,7 +1,8 @@
 from nukta_pump import sizes as sizes_file
-from nukta_pump.sizing import runner, sweep
+from nukta_pump import sim
+from nukta_pump.sizing import sweep
 
-BASE = sizes_file.load(sweep.Path(__file__).resolve().parent.parent / "nukta_pump" / "sizing" / "points" / "pfet_sweep.toml")
+BASE = sizes_file.point(sweep.Path(__file__).resolve().parent.parent / "nukta_pump" / "sizing" / "points" / "pfet_sweep.toml")
 
 
 def test_point_moves_one_size_only():
@@ -19,7 +20,7 @@ def test_sweep_runs_each_value_at_the_named_corners(monkeypatch, tmp_path):
         seen.append((corner["name"], "m=120" in netlist))
         return {name: 0.0 for name in expected}
 
-    monkeypatch.setattr(runner, "run", fake)
+    monkeypatch.setattr(sim, "run", fake)
     rows = sweep.sweep(BASE, "pfet_fingers", [80, 120], ["sf_cold", "ff_hot"], tmp_path, jobs=1)
     assert len(rows) == 4 and {row["corner"] for row in rows} == {"sf_cold", "ff_hot"}
     assert sorted(seen) == [("ff_hot", False), ("ff_hot", True), ("sf_cold", False), ("sf_cold", True)]

@@ -5,26 +5,12 @@ n-well. The two devices driven by PUMP_OFF are the one exception. Their bulks si
 from the VSENSE domain would forward-bias a gate-tied p-well.
 """
 
+from .. import limits
+from ..netlist import Subcircuits
 from ..primitives.mosfet import check
 from ..tech import DEVICES
 
 NFET, PFET = DEVICES["nfet"]["model"], DEVICES["pfet"]["model"]
-
-# W and L in um and the finger count of the nfet and the pfet of each cell; pfets use 2 um fingers, where the
-# model gives them the most current at sf_cold per nA of leakage at ff_hot
-SIZES = {
-    "inverter": {"nfet": (4.0, 0.5, 1), "pfet": (2.0, 0.5, 1)},
-    "nand2": {"nfet": (8.0, 0.5, 1), "pfet": (2.0, 0.5, 1)},
-    "nand3": {"nfet": (12.0, 0.5, 1), "pfet": (2.0, 0.5, 1)},
-    # without forward bias a pfet finger carries 0.16 nA at sf_cold, so RUN needs forty of them
-    "plain": {"nfet": (4.0, 0.5, 1), "pfet": (2.0, 0.5, 40)},
-    "phase_nand2": {"nfet": (18.0, 0.5, 1), "pfet": (2.0, 0.5, 2)},
-    "phase_inverter": {"nfet": (9.0, 0.5, 1), "pfet": (2.0, 0.5, 3)},
-    "pfet_nand2": {"nfet": (24.0, 0.5, 1), "pfet": (2.0, 0.5, 1)},
-    "nfet_nand2": {"nfet": (14.0, 0.5, 1), "pfet": (2.0, 0.5, 1)},
-    "nfet_inverter": {"nfet": (8.0, 0.5, 1), "pfet": (2.0, 0.5, 2)},
-    "feedback_inverter": {"nfet": (4.0, 0.5, 1), "pfet": (2.0, 0.5, 1)},
-}
 
 # subcircuit and input count of each sized cell
 CELLS = {
@@ -43,7 +29,7 @@ PORTS = ["CLK_EXT", "PUMP_OFF", "CKP", "CKN", "CKBP", "CKBN", "VINC", "VSS"]
 
 
 def device(name, kind, drain, gate, source, bulk, size):
-    w, l, fingers = size
+    w, l, fingers = size["w"], size["l"], size["fingers"]
     check(kind, w, l, fingers)
     model = NFET if kind == "nfet" else PFET
     return f"X{name} {drain} {gate} {source} {bulk} {model} W={w:g} L={l:g} m={fingers}"
@@ -79,14 +65,13 @@ def stop_nand_spice(plain, other):
                       ".ends stop_nand2", ""])
 
 
-def cells_spice(sizes=SIZES):
-    texts = [stop_nand_spice(sizes["plain"], sizes["nand2"])]
+def define_cells(circuits, sizes):
+    circuits.add(stop_nand_spice(sizes["plain"], sizes["nand2"]))
     for cell, (name, inputs) in CELLS.items():
         if inputs == 1:
-            texts.append(inverter_spice(name, sizes[cell]))
+            circuits.add(inverter_spice(name, sizes[cell]))
         else:
-            texts.append(nand_spice(name, inputs, sizes[cell]))
-    return "\n".join(texts)
+            circuits.add(nand_spice(name, inputs, sizes[cell]))
 
 
 def divider_spice():
@@ -170,58 +155,25 @@ def clockgen_spice():
         ".ends clockgen", ""])
 
 
-def netlist(sizes=SIZES):
-    """The clockgen subcircuit and every cell it uses, in order of use."""
-    return "\n".join([cells_spice(sizes), divider_spice(), gate_spice(), nonoverlap_spice(), clockgen_spice()])
+def netlist(sizes):
+    """The clockgen subcircuit and every cell it uses, with the cell sizes of sizes["clockgen"]."""
+    circuits = Subcircuits()
+    define_cells(circuits, sizes["clockgen"])
+    for text in (divider_spice(), gate_spice(), nonoverlap_spice(), clockgen_spice()):
+        circuits.add(text)
+    return circuits.text()
 
 
-# limits on the figures of benches/clockgen_toggle.sp and benches/clockgen_gate.sp
-PERIOD_US = 40.0
-PERIOD_TOLERANCE = 0.01
-SWING_PCT = 10.0
-FLOAT_US = 1.0
-FLOAT_CORNERS = ("fs_cold", "ff_hot")
-POWER_NW = 200.0
-STOP_US = 20.0
-RESTART_US = 2.0
-QUIET_US = 10.0
-
-TOGGLE_FIGURES = ["period_us", "period_min_us", "period_max_us", "swing_low_pct", "swing_high_pct", "clk_edges",
-                  "ckn_edges", "gap_ck_rise_us", "gap_ck_fall_us", "gap_ckb_rise_us", "gap_ckb_fall_us", "float_us",
-                  "both_low_us", "both_high_us", "p_nw"]
-GATE_FIGURES = ["stop_us", "held_wrong", "restart_us", "switched_us", "release_edges_min",
-                "release_edges_max", "next_us", "gap_min_us"]
+# figures of benches/clockgen_toggle.sp and benches/clockgen_gate.sp
+FIGURES = {
+    "clockgen_toggle": ["period_us", "period_min_us", "period_max_us", "swing_low_pct", "swing_high_pct", "clk_edges",
+                        "ckn_edges", "missed_edges", "gap_ck_rise_us", "gap_ck_fall_us", "gap_ckb_rise_us",
+                        "gap_ckb_fall_us", "float_us", "both_low_us", "both_high_us", "p_nw"],
+    "clockgen_gate": ["stop_us", "held_wrong", "restart_us", "switched_us", "release_edges_min", "release_edges_max",
+                      "next_us", "gap_min_us"],
+}
 
 
-def toggle_misses(figures, corner):
-    """The limits that the toggle bench's figures miss at `corner`, as text; none for a pass."""
-    low, high = PERIOD_US * (1 - PERIOD_TOLERANCE), PERIOD_US * (1 + PERIOD_TOLERANCE)
-    checks = [
-        (low <= figures["period_min_us"] and figures["period_max_us"] <= high,
-         f"period {figures['period_min_us']:.3f} to {figures['period_max_us']:.3f} us is outside {low:g} to {high:g} us"),
-        (figures["swing_low_pct"] < SWING_PCT, f"an output stays above {SWING_PCT:g} % of VINC"),
-        (figures["swing_high_pct"] > 100 - SWING_PCT, f"an output stays below {100 - SWING_PCT:g} % of VINC"),
-        (figures["ckn_edges"] == figures["clk_edges"],
-         f"{figures['ckn_edges']:g} CKN edges for {figures['clk_edges']:g} rising CLK_EXT edges"),
-        (figures["p_nw"] <= POWER_NW, f"{figures['p_nw']:.1f} nW from VINC is over {POWER_NW:g} nW"),
-    ]
-    for name in ("gap_ck_rise_us", "gap_ck_fall_us", "gap_ckb_rise_us", "gap_ckb_fall_us"):
-        checks.append((figures[name] > 0, f"{name} is {figures[name]:.3f} us, so both devices conduct"))
-    if corner in FLOAT_CORNERS:
-        checks.append((figures["float_us"] < FLOAT_US, f"a plate floats for {figures['float_us']:.3f} us"))
-    return [text for passed, text in checks if not passed]
-
-
-def gate_misses(figures):
-    """The limits that the gate bench's figures miss, as text; none for a pass."""
-    checks = [
-        (figures["stop_us"] <= STOP_US, f"the phases run on for {figures['stop_us']:.2f} us after PUMP_OFF rises"),
-        (figures["held_wrong"] == 0, f"{figures['held_wrong']:g} releases from a wrong held state"),
-        (figures["restart_us"] <= RESTART_US, f"the first edge comes {figures['restart_us']:.2f} us after release"),
-        (figures["release_edges_min"] == figures["release_edges_max"] == 1,
-         f"{figures['release_edges_min']:g} to {figures['release_edges_max']:g} edges of an output in the first "
-         f"{QUIET_US:g} us after release"),
-        (figures["next_us"] >= QUIET_US, f"a second edge comes {figures['next_us']:.2f} us after release"),
-        (figures["gap_min_us"] > 0, f"the smallest gap is {figures['gap_min_us']:.3f} us"),
-    ]
-    return [text for passed, text in checks if not passed]
+def misses(bench, figures, corner):
+    """The rows of signoff/pump.toml on the bench that the figures miss at `corner`, as text; none for a pass."""
+    return limits.misses(limits.bench_rows(bench), figures, corner)

@@ -15,16 +15,16 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .. import limits, sim
 from .. import sizes as sizes_file
-from ..sizing.runner import RunError, corners, run
-from ..primitives.mim_array import name_of as mim_name_of
-from ..primitives.mim_array import spice as mim_spice
-from ..tech import DEVICES
-from .stage import flying_shape
+from ..netlist import Subcircuits
+from ..primitives.mosfet import check
+from ..tech import DEVICES, nm
+from . import stage
+from .core import STAGES
 
 NFET, PFET = DEVICES["nfet"]["model"], DEVICES["pfet"]["model"]
 FINGER = 50.0
-MIN_W = DEVICES["nfet"]["min_w"] / 1000
 MIM_DENSITY = 2e-15          # F/um2
 MIM_UNIT = 100.0              # largest unit side, um
 COX = 8.5e-15                 # F/um2, 1.8 V oxide
@@ -39,7 +39,7 @@ BOOST = {"n": {"high": 10.0, "low": 3.0}, "p": {"high": 3.5, "low": 7.0}}
 def plate_load(sizes):
     """Flying capacitance on one plate phase: every stage of every branch hangs one capacitor on each plate."""
     flying = sizes["core"]["flying"]
-    return sizes["core"]["branches"] * 3 * flying["units"] * flying["unit"] ** 2 * MIM_DENSITY
+    return sizes["core"]["branches"] * STAGES * flying["units"] * flying["unit"] ** 2 * MIM_DENSITY
 
 
 def gate_capacitance(w, l):
@@ -77,24 +77,23 @@ def sizing(load=REFERENCE_LOAD):
 
 
 def fet(name, model, d, g, s, b, w, l):
-    w = max(w, MIN_W)
+    """A kit device of total width w um in fingers of at most 50 um, each snapped to the grid and checked."""
     fingers = max(1, math.ceil(w / FINGER - 1e-9))
-    return f"{name} {d} {g} {s} {b} {model} W={w / fingers:.3f} L={l:g} m={fingers}"
+    width = nm(w / fingers) / 1000
+    check("nfet" if model == NFET else "pfet", width, l, fingers)
+    return f"{name} {d} {g} {s} {b} {model} W={width:g} L={l:g} m={fingers}"
 
 
 class Capacitors:
-    """MIM arrays by value; each distinct array is written once."""
+    """MIM arrays by value, each added once to the netlist's subcircuits."""
 
-    def __init__(self):
-        self.texts = {}
+    def __init__(self, circuits):
+        self.circuits = circuits
 
     def __call__(self, name, top, bottom, farads):
         count = max(1, math.ceil(farads / (MIM_DENSITY * MIM_UNIT ** 2) - 1e-9))
-        side = round(math.sqrt(farads / count / MIM_DENSITY) / 0.005) * 0.005
-        rows, columns = flying_shape(count)
-        array = mim_name_of(side, rows, columns, False, False)
-        self.texts.setdefault(array, mim_spice(side, rows, columns, False, False, array))
-        return f"{name} {top} {bottom} {array}"
+        side = nm(math.sqrt(farads / count / MIM_DENSITY)) / 1000
+        return f"{name} {top} {bottom} {stage.mim(self.circuits, side, count)}"
 
 
 def half(tag, kick, switch, out, other_x, other_u, size, caps, high_gate=None, low_gate=None):
@@ -113,9 +112,9 @@ def half(tag, kick, switch, out, other_x, other_u, size, caps, high_gate=None, l
     return lines
 
 
-def boost_spice(index, stage, caps):
+def boost_spice(index, front, caps):
     name = f"driver_boost{index}"
-    size = {"cap_high": stage["cap"], "cap_low": stage["cap"], **stage}
+    size = {"cap_high": front["cap"], "cap_low": front["cap"], **front}
     lines = [f".subckt {name} A B OA OB VIN VSS"]
     lines += half("A", "A", "B", "OA", "xB", "uB", size, caps)
     lines += half("B", "B", "A", "OB", "xA", "uA", size, caps)
@@ -173,63 +172,52 @@ def top_spice(output):
         ".ends driver", ""])
 
 
-def netlist(load=None, sizes=None):
-    """The subcircuit driver and everything below it, sized for `load` farads per plate or the sizes file's load."""
-    if load is None:
-        load = plate_load(sizes or sizes_file.load())
-    size = sizing(load)
-    caps = Capacitors()
-    body = [dtmos_spice(size["dtmos"])]
-    for k, stage in enumerate(size["stages"]):
-        body += [boost_spice(k, stage, caps), inverters_spice(k, stage["inverter"])]
-    body += [final_spice(size["final"], caps), chain_spice(size["stages"]), top_spice(size["output"])]
-    return "\n".join([*caps.texts.values(), *body])
+def netlist(sizes, load=None):
+    """The subcircuit driver and everything below it, sized for the plate load of the sizes or for `load` farads."""
+    size = sizing(plate_load(sizes) if load is None else load)
+    circuits = Subcircuits()
+    caps = Capacitors(circuits)
+    circuits.add(dtmos_spice(size["dtmos"]))
+    for k, stage_size in enumerate(size["stages"]):
+        circuits.add(boost_spice(k, stage_size, caps))
+        circuits.add(inverters_spice(k, stage_size["inverter"]))
+    circuits.add(final_spice(size["final"], caps))
+    circuits.add(chain_spice(size["stages"]))
+    circuits.add(top_spice(size["output"]))
+    return circuits.text()
 
 
 # benches and the figures each prints
-ROOT = Path(__file__).resolve().parents[2]
 BENCHES = {
-    "edge": (ROOT / "benches" / "driver_edge.sp",
-             ["t_rise_us", "t_fall_us", "vgp_min_v", "vgn_max_v", "plate_low_v", "plate_high_v", "edge_ok", "level_ok",
-              "t_delay_us", "t_both_low_us"]),
-    "bbm": (ROOT / "benches" / "driver_bbm.sp", ["i_cross_ua", "i_load_ua", "cross_pct", "cross_ok"]),
-    "power": (ROOT / "benches" / "driver_power.sp", ["p_total_uw", "p_load_uw", "p_overhead_uw"]),
+    "driver_edge": (sim.ROOT / "benches" / "driver_edge.sp",
+                    ["t_rise_us", "t_fall_us", "vgp_min_v", "vgn_max_v", "plate_low_v", "plate_high_v",
+                     "plate_low_pct", "plate_high_pct", "t_delay_us", "t_both_low_us"]),
+    "driver_bbm": (sim.ROOT / "benches" / "driver_bbm.sp", ["i_cross_ua", "i_load_ua", "cross_pct"]),
+    "driver_power": (sim.ROOT / "benches" / "driver_power.sp", ["p_total_uw", "p_load_uw", "p_overhead_uw"]),
 }
 
 
-def with_params(deck, **values):
-    """The deck with some of its own .param defaults replaced; they come after the runner's and would win."""
-    lines, left = deck.splitlines(), dict(values)
-    for i, line in enumerate(lines):
-        if line.startswith(".param"):
-            words = line.split()
-            for j, word in enumerate(words[1:], 1):
-                key = word.split("=", 1)[0]
-                if key in left:
-                    words[j] = f"{key}={left.pop(key):g}"
-            lines[i] = " ".join(words)
-    if left:
-        raise ValueError(f"the deck sets no {', '.join(left)}")
-    return "\n".join(lines) + "\n"
+def misses(bench, figures, corner):
+    """The rows of signoff/pump.toml on this bench that the figures miss at `corner`; none for a pass or no row."""
+    if bench == "driver_power":
+        return []
+    return limits.misses(limits.bench_rows(bench), figures, corner)
 
 
-def characterise(load, folder, benches=("edge", "bbm", "power"), corner_names=None, jobs=2):
-    """Runs the benches at the corners on two ngspice processes; returns {(bench, corner): figures or error}."""
-    table = corners()
+def characterise(sizes, folder, load=None, benches=tuple(BENCHES), corner_names=None, jobs=2):
+    """Runs the benches at the corners on `jobs` ngspice processes; returns {(bench, corner): figures or error}."""
+    load = plate_load(sizes) if load is None else load
+    table = sim.corners()
     names = corner_names or list(table)
-    text = netlist(load)
+    text = netlist(sizes, load)
     tasks = [(bench, name) for bench in benches for name in names]
 
     def one(task):
         bench, name = task
-        path, figures = BENCHES[bench]
-        where = Path(folder) / bench / name
-        where.mkdir(parents=True, exist_ok=True)
-        deck = where / path.name
-        deck.write_text(with_params(path.read_text(), cload=load))
+        deck, figures = BENCHES[bench]
         try:
-            return task, run(text, deck, table[name], where, figures)
-        except RunError as error:
+            return task, sim.run(text, deck, table[name], Path(folder) / bench / name, figures, {"cload": load})
+        except sim.RunError as error:
             return task, str(error)
 
     with ThreadPoolExecutor(jobs) as pool:
@@ -241,20 +229,25 @@ def main(argv=None):
     parser.add_argument("--load", type=float, default=None, help="plate load in farads; the sizes file's by default")
     parser.add_argument("--out", default="build/driver")
     parser.add_argument("--corner", action="append")
-    parser.add_argument("--bench", action="append")
+    parser.add_argument("--bench", action="append", choices=list(BENCHES))
     parser.add_argument("--netlist", action="store_true", help="print the netlist and stop")
     args = parser.parse_args(argv)
-    load = args.load if args.load is not None else plate_load(sizes_file.load())
+    sizes = sizes_file.load()
+    load = args.load if args.load is not None else plate_load(sizes)
     if args.netlist:
-        sys.stdout.write(netlist(load))
+        sys.stdout.write(netlist(sizes, load))
         return 0
-    results = characterise(load, Path(args.out) / f"{load * 1e9:g}n", tuple(args.bench or BENCHES), args.corner)
+    results = characterise(sizes, Path(args.out) / f"{load * 1e9:g}n", load, tuple(args.bench or BENCHES), args.corner)
+    status = 0
     for (bench, corner), figures in results.items():
         if isinstance(figures, str):
-            print(f"{bench:6s} {corner:8s} FAILED {figures}")
-        else:
-            print(f"{bench:6s} {corner:8s} " + " ".join(f"{k}={v:.4g}" for k, v in figures.items()))
-    return 0
+            print(f"{bench:12s} {corner:8s} FAILED {figures}")
+            status = 1
+            continue
+        found = misses(bench, figures, corner)
+        print(f"{bench:12s} {corner:8s} " + " ".join(f"{k}={v:.4g}" for k, v in figures.items()) +
+              ("".join(f"\n    missed {text}" for text in found)))
+    return status
 
 
 if __name__ == "__main__":

@@ -5,10 +5,13 @@ Each device's gate and bulk follow the opposite flying node. The deep n-well of 
 stage's highest node. The flying capacitors' top plates face the plate drives CK and CKB.
 """
 
+from ..netlist import Subcircuits
 from ..primitives.bd_pair import spice as pair_spice
 from ..primitives.mim_array import name_of as mim_name_of
 from ..primitives.mim_array import spice as mim_spice
 from ..primitives.mosfet import name_of
+
+NAME = "dtcccp_stage"
 
 
 def flying_shape(units):
@@ -17,29 +20,34 @@ def flying_shape(units):
     return rows, units // rows
 
 
-def parts(sizes, flying_units=None):
-    """The subcircuits a stage uses: nfet pair, pfet pair and flying array, as (name, text)."""
-    core = sizes["core"]
-    nfet, pfet, flying = core["nfet"], core["pfet"], core["flying"]
-    units = flying_units if flying_units is not None else flying["units"]
+def mim(circuits, unit, units):
+    """The array of `units` units of `unit` um, as near square as the count allows; returns its name."""
     rows, columns = flying_shape(units)
-    nfet_name = "bd" + name_of("nfet", nfet["w"], nfet["l"], nfet["fingers"])
-    pfet_name = "bd" + name_of("pfet", pfet["w"], pfet["l"], pfet["fingers"])
-    mim_name = mim_name_of(flying["unit"], rows, columns, False, False)
-    return [
-        (nfet_name, pair_spice("nfet", nfet["w"], nfet["l"], nfet["fingers"], nfet_name)),
-        (pfet_name, pair_spice("pfet", pfet["w"], pfet["l"], pfet["fingers"], pfet_name)),
-        (mim_name, mim_spice(flying["unit"], rows, columns, False, False, mim_name)),
-    ]
+    name = mim_name_of(unit, rows, columns, False, False)
+    return circuits.add(mim_spice(unit, rows, columns, False, False, name))
 
 
-def spice(sizes, name="dtcccp_stage", flying_units=None):
-    """The stage subcircuit IN OUT CK CKB, and the subcircuits it needs before it."""
-    (nfet_name, nfet_text), (pfet_name, pfet_text), (mim_name, mim_text) = parts(sizes, flying_units)
-    lines = [f".subckt {name} IN OUT CK CKB",
-             f"XN A B IN OUT {nfet_name}",
-             f"XP A B OUT {pfet_name}",
-             f"XCA CK A {mim_name}",
-             f"XCB CKB B {mim_name}",
-             f".ends {name}", ""]
-    return [nfet_text, pfet_text, mim_text, "\n".join(lines)]
+def pair(circuits, kind, size):
+    name = "bd" + name_of(kind, size["w"], size["l"], size["fingers"])
+    return circuits.add(pair_spice(kind, size["w"], size["l"], size["fingers"], name))
+
+
+def define(circuits, sizes, name=NAME, flying_units=None):
+    """Adds the stage subcircuit IN OUT CK CKB, after the cells it uses; returns its name."""
+    core = sizes["core"]
+    nfet = pair(circuits, "nfet", core["nfet"])
+    pfet = pair(circuits, "pfet", core["pfet"])
+    flying = mim(circuits, core["flying"]["unit"], flying_units if flying_units is not None else core["flying"]["units"])
+    return circuits.add("\n".join([
+        f".subckt {name} IN OUT CK CKB",
+        f"XN A B IN OUT {nfet}",
+        f"XP A B OUT {pfet}",
+        f"XCA CK A {flying}",
+        f"XCB CKB B {flying}",
+        f".ends {name}"]))
+
+
+def netlist(sizes):
+    circuits = Subcircuits()
+    define(circuits, sizes)
+    return circuits.text()

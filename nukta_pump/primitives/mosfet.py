@@ -7,7 +7,7 @@ diffusion and the drains in a met2 bar across the fingers. The well and its ties
 
 import klayout.db as db
 
-from ..tech import DEVICES, RULES, STACK_PITCH, nm, snap
+from ..tech import DEVICES, GRID, RULES, STACK_PITCH, nm, snap
 from .base import Component, LayoutError, Port, box, cut_array, layer, new_layout
 from .cache import cached
 
@@ -34,8 +34,8 @@ def check(kind, w, l, fingers):
         raise LayoutError(f"{device['model']} W = {w} um per finger is over the largest model bin, {device['max_w'] / 1000} um")
     if nm(l) < device["min_l"]:
         raise LayoutError(f"{device['model']} L = {l} um is under its minimum, L = {device['min_l'] / 1000} um")
-    if nm(w) != round(w * 1000) or nm(l) != round(l * 1000):
-        raise LayoutError(f"W = {w} um and L = {l} um must lie on the {5} nm grid")
+    if abs(nm(w) - w * 1000) > 1e-6 or abs(nm(l) - l * 1000) > 1e-6:
+        raise LayoutError(f"W = {w} um and L = {l} um must lie on the {GRID} nm grid")
 
 
 def name_of(kind, w, l, fingers):

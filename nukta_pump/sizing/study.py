@@ -12,11 +12,11 @@ from pathlib import Path
 import optuna
 from tqdm import tqdm
 
+from .. import limits, sim
 from .. import sizes as sizes_file
 from ..blocks.core import STAGES, netlist as core_netlist
-from . import runner
 
-BENCH = runner.ROOT / "benches" / "core_startup.sp"
+BENCH = sim.ROOT / "benches" / "core_startup.sp"
 FIGURES = ["stalled", "startup_ms", "vout_min_v", "vout_max_v", "ripple_mv", "p_in_nw", "eff_pct", "vopen_v"]
 REPORTED = ["stalled", "startup_ms", "vopen_v", "ripple_mv", "vout_min_v", "vout_max_v"]
 
@@ -26,9 +26,6 @@ STARTUP_L = 0.5
 OUTPUT_PFET_L = 2.0
 PFET_UNDER_MIM = 0.8
 AREA_LIMIT_UM2 = 10e6
-
-# lowest and highest value of each figure at every corner
-LIMITS = {"vopen_v": (0.5, None), "vout_min_v": (0.4, None), "vout_max_v": (None, 0.6), "ripple_mv": (None, 80.0)}
 
 PENALTY = 100.0
 FAILED = 1000.0
@@ -81,19 +78,26 @@ def mim_area_um2(sizes):
     return core["branches"] * STAGES * 2 * flying["units"] * flying["unit"] ** 2 + mim["units"] * mim["unit"] ** 2
 
 
-def excess(values):
-    """How far one corner's figures lie past the limits, each distance relative to its limit."""
+def judged_rows():
+    """The pump's binding rows on a figure that the start-up bench prints, at the corner's own conditions."""
+    return [row for row in limits.rows("pump") if row.figure in FIGURES and not row.stretch and not row.at]
+
+
+def excess(values, rows=None):
+    """How far one corner's figures lie past the rows, each distance relative to its limit."""
     total = 1.0 if values["stalled"] > 0.5 else 0.0
-    for name, (low, high) in LIMITS.items():
-        if low is not None:
-            total += max(0.0, (low - values[name]) / low)
-        if high is not None:
-            total += max(0.0, (values[name] - high) / high)
+    for row in judged_rows() if rows is None else rows:
+        value = values[row.figure]
+        if row.low is not None:
+            total += max(0.0, (row.low - value) / row.low)
+        if row.high is not None:
+            total += max(0.0, (value - row.high) / row.high)
     return total
 
 
 def violations(figures, area_um2):
-    return max(0.0, area_um2 / AREA_LIMIT_UM2 - 1) + sum(excess(values) for values in figures.values())
+    rows = judged_rows()
+    return max(0.0, area_um2 / AREA_LIMIT_UM2 - 1) + sum(excess(values, rows) for values in figures.values())
 
 
 def score(figures, area_um2, errors):
@@ -115,25 +119,25 @@ def evaluate(sizes, folder, jobs, third_stage_units=None, params=None, names=Non
     folder = Path(folder)
     figures, errors = {}, {}
 
-    corners = {name: corner for name, corner in runner.corners().items() if names is None or name in names}
+    corners = {name: corner for name, corner in sim.corners().items() if names is None or name in names}
 
     # in this process where a single job is asked for
     if jobs == 1:
         for name, corner in corners.items():
             try:
-                figures[name] = runner.run(text, BENCH, corner, folder / name, FIGURES, params)
-            except runner.RunError as error:
+                figures[name] = sim.run(text, BENCH, corner, folder / name, FIGURES, params)
+            except sim.RunError as error:
                 errors[name] = str(error)
         return figures, errors
 
     # one corner per process
     with ProcessPoolExecutor(max_workers=min(jobs, len(corners))) as pool:
-        futures = {name: pool.submit(runner.run, text, BENCH, corner, folder / name, FIGURES, params)
+        futures = {name: pool.submit(sim.run, text, BENCH, corner, folder / name, FIGURES, params)
                    for name, corner in corners.items()}
         for name, future in futures.items():
             try:
                 figures[name] = future.result()
-            except runner.RunError as error:
+            except sim.RunError as error:
                 errors[name] = str(error)
     return figures, errors
 
@@ -195,7 +199,7 @@ def study(trials, seed, out, jobs=5, write=None, parallel=1):
     bar.close()
 
     done = search.get_trials(deepcopy=False)
-    names = list(runner.corners())
+    names = list(sim.corners())
     rows = []
     for trial in done:
         row = {"trial": trial.number, **trial.params,
@@ -218,12 +222,12 @@ def study(trials, seed, out, jobs=5, write=None, parallel=1):
     if write is not None and best is not None:
         note = (f"sizing study {out.name}, seed {seed}, {trials} trials: trial {best.number}, "
                 f"slowest start-up {best.value:.3f} ms")
-        sizes_file.dump(best.user_attrs["sizes"], write, note)
+        sizes_file.dump(sizes_file.merged(sizes_file.load(), best.user_attrs["sizes"]), write, note)
     elif write is not None:
         nearest = min(done, key=lambda trial: trial.value)
         note = (f"sizing study {out.name}, seed {seed}, {trials} trials: no trial is feasible; trial "
                 f"{nearest.number} misses least, score {nearest.value:.3f}")
-        sizes_file.dump(nearest.user_attrs["sizes"], write, note)
+        sizes_file.dump(sizes_file.merged(sizes_file.load(), nearest.user_attrs["sizes"]), write, note)
     return search, best
 
 
@@ -247,7 +251,7 @@ def neighbours(sizes):
 
 def corner_rows(label, sizes, figures, errors):
     rows = []
-    for corner in runner.corners():
+    for corner in sim.corners():
         values = figures.get(corner)
         row = {"point": label, "pfet_fingers": sizes["core"]["pfet"]["fingers"],
                "output_units": sizes["output"]["mim"]["units"],
@@ -341,7 +345,7 @@ def main(argv=None):
             continue
         path = (args.neighbourhood or sizes_file.DEFAULT) if wanted is True else wanted
         try:
-            reruns.append((action, sizes_file.load(path)))
+            reruns.append((action, sizes_file.point(path)))
         except sizes_file.SizesError as error:
             parser.error(str(error))
 

@@ -40,7 +40,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=5)
     args = parser.parse_args(argv)
     try:
-        base = sizes_file.load(args.base)
+        base = sizes_file.point(args.base)
     except sizes_file.SizesError as error:
         parser.error(str(error))
     sweep(base, args.size, args.values, args.corners, args.out, args.jobs)

@@ -1,5 +1,8 @@
 * clockgen stand-in: plate controls from a behavioural phase, with set delays, levels and supply current
 * the phase ramp counts periods from the last release, so a release starts with plate CK falling
+.param period=40u shift=-0.125 held=1 stop_delay=1u restart=0.5u ckn_off_delay=10n
+.param ck_rise_gap=0.3u ck_fall_gap=0.4u ckb_rise_gap=0.5u ckb_fall_gap=0.6u
+.param ckp_low=0 ckp_high=1 ckn_low=0 ckn_high=1 ckbp_low=0 ckbp_high=1 ckbn_low=0 ckbn_high=1 supply_nw=100
 .subckt clockgen CLK_EXT PUMP_OFF CKP CKN CKBP CKBN VINC VSS
 
 * stop and release, each delayed on its own line

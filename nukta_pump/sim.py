@@ -1,4 +1,4 @@
-"""One ngspice run of a bench at one corner, in a folder of its own and on one thread."""
+"""One ngspice run of a bench deck at one corner, in a folder of its own and on one thread."""
 
 import math
 import os
@@ -8,11 +8,12 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "pump.limits.toml"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b.*$", re.IGNORECASE | re.MULTILINE)
+ASSIGNMENT = r"(?<![\w.])({name})(\s*=\s*)(\{{[^}}]*\}}|\S+)"
 PASSIVES = {None: "nom", "low": "low", "high": "high"}
 RESCAP = {None: "typical", "low": "low", "high": "high"}
 
@@ -22,8 +23,11 @@ class RunError(RuntimeError):
 
 
 def corners(limits=LIMITS):
-    with open(limits, "rb") as stream:
-        return {corner["name"]: corner for corner in tomllib.load(stream)["corner"]}
+    try:
+        with open(limits, "rb") as stream:
+            return {corner["name"]: corner for corner in tomllib.load(stream)["corner"]}
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise RunError(f"cannot read the corners of {limits}: {error}") from None
 
 
 def header(corner, seed=1, mismatch=False):
@@ -66,19 +70,49 @@ def parse(text, expected):
     return figures
 
 
-def run(netlist, bench, corner, folder, expected, params=None, ngspice="ngspice"):
-    """Runs the bench deck on the netlist at the corner in `folder`; the expected figures as a dict."""
+def value_text(value):
+    return value if isinstance(value, str) else format(value, ".12g")
+
+
+def override(texts, params):
+    """The texts with each parameter's own .param value replaced; a parameter that none of them declares is refused.
+
+    The value is replaced where it is declared, so that parameters defined from it follow.
+    """
+    texts = list(texts)
+    for name, value in (params or {}).items():
+        pattern = re.compile(ASSIGNMENT.format(name=re.escape(name)))
+        found = False
+        for index, text in enumerate(texts):
+            lines = text.splitlines()
+            for number, line in enumerate(lines):
+                if line.lstrip().lower().startswith(".param") and pattern.search(line):
+                    lines[number] = pattern.sub(lambda match: match.group(1) + match.group(2) + value_text(value), line)
+                    found = True
+            texts[index] = "\n".join(lines) + "\n"
+        if not found:
+            raise RunError(f"the deck declares no parameter {name}")
+    return texts
+
+
+def run(netlist, bench, corner, folder, expected, params=None, seed=1, mismatch=False, ngspice="ngspice"):
+    """Runs the bench deck on the netlist at the corner in `folder`; the expected figures as a dict.
+
+    `netlist` is the text of the subcircuits, or a path to read it from.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    title, *body = Path(bench).read_text().splitlines()
-
-    # overrides go after the bench's own .param lines, because the last definition of a parameter wins
-    extra = [f".param {name}={value}" for name, value in (params or {}).items()]
-    at = next((i for i, line in enumerate(body) if line.strip().lower().startswith((".control", ".end"))), len(body))
-    body = body[:at] + extra + body[at:]
-    deck = "\n".join([title, *header(corner), ".include netlist.spice", *body]) + "\n"
+    try:
+        if isinstance(netlist, Path):
+            netlist = netlist.read_text()
+        title, *body = Path(bench).read_text().splitlines()
+    except OSError as error:
+        raise RunError(f"cannot read {error.filename}: {error.strerror}") from None
+    deck = "\n".join([title, *header(corner, seed, mismatch), ".include netlist.spice", *body]) + "\n"
+    deck, netlist = override([deck, netlist], params)
     (folder / "netlist.spice").write_text(netlist)
     (folder / "run.sp").write_text(deck)
+
     # this ngspice is built with OpenMP and takes two threads unless told here
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     if shutil.which(ngspice) is None:
