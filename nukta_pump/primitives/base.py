@@ -101,8 +101,10 @@ def cut_array(cell, cut, area, size, space, margin_x, margin_y, keep=None):
         return 0
     columns = (inner_w - size) // pitch + 1
     rows = (inner_h - size) // pitch + 1
-    left = area.left + snap((area.width() - (columns * pitch - space)) / 2 - GRID / 2)
-    bottom = area.bottom + snap((area.height() - (rows * pitch - space)) / 2 - GRID / 2)
+
+    # offsets floored to the grid, since rounding half to even can put a cut that just fits 5 nm past its margin
+    left = area.left + (area.width() - (columns * pitch - space)) // (2 * GRID) * GRID
+    bottom = area.bottom + (area.height() - (rows * pitch - space)) // (2 * GRID) * GRID
     places = [(i, j) for i in range(columns) for j in range(rows) if keep is None or keep(i, j, columns, rows)]
     for name in [cut] if isinstance(cut, str) else cut:
         shapes = cell.shapes(layer(cell.layout(), name))
