@@ -28,8 +28,10 @@ CELLS = {
     "nfet_w1_l0p5_f2_ptap_dnw": lambda layout: in_deep_well(1, 0.5, 2, layout),
     "bdnfet_w50_l0p5_f20": lambda layout: bd_pair("nfet", 50, 0.5, 20, layout=layout),
     "bdnfet_w1_l0p5_f2": lambda layout: bd_pair("nfet", 1, 0.5, 2, layout=layout),
+    "bdnfet_w1_l0p5_f1": lambda layout: bd_pair("nfet", 1, 0.5, 1, layout=layout),
     "bdpfet_w50_l0p35_f20": lambda layout: bd_pair("pfet", 50, 0.35, 20, layout=layout),
     "bdpfet_w1_l0p35_f2": lambda layout: bd_pair("pfet", 1, 0.35, 2, layout=layout),
+    "bdpfet_w1_l0p35_f1": lambda layout: bd_pair("pfet", 1, 0.35, 1, layout=layout),
 }
 CELLS.update(mim_array_cells.CELLS)
 CELLS.update(df_pair_cells.CELLS)

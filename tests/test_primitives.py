@@ -1,3 +1,5 @@
+import random
+
 import klayout.db as db
 import pytest
 
@@ -5,8 +7,11 @@ from nukta_pump.build import write
 from nukta_pump.library import CELLS, build
 from nukta_pump.primitives import bd_pair, mosfet
 from nukta_pump.primitives.base import LayoutError, new_layout
+from nukta_pump.primitives.bd_pair import bus_vias
+from nukta_pump.tech import RULES
 
 DNWELL, NWELL, DIFF, POLY = (64, 18), (64, 20), (65, 20), (66, 20)
+MET1, VIA, MET2, MET2_LABEL = (68, 20), (68, 44), (69, 20), (69, 5)
 
 
 # parameter limits, each just inside and just past
@@ -116,8 +121,8 @@ def separate_wells(path, fingers):
 
 
 @pytest.mark.parametrize("name, fingers", [
-    ("bdnfet_w1_l0p5_f2", 2), ("bdnfet_w50_l0p5_f20", 20),
-    ("bdpfet_w1_l0p35_f2", 2), ("bdpfet_w50_l0p35_f20", 20),
+    ("bdnfet_w1_l0p5_f1", 1), ("bdnfet_w1_l0p5_f2", 2), ("bdnfet_w50_l0p5_f20", 20),
+    ("bdpfet_w1_l0p35_f1", 1), ("bdpfet_w1_l0p35_f2", 2), ("bdpfet_w50_l0p35_f20", 20),
 ])
 def test_each_device_of_the_pair_has_its_own_well(name, fingers, tmp_path):
     gds, _ = write(name, tmp_path)
@@ -143,6 +148,71 @@ def test_a_shared_well_is_caught(name, tmp_path):
         cell.shapes(layout.find_layer(*NWELL)).insert(bridge)
     layout.write(str(gds))
     assert separate_wells(gds, 2) is not None
+
+
+# source vias of the pair, read back from the drawn GDS
+
+def encloses(metal, cuts, across, along):
+    """Whether the metal holds every cut by `across` all round and by `along` on two opposite sides."""
+    if not (cuts.sized(across) - metal).is_empty():
+        return False
+    return all((db.Region(cut).sized(along, 0) - metal).is_empty() or (db.Region(cut).sized(0, along) - metal).is_empty()
+               for cut in cuts.each())
+
+
+def source_vias(path):
+    """The via1 cuts under the met2 source bar, split between the two devices' wells."""
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cells()[0]
+    labels = cell.begin_shapes_rec(layout.find_layer(*MET2_LABEL))
+    spot = next(item.trans() * item.shape().text.position() for item in labels
+                if item.shape().is_text() and item.shape().text.string == "S")
+    bar = db.Region([polygon for polygon in region(layout, cell, MET2).each() if polygon.inside(spot)])
+    cuts = region(layout, cell, VIA) & bar
+    wells, _ = wells_of(path)
+    return [cuts & db.Region(well) for well, _ in wells], region(layout, cell, MET1), bar
+
+
+def test_a_bus_with_no_room_for_a_via_is_refused():
+    layout = new_layout()
+    cell = layout.create_cell("narrow")
+    with pytest.raises(LayoutError, match=r"bus of 255 x 340 nm holds no via, which needs 260 x 320 nm"):
+        bus_vias(cell, db.Box(0, 0, 255, 340), "narrow")
+    assert bus_vias(cell, db.Box(0, 0, 260, 320), "narrow") == 1
+
+
+@pytest.mark.parametrize("kind, l", [("nfet", 0.5), ("pfet", 0.35)])
+@pytest.mark.parametrize("fingers", [1, 2, 3])
+def test_each_source_bus_has_a_via(kind, l, fingers, tmp_path):
+    layout = new_layout()
+    component = bd_pair(kind, 1, l, fingers, layout=layout)
+    gds = tmp_path / f"{component.name}.gds"
+    layout.write(str(gds))
+    per_device, met1, met2 = source_vias(gds)
+    assert [cuts.count() > 0 for cuts in per_device] == [True, True]
+    for cuts in per_device:
+        assert encloses(met1, cuts, RULES["via.4a"], RULES["via.5a"])
+        assert encloses(met2, cuts, RULES["met2.4"], RULES["met2.5"])
+
+
+def test_random_pairs_have_their_source_vias(tmp_path):
+    rng = random.Random(2)
+    for _ in range(8):
+        kind = rng.choice(["nfet", "pfet"])
+        w = rng.choice([0.42, 0.5, 1, 2.5, 7])
+        l = rng.choice([0.35, 0.5, 1]) if kind == "pfet" else rng.choice([0.15, 0.5, 1])
+        fingers = rng.randint(1, 4)
+        layout = new_layout()
+        component = bd_pair(kind, w, l, fingers, layout=layout)
+        gds = tmp_path / f"{component.name}.gds"
+        layout.write(str(gds))
+        assert separate_wells(gds, fingers) is None, component.name
+        per_device, met1, met2 = source_vias(gds)
+        assert [cuts.count() > 0 for cuts in per_device] == [True, True], component.name
+        for cuts in per_device:
+            assert encloses(met1, cuts, RULES["via.4a"], RULES["via.5a"]), component.name
+            assert encloses(met2, cuts, RULES["met2.4"], RULES["met2.5"]), component.name
 
 
 # mim_array

@@ -35,6 +35,25 @@ def via1(cell, x, y):
     box(cell, "via", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
 
 
+def bus_vias(cell, bus, name):
+    """Vias from a met1 bus up to met2 drawn over at least its outline; refuses a bus with no room for one."""
+    count = cut_array(cell, "via", bus, VIA, RULES["via.2"], RULES["via.5a"], RULES["via.5a"])
+    if count:
+        return count
+
+    # a bus too narrow for via.5a all round takes via.4a on its long sides
+    narrow, wide = sorted((bus.width(), bus.height()))
+    if bus.width() <= bus.height():
+        margins = RULES["via.4a"], RULES["via.5a"]
+    else:
+        margins = RULES["via.5a"], RULES["via.4a"]
+    count = cut_array(cell, "via", bus, VIA, RULES["via.2"], *margins)
+    if count == 0:
+        raise LayoutError(f"{name}: a met1 bus of {narrow} x {wide} nm holds no via, which needs "
+                          f"{VIA + 2 * RULES['via.4a']} x {VIA + 2 * RULES['via.5a']} nm (via.4a, via.5a)")
+    return count
+
+
 def via2(cell, x, y):
     box(cell, "via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
     box(cell, "met2", x - PAD2 // 2, y - PAD2 // 2, x + PAD2 // 2, y + PAD2 // 2)
@@ -92,7 +111,7 @@ def bd_pair(kind, w, l, fingers, layout=None):
     source_a, source_b = a["S"].box, b["S"].box
     source = box(cell, "met2", source_a.left, source_a.bottom, source_b.right, source_a.top)
     for bus in (source_a, source_b):
-        cut_array(cell, "via", bus, VIA, RULES["via.2"], RULES["via.5a"], RULES["via.5a"])
+        bus_vias(cell, bus, name)
 
     ports = {"D1": Port("D1", "met2", drain_a), "D2": Port("D2", "met2", drain_b), "S": Port("S", "met2", source)}
     if wrap is not None:
