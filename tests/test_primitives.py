@@ -246,6 +246,27 @@ def test_band_lines_the_edge_of_the_full_grid():
     assert via3_count(mim_array(2, 1, 1, band=3)) == via3_count(mim_array(2, 1, 1))
 
 
+def plates(component):
+    cell, layout = component.cell, component.layout
+    return [db.Region(cell.begin_shapes_rec(layout.find_layer(*spec))).merged() for spec in ((89, 44), (70, 44), (71, 20))]
+
+
+def test_band_keeps_met4_off_the_capm_interior():
+    # 10 um units: the band's two rows of cuts end 0.9 um in from the capm edge, the frame 65 nm further
+    capm, cuts, met4 = plates(mim_array(10, 2, 3, band=2))
+    assert (cuts.sized(RULES["met4.3"]) - met4).is_empty()
+    assert (capm.sized(-1000) & met4).is_empty()
+    assert met4.count() == 1
+    assert met4.width_check(RULES["met4.1"]).is_empty()
+    assert met4.space_check(RULES["met4.2"]).is_empty()
+
+
+def test_full_fill_covers_the_capm_with_met4():
+    capm, cuts, met4 = plates(mim_array(10, 2, 3))
+    assert (capm - met4).is_empty()
+    assert (cuts.sized(RULES["met4.3"]) - met4).is_empty()
+
+
 @pytest.mark.parametrize("kwargs, first, devices", [
     ({}, ".subckt mim_u20_r2_c2 TOP BOT", ["XC TOP BOT sky130_fd_pr__cap_mim_m3_1 W=20 L=20 m=4"]),
     ({"split": True, "dummies": True}, ".subckt mim_u20_r2_c2_split_dummy TA BA TB BB DUM",

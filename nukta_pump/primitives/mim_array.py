@@ -1,7 +1,8 @@
 """Array of cap_mim_m3_1 units with common plates.
 
 Units stand in columns. The met3 bottom plates and the met4 top plates of a column merge into one strip each, and
-the strips join in buses. A split array gives alternate columns to halves A and B, with A's buses above the array
+the strips join in buses. With a via3 band, the met4 of a unit is a frame over the band, and the frames of a column
+join in two rails instead of a strip. A split array gives alternate columns to halves A and B, with A's buses above the array
 and B's below, so that the two halves are the same drawing turned by 180 degrees. The optional dummy ring has both
 plates of every dummy unit tied to one net, DUM.
 """
@@ -9,7 +10,7 @@ plates of every dummy unit tied to one net, DUM.
 import klayout.db as db
 
 from ..tech import RULES, nm
-from .base import Component, LayoutError, Port, box, cut_array, label, new_layout
+from .base import Component, LayoutError, Port, box, cut_array, label, layer, new_layout
 from .cache import cached
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -59,14 +60,43 @@ def unit_cell(layout, unit, band):
     cell = layout.create_cell(name)
     box(cell, "capm", 0, 0, unit, unit)
     box(cell, "met3", -ENCLOSURE, -ENCLOSURE, unit + ENCLOSURE, unit + ENCLOSURE)
-    box(cell, "met4", 0, 0, unit, unit)
     margin = RULES["capm.4"]
 
     def edge(i, j, columns, rows):
         return not band or min(i, j, columns - 1 - i, rows - 1 - j) < band
 
     cut_array(cell, "via3", db.Box(0, 0, unit, unit), VIA3, RULES["via3.2"], margin, margin, keep=edge)
+    outline, width = top_plate(cell, unit, band)
+    if width is None:
+        box(cell, "met4", 0, 0, unit, unit)
+    else:
+        for side in sides(outline, width):
+            box(cell, "met4", side.left, side.bottom, side.right, side.top)
     return cell
+
+
+def top_plate(cell, unit, band):
+    """The outline of a unit's met4, and the width of its frame, or None where the met4 covers the whole capm.
+
+    Magic's sky130A technology counts met4 over capm as met4-to-met3 overlap, since capm does not shield, so with a
+    band the met4 is a frame over the band alone, met4.3 beyond its cuts.
+    """
+    whole = db.Box(0, 0, unit, unit)
+    if not band:
+        return whole, None
+    cuts = db.Region(cell.shapes(layer(cell.layout(), "via3"))).bbox()
+    outline = cuts.enlarged(RULES["met4.3"], RULES["met4.3"])
+    width = band * (VIA3 + RULES["via3.2"]) - RULES["via3.2"] + 2 * RULES["met4.3"]
+    if min(outline.width(), outline.height()) - 2 * width < RULES["met4.2"]:
+        return whole, None
+    return outline, width
+
+
+def sides(outline, width):
+    """The four sides of a frame of the given width inside the outline."""
+    left, bottom, right, top = outline.left, outline.bottom, outline.right, outline.top
+    return [db.Box(left, bottom, right, bottom + width), db.Box(left, top - width, right, top),
+            db.Box(left, bottom + width, left + width, top - width), db.Box(right - width, bottom + width, right, top - width)]
 
 
 def check(unit, rows, columns, split):
@@ -92,9 +122,18 @@ def mim_array(unit, rows, columns, split=False, dummies=False, band=None, name=N
     cell = layout.create_cell(name)
     size = nm(unit)
     pitch_x, pitch_y = size + GAP_X, size + GAP_Y
-    unit_index = unit_cell(layout, size, band).cell_index()
+    square = unit_cell(layout, size, band)
+    unit_index = square.cell_index()
     top = (rows - 1) * pitch_y + size
     right = (columns - 1) * pitch_x + size
+
+    # met4 along a column: the whole unit width, or two rails over the sides of the frames
+    outline, width = top_plate(square, size, band)
+    if width is None:
+        rails = [(0, size)]
+    else:
+        rails = [(outline.left, outline.left + width), (outline.right - width, outline.right)]
+    rail_bottom, rail_top = outline.bottom, top - size + outline.top
 
     # active units and their column strips
     half_of = (lambda column: "A" if column % 2 == 0 else "B") if split else (lambda column: "")
@@ -103,7 +142,8 @@ def mim_array(unit, rows, columns, split=False, dummies=False, band=None, name=N
         for row in range(rows):
             cell.insert(db.CellInstArray(unit_index, db.Trans(db.Vector(x, row * pitch_y))))
         box(cell, "met3", x - ENCLOSURE, -ENCLOSURE, x + size + ENCLOSURE, top + ENCLOSURE)
-        box(cell, "met4", x, 0, x + size, top)
+        for start, end in rails:
+            box(cell, "met4", x + start, rail_bottom, x + end, rail_top)
 
     # buses: A above, B below, or top plate above and bottom plate below
     upper = top + ENCLOSURE + SEPARATION
@@ -117,10 +157,12 @@ def mim_array(unit, rows, columns, split=False, dummies=False, band=None, name=N
                 x = column * pitch_x
                 if half == "A":
                     box(cell, "met3", x - ENCLOSURE, top, x + size + ENCLOSURE, ceiling)
-                    box(cell, "met4", x, top, x + size, ceiling)
+                    for start, end in rails:
+                        box(cell, "met4", x + start, rail_top, x + end, ceiling)
                 else:
                     box(cell, "met3", x - ENCLOSURE, bottom, x + size + ENCLOSURE, 0)
-                    box(cell, "met4", x, bottom, x + size, 0)
+                    for start, end in rails:
+                        box(cell, "met4", x + start, bottom, x + end, rail_bottom)
             plate3 = box(cell, "met3", -ENCLOSURE, bottom, right + ENCLOSURE, ceiling)
             plate4 = box(cell, "met4", 0, bottom, right, ceiling)
             ports[top_pin] = Port(top_pin, "met4", plate4)
@@ -131,7 +173,8 @@ def mim_array(unit, rows, columns, split=False, dummies=False, band=None, name=N
         plate3 = box(cell, "met3", -ENCLOSURE, lower - BUS, right + ENCLOSURE, lower)
         for column in range(columns):
             x = column * pitch_x
-            box(cell, "met4", x, top, x + size, upper)
+            for start, end in rails:
+                box(cell, "met4", x + start, rail_top, x + end, upper)
             box(cell, "met3", x - ENCLOSURE, lower, x + size + ENCLOSURE, 0)
         ports = {"TOP": Port("TOP", "met4", plate4), "BOT": Port("BOT", "met3", plate3)}
         low, high = lower - BUS, upper + BUS
