@@ -4,7 +4,7 @@ import dataclasses
 
 import klayout.db as db
 
-from ..tech import CUTS, GRID, LAYERS, METALS, RULES, snap
+from ..tech import GRID, LAYERS, snap
 
 
 class LayoutError(ValueError):
@@ -42,12 +42,6 @@ class Component:
     @property
     def bbox(self):
         return self.cell.bbox()
-
-    def port(self, name):
-        try:
-            return self.ports[name]
-        except KeyError:
-            raise LayoutError(f"{self.name} has no port {name}; it has {', '.join(self.ports)}") from None
 
     def netlist(self):
         """This subcircuit and every one it instantiates, each once, leaves first."""
@@ -113,41 +107,3 @@ def cut_array(cell, cut, area, size, space, margin_x, margin_y, keep=None):
             shapes.insert(db.Box(x, y, x + size, y + size))
     return len(places)
 
-
-# cut sizes, spacings and the enclosures (lower metal, upper metal) used by via stacks
-CUT_RULES = {
-    "mcon": (RULES["mcon.1"], RULES["mcon.2"], (0, 0), (RULES["met1.4"], RULES["met1.5"])),
-    "via": (RULES["via.1a"], RULES["via.2"], (RULES["via.4a"], RULES["via.5a"]), (RULES["met2.4"], RULES["met2.5"])),
-    "via2": (RULES["via2.1a"], RULES["via2.2"], (RULES["via2.4"], RULES["via2.4a"]), (RULES["met3.4"], RULES["met3.4"])),
-    "via3": (RULES["via3.1"], RULES["via3.2"], (RULES["via3.4"], RULES["via3.5"]), (RULES["met4.3"], RULES["met4.3"])),
-}
-
-
-def via_stack(cell, area, bottom, top):
-    """Metal from `bottom` to `top` over the whole area, with cuts between each pair, kept within the area."""
-    first, last = METALS.index(bottom), METALS.index(top)
-    if last <= first:
-        raise LayoutError(f"a via stack runs upwards, not from {bottom} to {top}")
-    box(cell, bottom, area.left, area.bottom, area.right, area.top)
-    for metal in METALS[first + 1:last + 1]:
-        cut = CUTS[metal]
-        size, space, lower, upper = CUT_RULES[cut]
-        margin = max(lower[1], upper[1])
-        if cut_array(cell, cut, area, size, space, margin, margin) == 0:
-            raise LayoutError(f"{area.width()} x {area.height()} nm holds no {cut} between {bottom} and {top}")
-        box(cell, metal, area.left, area.bottom, area.right, area.top)
-
-
-def place(parent, child, dx, dy):
-    """An instance of the child component in the parent cell, and its ports moved to the parent's nm."""
-    parent.insert(db.CellInstArray(child.cell.cell_index(), db.Trans(db.Vector(snap(dx), snap(dy)))))
-    return {name: port.moved(snap(dx), snap(dy)) for name, port in child.ports.items()}
-
-
-def adopt(layout, component):
-    """The component's cell copied into another layout, with its hierarchy."""
-    if component.layout is layout:
-        return component
-    target = layout.create_cell(component.cell.name)
-    target.copy_tree(component.cell)
-    return dataclasses.replace(component, layout=layout, cell=target)

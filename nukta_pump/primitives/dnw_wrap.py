@@ -6,7 +6,7 @@ cell's p-well is a separate hole in it. An ntap ring with its met1 strap on that
 
 import klayout.db as db
 
-from ..tech import RULES, snap
+from ..tech import RULES
 from .base import Component, LayoutError, Port, layer
 from .cache import cached
 from .guard_ring import TAP, ring_shapes

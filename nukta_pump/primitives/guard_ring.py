@@ -6,7 +6,7 @@ The ring ties the well or substrate under the cell to a named net. An ntap ring 
 import klayout.db as db
 
 from ..tech import RULES, snap
-from .base import Component, LayoutError, Port, box, cut_array, label, new_layout
+from .base import Component, LayoutError, Port, box, cut_array, label
 from .cache import cached
 
 TAP = RULES["licon.1"] + 2 * RULES["licon.7"]

@@ -8,7 +8,7 @@ diffusion and the drains in a met2 bar across the fingers. The well and its ties
 import klayout.db as db
 
 from ..tech import DEVICES, RULES, STACK_PITCH, nm, snap
-from .base import Component, LayoutError, Port, box, cut_array, layer, new_layout
+from .base import Component, LayoutError, Port, box, cut_array, new_layout
 from .cache import cached
 
 CONTACT_TO_GATE = 60          # licon.11 with 5 nm margin
