@@ -8,7 +8,7 @@ device ties its well, and its gate bus runs out to that ring, so that gate and b
 import klayout.db as db
 
 from ..tech import DEVICES, RULES
-from .base import Component, LayoutError, Port, box, cut_array, label, layer, new_layout
+from .base import Component, LayoutError, Port, box, cut_array, label, new_layout
 from .cache import cached
 from .dnw_wrap import dnw_wrap
 from .guard_ring import guard_ring
