@@ -8,8 +8,8 @@ signed off on their own in ``signoff/primitives.toml``, and ``make all`` writes 
 ``build/``.
 
 All dimensions are in um. The areas below are the ``area_um2`` figures of the run
-``signoff run signoff/primitives.toml`` of 2026-12-22 (signoff 1.6c), which passed DRC in the kit's KLayout deck and
-in Magic's full rules, LVS and extraction for every cell.
+``signoff run signoff/primitives.toml`` of 2026-12-23 (signoff 1.6c), which passed DRC in the kit's KLayout deck and
+in Magic's full rules, LVS and extraction for every cell, and ended in SIGNOFF PASS.
 
 mosfet
 ------
@@ -171,6 +171,11 @@ each device sits in its own isolated p-well of one deep n-well. In the pfet form
 one net. The drain of the left device reaches the right ring on met2, the drain of the right device reaches the left
 ring on met3, and the two source buses join on met2.
 
+Each source bus carries at least one via up to the met2 source bar. Under a single source column, as in a
+one-finger device, the bus is 0.26 um wide, which holds one via with the via.4a enclosure of 55 nm on its long
+sides and the via.5a enclosure of 85 nm at its ends. A wider bus keeps 85 nm all round. The generator refuses a bus
+that would hold no via, since the source bar would then float.
+
 .. list-table:: Parameters
    :header-rows: 1
 
@@ -212,34 +217,54 @@ ring on met3, and the two source buses join on met2.
    * - ``bdnfet_w1_l0p5_f2``
      - nfet form, 2 fingers of 1 um, L = 0.5
      - 94.926
+   * - ``bdnfet_w1_l0p5_f1``
+     - nfet form, 1 finger of 1 um, L = 0.5
+     - 83.281
    * - ``bdpfet_w50_l0p35_f20``
      - pfet form, 20 fingers of 50 um (1,000 um per device), L = 0.35
      - 1695.6
    * - ``bdpfet_w1_l0p35_f2``
      - pfet form, 2 fingers of 1 um, L = 0.35
      - 35.939
+   * - ``bdpfet_w1_l0p35_f1``
+     - pfet form, 1 finger of 1 um, L = 0.35
+     - 30.793
 
-The well test in ``tests/test_primitives.py`` reads the drawn GDS of all four pair cells and requires exactly two
+The well test in ``tests/test_primitives.py`` reads the drawn GDS of all six pair cells and requires exactly two
 bulk wells, each holding the gates of one device only. The same test run on a copy whose wells were joined reports
-the shared well (design review finding 9).
+the shared well (design review finding 9). Another test reads back one-, two- and three-finger pairs of both forms,
+and eight more pairs of sizes drawn with a fixed seed, and requires a via on the source bus of each device, held by
+met1 and by met2 with the enclosures above.
 
 mim_array
 ---------
 
 An array of ``cap_mim_m3_1`` units with common plates. Units stand in columns. The met3 bottom plates of a column
-merge into one strip and so do the met4 top plates, and the strips join in a met3 bus and a met4 bus. The top plate
-(``c0``, met4 side) is the terminal that faces a switching node. The bottom plate sees only the substrate, because
-nothing is drawn under the array. Units stand 1.6 um apart across columns and 1 um within a column.
+merge into one strip, the met4 top plates join in one strip or in two rails, and these join in a met3 bus and a met4
+bus. The top plate (``c0``, met4 side) is the terminal that faces a switching node. The bottom plate sees only the
+substrate, because nothing is drawn under the array. Units stand 1.6 um apart across columns and 1 um within a
+column.
 
 A split array gives alternate columns to halves A and B. A's buses lie above the array and B's below, so the two
 halves are one drawing turned by 180 degrees and carry the same wiring. The optional dummy ring places a unit at
 every place around the array and its buses, with both plates of each dummy tied to one net, DUM. The dummies are
 shorted devices, which LVS drops.
 
-The via3 between capm and the met4 plate either fills the capm or lines its edge in a band of a few rows. The band
-keeps the cut count of a large array down. On two cores, ``signoff extract`` of a 2 nF array (100 units of
-100 x 100 um) took 128.8 s and 2.1 GB with a full via3 fill and 2.7 s and 150 MB with a band of two rows
-(``make time-mim``, 2026-12-22). The flying-capacitor arrays therefore use the band.
+The via3 between capm and the met4 plate either fills the capm or lines its edge in a band of a few rows. With a
+full fill the met4 covers each capm and the met4 of a column is one strip. With a band the met4 of each unit is a
+frame over the band alone, reaching 65 nm (met4.3) beyond its outer and inner cuts, which makes it 0.73 um wide for
+two rows. Two met4 rails over the sides of the frames join the frames of a column and run on to the bus. The met4
+is left off the rest of the capm, where it would carry no current, because Magic's sky130A technology counts met4
+over capm as met4-to-met3 overlap at 84.03 aF/um2. Its extraction section orders capm's plane, cap1, after all the
+metals, so capm never shields met4 from met3, and a full met4 plate adds that overlap between the two plates over
+the whole capm area. A full-fill array still carries it. In the run of 2026-12-23 it was 0.34 pF on each half of
+``mim_array``, equally, so it leaves the half match alone.
+
+The band also keeps the cut count of a large array down. On two cores, ``signoff extract`` of a 2 nF array (100
+units of 100 x 100 um) took 128.8 s and 2.1 GB with a full via3 fill (``make time-mim``, 2026-12-22). With a band of
+two rows and the met4 frames it took 2.9 s and 150 MB in one run of ``taskset -c 0,1 /usr/bin/time -f "%e s, %M kB"
+signoff extract signoff/timing/mim_extract.toml mim_u100_r10_c10_band`` on 2026-12-23. Two repeats took 2.8 s each.
+The flying-capacitor arrays therefore use the band.
 
 .. list-table:: Parameters
    :header-rows: 1
@@ -297,8 +322,8 @@ split, and the dummies as one shorted line.
      - 7.61 pF per half
      - 24898
    * - ``mim_u100_r5_c5``
-     - 5 x 5 units of 100 um, via3 band of two rows
-     - 522.8 pF
+     - 5 x 5 units of 100 um, via3 band of two rows, met4 frames
+     - 503.2 pF
      - 259160
 
 The benches run on the extracted netlists. ``benches/mim.sp`` drives each half's top plate and reads its
@@ -306,7 +331,7 @@ capacitance from the current into its own bottom plate, then drives all four pla
 plates' current is what they see of substrate and dummies. ``benches/mim_fly.sp`` does the same for the flying
 array and compares its capacitance with the drawn capm area times the typical 2 fF/um2 (500 pF).
 
-.. list-table:: Figures of the run ``signoff run signoff/primitives.toml`` of 2026-12-22
+.. list-table:: Figures of the run ``signoff run signoff/primitives.toml`` of 2026-12-23
    :header-rows: 1
 
    * - row
@@ -323,20 +348,32 @@ array and compares its capacitance with the drawn capm area times the typical 2 
      - fs_cold
    * - ``mim_fly_bottom_plate`` (own row)
      - at most 5 %
-     - 0.700 %
+     - 0.731 %
      - fs_cold
    * - ``mim_fly_hand_match`` (own row)
      - -2 to 2 %
-     - +4.56 %, open
+     - +0.634 %
      - tt
 
-The hand match is open as a fault of the extraction, not of the array. Magic's extraction with the kit's technology
-adds the met4-to-met3 overlap (84.03 aF/um2) between the two plates over the whole capm area, 21.3 pF of the
-522.8 pF, although capm shields met4 from met3 there. The same term adds 0.34 pF to each half of ``mim_array``,
-equally, so it leaves the half match alone. The 25 devices alone give 501.5 pF, 0.3 % above the hand figure, which
-is the model's 0.15 um width offset, 25 x 2 fF/um2 x 100.15 x 100.15 um2. ``make mim-check`` sums the extracted
-devices of ``mim_u100_r5_c5`` (``nukta_pump/checks/mim_devices.py``) and stands in for the row. Note that every
-extracted simulation of the pump will therefore see about 4 % more flying capacitance than the array has.
+The capacitances in the table of signed-off cells are the ``c_a_pf`` and ``c_pf`` figures at tt of
+``signoff sim signoff/primitives.toml mim --corner tt`` and ``signoff sim signoff/primitives.toml mimfly --corner tt``
+of 2026-12-23. Of the flying array's 503.2 pF, the 25 extracted devices give 501.5 pF, which is
+25 x 2 fF/um2 x 100.15 x 100.15 um2 with the model's 0.15 um width offset, and the wiring between the plates gives
+1.67 pF. With a met4 plate over the whole capm that wiring was 21.3 pF and the array read +4.56 % in the run
+``signoff run signoff/primitives.toml`` of 2026-12-22. The figure ``mim_u100_r5_c5.wiring_fF`` of the run of
+2026-12-23 sums all the extracted wiring of the array, 5183 fF.
+
+.. list-table:: Extracted wiring of ``mim_u100_r5_c5`` in the run ``signoff run signoff/primitives.toml`` of 2026-12-23
+   :header-rows: 1
+
+   * - between
+     - capacitance
+   * - TOP and BOT
+     - 1668 fF
+   * - BOT and substrate
+     - 3267 fF
+   * - TOP and substrate
+     - 249 fF
 
 df_pair
 -------
@@ -416,5 +453,6 @@ around its gates (``pwell.ring``), and the same for the li over each ring. A rin
 step fails. A file that is missing or cannot be read, or a layout with nothing to judge, is an error unless
 ``--allow-empty`` is given. ``make rules`` runs it on every cell in ``build/gds/``.
 
-The fault ``removed_guard_ring`` (``tests/faults/removed_guard_ring.patch``) drops the p-tap from both rings of the
-nfet pair in a copy. In the run named above it failed LVS, and the rule deck reported ``pwell.ring`` for both wells.
+The fault ``removed_guard_ring`` (``tests/faults/removed_guard_ring.patch``) drops the p-tap from both rings of
+every nfet pair in a copy. In the run named above it failed LVS, and the rule deck reported ``pwell.ring`` for both
+wells of each of the three nfet pairs.
