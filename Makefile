@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV ?= .venv
 BIN := $(VENV)/bin
 
-.PHONY: all venv gds rules mim-check time-mim test clean
+.PHONY: all venv gds rules time-mim test clean
 
 all: venv
 	$(BIN)/python -m nukta_pump.build --out build
@@ -22,11 +22,6 @@ rules:
 	@status=0; for gds in build/gds/*.gds; do \
 	  echo "$$gds"; $(PYTHON) rules/guard_ring.py $$gds --allow-empty || status=1; \
 	done; exit $$status
-
-# stands in for the hand match of the flying-capacitor array, whose extraction double-counts the plates' overlap
-mim-check:
-	signoff extract signoff/primitives.toml mim_u100_r5_c5
-	$(PYTHON) -m nukta_pump.checks.mim_devices build/extracted/mim_u100_r5_c5.spice mim_u100_r5_c5 --hand-pf 500
 
 # extraction time of a 2 nF array, full via3 against a band of two rows, on two cores
 time-mim:

@@ -38,7 +38,10 @@ First review
      - high
      - The clock path and the driver's first stages use gate-tied-bulk devices, each in its own well, with pfet
        L = 0.5 um. The gate input that receives PUMP_OFF stays a plain gate.
-     - Clock path (issue 5), its rows in ``signoff/pump.toml``. Not built yet.
+     - The clock path schematic (``nukta_pump/blocks/clockgen.py``), whose rows in ``signoff/pump.toml`` are held
+       to the schematic until its layout exists. In ``signoff run signoff/pump.toml`` of 2026-12-23 its swing row
+       held at every corner (91.5 % of VINC at sf_cold at worst) and its power was 165 nW at ff_hot. The driver's
+       first stages are gate-tied-bulk cells too (``driver_dtmos``).
    * - 3
      - The last stage can lock at fs_cold.
      - One branch with 1,500 um pfets stalled at 0.15 V for 6 ms, because the output pfets pin each high node to
@@ -68,8 +71,9 @@ First review
      - The plates switch complementary with no intended gap. Break-before-make is kept inside each driver's output
        inverter, where a floating plate does no harm.
      - The chosen core with a 1 us gap (``doc/sizing.rst``): open-loop VOUT at fs_cold fell from 0.933 to
-       0.501 V and ripple rose to 113 mV, and ff_hot stalled at 0.25 V. The driver's gap rows (issue 5) are not
-       built yet.
+       0.501 V and ripple rose to 113 mV, and ff_hot stalled at 0.25 V. The clock path's float row
+       (``clockgen_float``, at fs_cold and ff_hot) holds the remaining gap within 1 us, and its schematic met it in
+       ``signoff run signoff/pump.toml`` of 2026-12-23 (0.88 us at fs_cold).
    * - 6
      - Extraction of the pump would not fit in CI.
      - 6 to 11 nF in 30 x 30 um MIM units is 4,800 to 7,500 units, 37 to 88 minutes for one Magic extraction.
@@ -96,7 +100,11 @@ First review
        gate capacitance divides the boost.
      - medium
      - Boost capacitors of about five times the output gate capacitance, or one driver pair per branch.
-     - Driver (issue 5). Not built yet.
+     - The driver schematic (``nukta_pump/blocks/driver.py``) sizes its boost capacitors from its output gates
+       (``tests/test_driver.py`` holds the on-level ones to at least five times). At the plate load of
+       ``sizes/pump.toml``, 6.96 nF, its schematic met the 1 us edge rows at every corner in ``signoff run
+       signoff/pump.toml`` of 2026-12-23 (rise 0.39 us at sf_cold, fall 0.23 us at ss_cold). Its layout is not
+       drawn yet.
    * - 9
      - One n-well held both pfets of a pair.
      - Each bulk follows the other device's drain, so a shared well shorts the two flying nodes. LVS cannot see it
@@ -112,8 +120,9 @@ Second review
 -------------
 
 These cases came from reading the plan and the specification, with no simulation. Each holds for the plan as
-written. None of the blocks they concern is built yet, so each sets a rule for that block and stands in
-``signoff/pending`` under the row named.
+written and sets a rule for its block. The clock path exists as a schematic, whose rows signoff holds to the
+schematic until its layout exists, and the monitor is not built yet. Each row stands in ``signoff/pending`` under
+the name given until the block's layout meets it.
 
 .. list-table::
    :header-rows: 1

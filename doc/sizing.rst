@@ -38,7 +38,7 @@ ideal drives would count as drawn charge.
    * - ``startup_ms``
      - from VIN at 0.3 V to the last time VOUT was outside 0.4 to 0.6 V
    * - ``vout_min_v``, ``vout_max_v``, ``ripple_mv``
-     - over the regulated window, from the comparator's first stop to the end
+     - over the regulated window, from the comparator's first stop to the end, and at least the last 100 us
    * - ``p_in_nw``, ``eff_pct``
      - input power over the window, counting the charge that the plate drives deliver at VIN as a driver would
        draw it, and the load power over it
@@ -48,17 +48,21 @@ ideal drives would count as drawn charge.
 The open-loop figure was compared with the slow-switching output resistance N / (2 k f C). A stand-in core of
 ideal switches and capacitors (``tests/cases/ideal_core.spice``, 3 branches of 1 nF per capacitor) gives
 R = 3 / (2 x 3 x 25 kHz x 1 nF) = 20 kohm and so 1.2 V - 5 uA x 20 kohm = 1.100 V from the formula. The bench gave
-1.106 V (``tests/test_runner.py``, which holds it to 20 mV).
+1.106 V (``tests/test_core_bench.py``, which holds it to 20 mV).
 
 Study
 -----
 
 Each trial writes a netlist from the generators and runs the bench at all five corners in parallel, each run in its
-own folder on one thread. The sampler is Optuna's TPE with a fixed seed and a fixed trial count. Trials run one
-after another unless ``--parallel`` asks for more at once. The objective is the longest start-up time over the corners. A trial is feasible only if at every corner
-it does not stall, its open-loop VOUT at 5 uA is at least 0.5 V, VOUT stays within 0.4 to 0.6 V and the ripple
-within 80 mV over the regulated window, and the MIM area stays within 10 mm2. An infeasible trial scores 100 plus
-the sum of its normalised misses, and a trial whose runs fail scores 1000, so that none is dropped.
+own folder on one thread through ``nukta_pump.sim``. The sampler is Optuna's TPE with a fixed seed and a fixed
+trial count. Trials run one after another unless ``--parallel`` asks for more at once. The objective is the
+longest start-up time over the corners. A trial is feasible only if it does not stall at any corner, meets at every
+corner each binding row of the pump on a figure that the bench prints (start-up, VOUT minimum and maximum and
+ripple, read from ``signoff/pump.limits.toml``) and the open-loop row of ``signoff/pump.toml`` (at least 0.5 V
+at 5 uA), and keeps its MIM area within 10 mm2. An infeasible trial scores 100 plus the sum of its normalised
+misses, and a trial whose runs fail scores 1000, so that none is dropped. The study of record below was scored
+before the start-up row joined the score. Its trial 96 starts within 1.2 ms at every corner, so its score is the
+same either way.
 
 .. list-table:: Search space
    :header-rows: 1
@@ -93,7 +97,8 @@ No trial was feasible. Of the 98 trials that ran, 74 started at tt and at all th
 3.62 ms. None of those 74 reached 0.5 V open loop at ff_hot (0.436 V at best, trial 89), and 65 of them stalled
 there. The trials that did reach 0.5 V at ff_hot, up to 0.623 V, stalled at a cold corner. Two trials (81 and 86) failed at
 ff_hot because the comparator first stopped within the last instant of the run, which left the bench no window to
-average over. They were scored as failures, not dropped. The study wrote the trial that misses least, trial 96, to
+average over. They were scored as failures, not dropped. The bench now takes the last 100 us as the window when the
+first stop comes later than that. The study wrote the trial that misses least, trial 96, to
 ``sizes/pump.toml``, and its first line says so. This is the first recorded attempt at the ff_hot rows.
 
 .. list-table:: Chosen point, trial 96
@@ -188,8 +193,8 @@ build/sizing/followup_gap --gap-us 1``, both on 2026-12-22. Their summaries are 
    * - chosen
      - 0.16, 0.917, 36.2
      - 0.92, 0.933, 53.2
-     - 0.46, 0.970, 25.8
-     - 1.20, 0.781, 31.7
+     - 0.46, 0.971, 25.8
+     - 1.20, 0.782, 31.7
      - 0.66, 0.426, 80.2
    * - pfet + 30 %
      - 0.16, 0.902, 31.2

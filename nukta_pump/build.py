@@ -7,13 +7,14 @@ from pathlib import Path
 import klayout.db as db
 
 from . import sizes as sizes_file
-from .blocks import clockgen, core, driver, stage
+from .blocks import clockgen, core, driver, output, stage
 from .library import CELLS, build
 
 # block cell: writer of its netlist from the sizes
 BLOCKS = {
     "dtcccp_stage": stage.netlist,
     "dtcccp_core": core.netlist,
+    "output_cap": output.netlist,
     "driver": driver.netlist,
     "clockgen": clockgen.netlist,
 }

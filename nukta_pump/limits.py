@@ -22,6 +22,7 @@ class Row:
     stretch: bool
     unit: str
     at: dict | None = None
+    samples: int | None = None
 
     def holds(self, value):
         return (self.low is None or value >= self.low) and (self.high is None or value <= self.high)
@@ -56,15 +57,15 @@ def rows(config="pump", root=ROOT):
             bench, figure = spec["figure"].split(".", 1)
             found.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"),
                              tuple(spec["corners"]) if "corners" in spec else None, spec.get("stretch", False),
-                             spec.get("unit", ""), spec.get("at")))
+                             spec.get("unit", ""), spec.get("at"), spec.get("samples")))
         except (KeyError, ValueError):
             raise LimitsError(f"signoff/{config}.toml: a row without a figure of the form BENCH.NAME: {spec}") from None
     return found
 
 
 def bench_rows(bench, config="pump", root=ROOT):
-    """The binding rows on the named bench's figures."""
-    chosen = [row for row in rows(config, root) if row.bench == bench and not row.stretch]
+    """The binding rows on the named bench's figures in one run, so neither stretch nor mismatch rows."""
+    chosen = [row for row in rows(config, root) if row.bench == bench and not row.stretch and row.samples is None]
     if not chosen:
         raise LimitsError(f"signoff/{config}.toml has no binding row on bench {bench}")
     return chosen

@@ -34,10 +34,6 @@ LAYERS = {
     "lvtn": (125, 44),
 }
 
-# metal layers in stacking order, with the cut that joins each to the one below
-METALS = ["li", "met1", "met2", "met3", "met4"]
-CUTS = {"met1": "mcon", "met2": "via", "met3": "via2", "met4": "via3"}
-
 GRID = 5
 
 RULES = {

@@ -1,7 +1,5 @@
 import math
 
-import pytest
-
 from nukta_pump import sim
 from nukta_pump import sizes as sizes_file
 from nukta_pump.blocks import driver

@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import pytest
 
 from nukta_pump.sim import ROOT, RunError, corners, header, override, parse, run

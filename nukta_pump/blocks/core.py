@@ -1,4 +1,4 @@
-"""DT-CCCP core: k branches of three stages between VIN and VOUT, and the output capacitor.
+"""DT-CCCP core: k branches of three stages between VIN and VOUT.
 
 Every branch instantiates the same three stage cells, so a change to one cell reaches all branches. The third
 stage has a start-up path, a gate-tied nfet diode from the second stage's output to VOUT, which keeps the strong
@@ -10,14 +10,14 @@ from ..tech import DEVICES
 from . import stage
 
 STAGES = 3
-NFET, PFET = DEVICES["nfet"]["model"], DEVICES["pfet"]["model"]
+NFET = DEVICES["nfet"]["model"]
 
 
 def stage_names(stages=STAGES):
     return [f"dtcccp_stage{i + 1}" for i in range(stages)]
 
 
-def define_core(circuits, sizes, third_stage_units=None):
+def define(circuits, sizes, third_stage_units=None):
     """Adds dtcccp_core VIN VOUT CK CKB after its cells; `third_stage_units` gives the third stage its own array."""
     for index, name in enumerate(stage_names()):
         stage.define(circuits, sizes, name, third_stage_units if index == STAGES - 1 else None)
@@ -34,20 +34,7 @@ def define_core(circuits, sizes, third_stage_units=None):
     return circuits.add("\n".join(lines + [".ends dtcccp_core"]))
 
 
-def define_output(circuits, sizes):
-    """Adds output_cap VOUT VSS: MIM with an inverted pfet under it, gate to VSS and the rest to VOUT."""
-    mim, pfet = sizes["output"]["mim"], sizes["output"]["pfet"]
-    array = stage.mim(circuits, mim["unit"], mim["units"])
-    return circuits.add("\n".join([
-        ".subckt output_cap VOUT VSS",
-        f"XC VOUT VSS {array}",
-        f"XM VOUT VSS VOUT VOUT {PFET} W={pfet['w']:g} L={pfet['l']:g} m={pfet['fingers']}",
-        ".ends output_cap"]))
-
-
 def netlist(sizes, third_stage_units=None):
-    """dtcccp_core and output_cap, with every cell they use once."""
     circuits = Subcircuits()
-    define_core(circuits, sizes, third_stage_units)
-    define_output(circuits, sizes)
+    define(circuits, sizes, third_stage_units)
     return circuits.text()

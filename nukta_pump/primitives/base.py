@@ -4,6 +4,7 @@ import dataclasses
 
 import klayout.db as db
 
+from ..netlist import Subcircuits
 from ..tech import GRID, LAYERS, snap
 
 
@@ -43,19 +44,16 @@ class Component:
     def bbox(self):
         return self.cell.bbox()
 
+    def define(self, circuits):
+        """Adds this subcircuit to the collector after every one it instantiates; returns its name."""
+        for part in self.needs:
+            part.define(circuits)
+        return circuits.add(self.spice)
+
     def netlist(self):
-        """This subcircuit and every one it instantiates, each once, leaves first."""
-        seen, text = set(), []
-
-        def walk(component):
-            for part in component.needs:
-                walk(part)
-            if component.subckt not in seen:
-                seen.add(component.subckt)
-                text.append(component.spice)
-
-        walk(self)
-        return "\n".join(text)
+        circuits = Subcircuits()
+        self.define(circuits)
+        return circuits.text()
 
 
 def new_layout():

@@ -14,7 +14,9 @@ from tqdm import tqdm
 
 from .. import limits, sim
 from .. import sizes as sizes_file
-from ..blocks.core import STAGES, netlist as core_netlist
+from ..blocks import core, output
+from ..blocks.core import STAGES
+from ..netlist import Subcircuits
 
 BENCH = sim.ROOT / "benches" / "core_startup.sp"
 FIGURES = ["stalled", "startup_ms", "vout_min_v", "vout_max_v", "ripple_mv", "p_in_nw", "eff_pct", "vopen_v"]
@@ -78,9 +80,18 @@ def mim_area_um2(sizes):
     return core["branches"] * STAGES * 2 * flying["units"] * flying["unit"] ** 2 + mim["units"] * mim["unit"] ** 2
 
 
+def core_netlist(sizes, third_stage_units=None):
+    """The core and its output capacitor, as the start-up bench instantiates them."""
+    circuits = Subcircuits()
+    core.define(circuits, sizes, third_stage_units)
+    output.define(circuits, sizes)
+    return circuits.text()
+
+
 def judged_rows():
     """The pump's binding rows on a figure that the start-up bench prints, at the corner's own conditions."""
-    return [row for row in limits.rows("pump") if row.figure in FIGURES and not row.stretch and not row.at]
+    return [row for row in limits.rows("pump") if row.figure in FIGURES and not row.stretch and not row.at
+            and row.samples is None]
 
 
 def excess(values, rows=None):

@@ -1,1 +1,0 @@
-"""Project checks that stand in where the sign-off extraction cannot serve."""

@@ -25,17 +25,25 @@ This sets up the same environment and runs the tests:
 
     make test
 
-The sign-off of the primitive library runs from the project's root once `build/` exists:
+The sign-off runs from the project's root once `build/` exists, one configuration at a time:
 
     signoff run signoff/primitives.toml
+    signoff run signoff/pump.toml
 
 Its verdict is the last line. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists
-what is not built or not met yet, with the reason. `make rules` runs the project's guard-ring rule deck
+what is not built or not met yet, with the reason. `signoff/primitives.toml` signs off the primitive cells.
+`signoff/pump.toml` holds the pump's locked rows and the project's own rows for the core, the driver and the clock
+path, which are judged on their schematics until their layouts exist. The code reads every limit from these
+configurations and the locked files that they include. `make rules` runs the project's guard-ring rule deck
 (`rules/guard_ring.py`) over every GDS in `build/gds/`.
+
+Every bench run, in the code and in the tests, goes through `nukta_pump.sim`: one deck at one corner, in a folder of
+its own, on one ngspice thread, with parameters, seed and mismatch as arguments.
 
 ## Sizing
 
-The core's sizes live in `sizes/pump.toml`, which the schematic and the layout read. The study that chooses them
+The sizes of the core, its output capacitor and the clock path live in `sizes/pump.toml`, which the schematics and
+the layouts read. A sizes file given to the study or the sweep needs to hold only what differs from it. The study that chooses them
 runs outside CI, with a fixed seed and trial count, five corners at once and one ngspice thread each:
 
     .venv/bin/python -m nukta_pump.sizing.study --trials 100 --seed 7 --out build/sizing/study100
@@ -49,11 +57,16 @@ does. `doc/sizing.rst` gives the results.
 
 | folder | content |
 |---|---|
-| `nukta_pump/` | `tech.py` (sky130A layers and rule values), `primitives/` (one module per primitive), `library.py` (the signed-off cells), `build.py` (writes `build/`) |
+| `nukta_pump/` | `tech.py` (sky130A layers and rule values), `sim.py` (the simulation route), `limits.py` (the rows of the configurations), `netlist.py` (subcircuits collected once each), `sizes.py`, `library.py` (the signed-off cells), `build.py` (writes `build/`) |
+| `nukta_pump/primitives/` | one module per primitive, each drawing a cell and writing its own subcircuit |
+| `nukta_pump/blocks/` | stage, core, output capacitor, driver and clock path, each with `netlist(sizes)` |
+| `nukta_pump/sizing/` | the Optuna study and the one-size sweep |
+| `sizes/` | `pump.toml`, the chosen sizes that the schematics and layouts read |
+| `benches/` | ngspice testbenches, one deck per measurement, each printing named figures |
 | `signoff/` | configurations, the copies of the locked limits, and `pending` |
 | `rules/` | the guard-ring rule deck |
-| `tests/` | pytest; own inputs in `tests/cases/`, outside files in `tests/fixtures/`, fault patches in `tests/faults/` |
-| `doc/` | primitive datasheets, the design review table and the CI time table |
+| `tests/` | pytest; own inputs in `tests/cases/`, fault patches in `tests/faults/`; files taken from elsewhere would go in `tests/fixtures/`, and there are none yet |
+| `doc/` | datasheets, the sizing report, the design review table and the CI time table; `doc/runs/` holds the committed summaries of the runs that the documents cite |
 
 `.ci/run` is the continuous-integration script. It installs what it needs, runs `make test`, builds, runs
-`signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`signoff run` on every configuration in `signoff/`, runs the three-trial study and prints `signoff/pending`.
