@@ -173,6 +173,11 @@ of the regulated window. The input power includes the plate drives' charge at VI
 the pfets leak, at ff_hot, and where the comparator cycles fastest, at fs_cold. No point reaches the 43 % stretch
 row, whose ceiling at 0.5 V is 41.7 %.
 
+The rerun ``python -m nukta_pump.sizing.sweep --base sizes/pump.toml --size pfet_fingers --values 77 --corners tt
+fs_cold ss_cold sf_cold ff_hot --out build/sizing/rerun96`` of 2026-12-23, after the benches moved to the single
+simulation route of ``nukta_pump.sim``, gave every figure of trial 96 in ``doc/runs/study100_trials.csv`` to all
+the printed digits at all five corners.
+
 Neighbourhood, halved capacitor and plate gap
 ---------------------------------------------
 
