@@ -1,11 +1,13 @@
-dtcccp_core start-up into 5 uA, with a bench comparator of 20 mV hysteresis
-* the core and its output capacitor come from the schematic; the bench parts below are ideal
-.param fclk=25k vhi=0.51 vlo=0.49 regulate=1 gap=0
+dtcccp_core start-up into 5 uA, with gate clocks and a bench comparator of 40 mV hysteresis
+* the core and its output capacitor come from the schematic; the clocks, comparator and load below are ideal
+.param fclk=25k vhi=0.52 vlo=0.48 regulate=1 gap=0
+.param t_rise=0.2u t_fall=0.2u t_gate=0.2u gate_window=0.5u early=1 gate_swing=2 gate_delay=0 gate_start=0
+.param t_decide=5u t_restart=1u
 
-* gear integration: trapezoidal ringing on the ideal plate drives would count as drawn charge
+* gear integration: trapezoidal ringing on the ideal drives would count as drawn charge
 .option method=gear
 
-Xcore vin vout ck ckb dtcccp_core
+Xcore vin vout ck ckb ckg ckbg dtcccp_core
 Xcout vout 0 output_cap
 
 * input ramps to the supply between 10 and 20 us
@@ -21,20 +23,56 @@ Soff one off vout 0 hysteresis
 Roff off 0 10k
 Coff off 0 10p
 .model hysteresis sw vt={(vhi + vlo) / 2} vh={(vhi - vlo) / 2} ron=1 roff=1e12
-Bstop stop 0 v = {regulate} * v(off)
 
-* clock phase counts periods from the last release, so a release starts a new period at once
+* the decision to stop comes t_decide late, and the release t_decide plus the clock path's restart late
+Tstop off 0 stop_late 0 z0=1k td={t_decide}
+Rstop stop_late 0 1k
+Trun off 0 run_late 0 z0=1k td={t_decide + t_restart}
+Rrun run_late 0 1k
+Breq req 0 v = {regulate} * max(v(stop_late), v(run_late))
+
+* a stop takes effect once the phase reaches the held state, CK low and CKB high with CKG high and CKBG low,
+* which is the last part of each period and the first part of the next
+.param period={1 / fclk} lead={early * gate_window} lag={(1 - early) * gate_window}
+.param t0={gate_window + t_gate + 0.1u}
+.param held_from={t0 + period / 2 + max(t_fall, t_rise + lag + t_gate) + 0.1u} held_to={t0 - lead - t_gate}
+Bphase phase 0 v = (v(ramp) - floor(v(ramp))) * {period}
+Binside inside 0 v = max(v(phase) > {held_from}, v(phase) < {held_to})
+Cstop stop 0 1p
+Bstop 0 stop i = 1p / 10n * (v(req) * max(v(inside), v(stop) > 0.5) - v(stop))
+
+* the phase counts periods from the last release and, while stopped, settles on the nearest whole period, so a
+* release starts a new period at once
 Cramp ramp 0 1n
-Bramp 0 ramp i = 1n * {fclk} * (1 - v(stop)) - 1m * v(stop) * v(ramp)
+Bramp 0 ramp i = 1n * {fclk} * (1 - v(stop)) + 1n / 0.2u * v(stop) * (floor(v(ramp) + 0.5) - v(ramp))
 
-* complementary plate drives, held at ck low and ckb high while stopped; gap > 0 puts both low around each edge
-Bck cks 0 v = (1 - v(stop)) * v(vin) * 0.5 * (1 + tanh(30 * (sin(2 * pi * v(ramp)) - sin(pi * {fclk} * {gap}))))
-Bckb ckbs 0 v = v(vin) - (1 - v(stop)) * v(vin) * 0.5 * (1 + tanh(30 * (sin(2 * pi * v(ramp)) + sin(pi * {fclk} * {gap}))))
+* plates and gate clocks as linear edges within each period, 0 to 1; gap > 0 puts both plates low around each
+* edge, and gate_delay moves every gate clock edge later
+.func slope(x, a, w) = max(0, min(1, (x - a) / w))
+Bcku cku 0 v = slope(v(phase), {t0 + gap}, {t_rise}) - slope(v(phase), {t0 + period / 2}, {t_fall})
+Bckbu ckbu 0 v = 1 - slope(v(phase), {t0}, {t_fall}) + slope(v(phase), {t0 + period / 2 + gap}, {t_rise})
+Bckgu ckgu 0 v = 1 - slope(v(phase), {t0 + t_rise + lag + gate_delay}, {t_gate})
++ + slope(v(phase), {t0 + period / 2 - lead - t_gate + gate_delay}, {t_gate})
+Bckbgu ckbgu 0 v = slope(v(phase), {t0 - lead - t_gate + gate_delay}, {t_gate})
++ - slope(v(phase), {t0 + period / 2 + t_rise + lag + gate_delay}, {t_gate})
+
+* drives: held at CK low and CKB high while stopped; the gate clocks stay low until gate_start
+Bck cks 0 v = v(vin) * (1 - v(stop)) * v(cku)
+Bckb ckbs 0 v = v(vin) * (v(stop) + (1 - v(stop)) * v(ckbu))
+Bckg ckgs 0 v = {gate_swing} * v(vin) * (time > {gate_start}) * (v(stop) + (1 - v(stop)) * v(ckgu))
+Bckbg ckbgs 0 v = {gate_swing} * v(vin) * (time > {gate_start}) * (1 - v(stop)) * v(ckbgu)
 Vck cks ck 0
 Vckb ckbs ckb 0
+Vckg ckgs ckg 0
+Vckbg ckbgs ckbg 0
 
-* charge that a driver would draw from the input: only what flows out into the plates
+* charge that a driver would draw from the input: what flows out into the plates at VIN, and what flows out into
+* the gate-boost capacitors at 2 VIN, which a supply made from VIN pays twice over
 Bdrawn drawn 0 v = max(i(vck), 0) + max(i(vckb), 0)
+Bgate gate 0 v = 2 * (max(i(vckg), 0) + max(i(vckbg), 0))
+
+* both gate clocks high, where the boost nodes must hold
+Bboth both 0 v = (v(ckg) > 0.95 * {gate_swing} * v(vin)) * (v(ckbg) > 0.95 * {gate_swing} * v(vin))
 
 .control
 set noaskquit
@@ -63,6 +101,7 @@ if first_stop < t_end
     let t_from = first_stop
   end
 end
+
 * a first stop in the last 100 us leaves no window to average over, so the window is then the last 100 us
 if t_from > t_end - 100u
   let t_from = t_end - 100u
@@ -73,16 +112,39 @@ let vout_max_v = vecmax(v(vout) * window)
 let ripple_mv = (vout_max_v - vout_min_v) * 1e3
 meas tran q_in integ i(vin) from=$&t_from to=6m
 meas tran q_drive integ v(drawn) from=$&t_from to=6m
+meas tran q_gate integ v(gate) from=$&t_from to=6m
 meas tran vout_avg avg v(vout) from=$&t_from to=6m
-let p_in_nw = (-q_in + q_drive) * v(vin)[last] / (t_end - t_from) * 1e9
+let vin_v = v(vin)[last]
+let p_gate_nw = q_gate * vin_v / (t_end - t_from) * 1e9
+let p_in_nw = (-q_in + q_drive) * vin_v / (t_end - t_from) * 1e9 + p_gate_nw
 let eff_pct = vout_avg * 5u / (p_in_nw * 1e-9) * 100
-print stalled startup_ms vout_min_v vout_max_v ripple_mv p_in_nw eff_pct
+let eff_plates_pct = vout_avg * 5u / ((p_in_nw - p_gate_nw) * 1e-9) * 100
+print stalled startup_ms vout_min_v vout_max_v ripple_mv p_in_nw p_gate_nw eff_pct eff_plates_pct
 
-* open loop: the clocks never stop
+* open loop: the clocks never stop; the boost nodes of the first and last stage of one branch are watched while
+* both gate clocks are high, against their clean high level
 alterparam regulate=0
 reset
 tran 0.2u 6m 0 0.5u uic
 meas tran vopen_v avg v(vout) from=5.5m to=6m
-print vopen_v
+let late = time gt 5.5m
+let both = v(both) * late
+let only_a = (v(ckg) gt 0.95 * vecmax(v(ckg))) * (v(ckbg) lt 0.05 * vecmax(v(ckg))) * late
+let only_b = (v(ckbg) gt 0.95 * vecmax(v(ckg))) * (v(ckg) lt 0.05 * vecmax(v(ckg))) * late
+let drop_1a = vecmax(v(xcore.x0_1.ga) * only_a) - vecmin(v(xcore.x0_1.ga) + (1 - both) * 10)
+let drop_1b = vecmax(v(xcore.x0_1.gb) * only_b) - vecmin(v(xcore.x0_1.gb) + (1 - both) * 10)
+let drop_3a = vecmax(v(xcore.x0_3.ga) * only_a) - vecmin(v(xcore.x0_3.ga) + (1 - both) * 10)
+let drop_3b = vecmax(v(xcore.x0_3.gb) * only_b) - vecmin(v(xcore.x0_3.gb) + (1 - both) * 10)
+let droop_mv = 1e3 * drop_1a
+if 1e3 * drop_1b > droop_mv
+  let droop_mv = 1e3 * drop_1b
+end
+if 1e3 * drop_3a > droop_mv
+  let droop_mv = 1e3 * drop_3a
+end
+if 1e3 * drop_3b > droop_mv
+  let droop_mv = 1e3 * drop_3b
+end
+print vopen_v droop_mv
 .endc
 .end

@@ -14,6 +14,8 @@ REQUIRED = {
     "core.nfet": DEVICE,
     "core.pfet": DEVICE,
     "core.flying": ["unit", "units"],
+    "core.boost": ["unit", "units"],
+    "core.clamp": DEVICE + ["gating"],
     "core.startup": DEVICE,
     "output.mim": ["unit", "units"],
     "output.pfet": DEVICE,

@@ -142,3 +142,11 @@ def test_the_plate_load_sets_the_sizes():
     sizes = sizes_file.load()
     assert driver.netlist(sizes) == driver.netlist(sizes, driver.plate_load(sizes))
     assert driver.netlist(sizes) != driver.netlist(sizes, 2.7e-9)
+
+
+@pytest.mark.parametrize("bench", list(driver.BENCHES))
+def test_each_bench_loads_the_plates_with_the_flying_capacitance_of_the_sizes(bench):
+    # signoff runs the decks as they are, so their default load must be the one the driver is sized for
+    deck = driver.BENCHES[bench][0].read_text()
+    load = re.search(r"^\.param cload=(\S+)", deck, re.MULTILINE).group(1)
+    assert float(load.rstrip("n")) * 1e-9 == pytest.approx(driver.plate_load(SIZES), rel=1e-3)

@@ -81,7 +81,7 @@ def test_a_plate_that_never_rises_fails(tmp_path):
 # power: the plates' C V^2 f comes out of the total, and what the stand-in draws besides is the overhead
 
 def test_power_splits_load_and_overhead(tmp_path):
-    figures = bench(tmp_path, "driver_power", extra="10u")
+    figures = bench(tmp_path, "driver_power", extra="10u", cload="2.7n")
     assert figures["p_load_uw"] == pytest.approx(2 * 2.7e-9 * 0.09 * 25e3 * 1e6)
     assert figures["p_overhead_uw"] == pytest.approx(3.0, rel=0.02)
 

@@ -22,6 +22,7 @@ def test_sweep_runs_each_value_at_the_named_corners(monkeypatch, tmp_path):
 
     monkeypatch.setattr(sim, "run", fake)
     rows = sweep.sweep(BASE, "pfet_fingers", [80, 120], ["sf_cold", "ff_hot"], tmp_path, jobs=1)
-    assert len(rows) == 4 and {row["corner"] for row in rows} == {"sf_cold", "ff_hot"}
-    assert sorted(seen) == [("ff_hot", False), ("ff_hot", True), ("sf_cold", False), ("sf_cold", True)]
+    # each value at each corner, with the gate clocks at their earliest and at their latest
+    assert len(rows) == 8 and {row["run"].split("/")[0] for row in rows} == {"sf_cold", "ff_hot"}
+    assert sorted(seen) == sorted([("ff_hot", False), ("ff_hot", True), ("sf_cold", False), ("sf_cold", True)] * 2)
     assert (tmp_path / "sweep.csv").exists()

@@ -11,6 +11,7 @@ from . import stage
 
 STAGES = 3
 NFET = DEVICES["nfet"]["model"]
+PORTS = ["VIN", "VOUT", "CK", "CKB", "CKG", "CKBG"]
 
 
 def stage_names(stages=STAGES):
@@ -18,16 +19,16 @@ def stage_names(stages=STAGES):
 
 
 def define(circuits, sizes, third_stage_units=None):
-    """Adds dtcccp_core VIN VOUT CK CKB after its cells; `third_stage_units` gives the third stage its own array."""
+    """Adds dtcccp_core after its cells; `third_stage_units` gives the third stage its own flying array."""
     for index, name in enumerate(stage_names()):
         stage.define(circuits, sizes, name, third_stage_units if index == STAGES - 1 else None)
 
     startup = sizes["core"]["startup"]
-    lines = [".subckt dtcccp_core VIN VOUT CK CKB"]
+    lines = [f".subckt dtcccp_core {' '.join(PORTS)}"]
     for branch in range(sizes["core"]["branches"]):
         nodes = ["VIN"] + [f"n{stage_index + 1}_{branch}" for stage_index in range(STAGES - 1)] + ["VOUT"]
         for index, name in enumerate(stage_names()):
-            lines.append(f"X{branch}_{index + 1} {nodes[index]} {nodes[index + 1]} CK CKB {name}")
+            lines.append(f"X{branch}_{index + 1} {nodes[index]} {nodes[index + 1]} CK CKB CKG CKBG {name}")
         second = nodes[STAGES - 1]
         lines.append(f"XD{branch} {second} {second} VOUT {second} {NFET} "
                      f"W={startup['w']:g} L={startup['l']:g} m={startup['fingers']}")

@@ -1,17 +1,27 @@
-"""DT-CCCP stage: the nfet pair in deep n-well, the pfet pair and two flying capacitors.
+"""DT-CCCP stage with gate-boosted pfets: the nfet pair in deep n-well, the pfet pair, two flying capacitors and two
+gate-boost nodes.
 
-The nfets join the stage input IN to the flying nodes A and B, and the pfets join A and B to the stage output OUT.
-Each device's gate and bulk follow the opposite flying node. The deep n-well of the nfet pair is tied to OUT, the
-stage's highest node. The flying capacitors' top plates face the plate drives CK and CKB.
+The nfets join the stage input IN to the flying nodes A and B, each with gate and bulk on the opposite flying node.
+The pfets join A and B to the stage output OUT, each with its bulk on the opposite flying node and its gate on its
+own boost node, GA for the pfet of A and GB for the pfet of B. A boost capacitor kicks GA from the gate clock CKG,
+which swings 2 VIN and is high while A is low, and a small clamp nfet holds the low level of GA at IN. GA therefore
+sits at IN while A is high, so the pfet sees -VIN, and at about IN + 2 VIN less the divider of the boost capacitor
+and the pfet gate while A is low, so the pfet's gate lies above OUT. The deep n-well of the nfets and clamps is
+tied to OUT, the stage's highest node. The capacitors' top plates face the drives.
 """
 
 from ..netlist import Subcircuits
 from ..primitives.bd_pair import spice as pair_spice
 from ..primitives.mim_array import name_of as mim_name_of
 from ..primitives.mim_array import spice as mim_spice
-from ..primitives.mosfet import name_of
+from ..primitives.mosfet import check, name_of
+from ..tech import DEVICES
 
 NAME = "dtcccp_stage"
+PORTS = ["IN", "OUT", "CK", "CKB", "CKG", "CKBG"]
+
+# the gate of the clamp that holds GA at IN: the other boost node, or the pfet's own flying node
+CLAMP_GATES = {"cross": ("GB", "GA"), "node": ("A", "B")}
 
 
 def flying_shape(units):
@@ -27,23 +37,58 @@ def mim(circuits, unit, units):
     return circuits.add(mim_spice(unit, rows, columns, False, False, name))
 
 
-def pair(circuits, kind, size):
-    name = "bd" + name_of(kind, size["w"], size["l"], size["fingers"])
-    return circuits.add(pair_spice(kind, size["w"], size["l"], size["fingers"], name))
+def nfet_pair(circuits, size):
+    name = "bd" + name_of("nfet", size["w"], size["l"], size["fingers"])
+    return circuits.add(pair_spice("nfet", size["w"], size["l"], size["fingers"], name))
+
+
+def pfet_pair(circuits, size):
+    """The pfet pair D1 D2 S G1 G2: each gate on its own node and each bulk on the other drain."""
+    w, l, fingers = size["w"], size["l"], size["fingers"]
+    check("pfet", w, l, fingers)
+    name = "gb" + name_of("pfet", w, l, fingers)
+    model = DEVICES["pfet"]["model"]
+    return circuits.add("\n".join([
+        f".subckt {name} D1 D2 S G1 G2",
+        f"XM1 D1 G1 S D2 {model} W={w:g} L={l:g} m={fingers}",
+        f"XM2 D2 G2 S D1 {model} W={w:g} L={l:g} m={fingers}",
+        f".ends {name}"]))
+
+
+def clamp_pair(circuits, size):
+    """The clamps GA GB IN C1 C2 DNW: each boost node to IN, gated by C1 or C2, bulks on IN in the deep n-well."""
+    w, l, fingers = size["w"], size["l"], size["fingers"]
+    check("nfet", w, l, fingers)
+    name = "clamp" + name_of("nfet", w, l, fingers)
+    model = DEVICES["nfet"]["model"]
+    return circuits.add("\n".join([
+        f".subckt {name} GA GB IN C1 C2 DNW",
+        f"XM1 GA C1 IN IN {model} W={w:g} L={l:g} m={fingers}",
+        f"XM2 GB C2 IN IN {model} W={w:g} L={l:g} m={fingers}",
+        f".ends {name}"]))
 
 
 def define(circuits, sizes, name=NAME, flying_units=None):
-    """Adds the stage subcircuit IN OUT CK CKB, after the cells it uses; returns its name."""
+    """Adds the stage subcircuit after the cells it uses; returns its name."""
     core = sizes["core"]
-    nfet = pair(circuits, "nfet", core["nfet"])
-    pfet = pair(circuits, "pfet", core["pfet"])
+    gating = core["clamp"]["gating"]
+    if gating not in CLAMP_GATES:
+        raise ValueError(f"clamp gating {gating!r} is not one of {', '.join(CLAMP_GATES)}")
+    nfet = nfet_pair(circuits, core["nfet"])
+    pfet = pfet_pair(circuits, core["pfet"])
+    clamp = clamp_pair(circuits, core["clamp"])
     flying = mim(circuits, core["flying"]["unit"], flying_units if flying_units is not None else core["flying"]["units"])
+    boost = mim(circuits, core["boost"]["unit"], core["boost"]["units"])
+    first, second = CLAMP_GATES[gating]
     return circuits.add("\n".join([
-        f".subckt {name} IN OUT CK CKB",
+        f".subckt {name} {' '.join(PORTS)}",
         f"XN A B IN OUT {nfet}",
-        f"XP A B OUT {pfet}",
+        f"XP A B OUT GA GB {pfet}",
         f"XCA CK A {flying}",
         f"XCB CKB B {flying}",
+        f"XGA CKG GA {boost}",
+        f"XGB CKBG GB {boost}",
+        f"XK GA GB IN {first} {second} OUT {clamp}",
         f".ends {name}"]))
 
 

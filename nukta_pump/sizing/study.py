@@ -1,4 +1,5 @@
-"""Optuna study of the core sizes: the slowest corner's start-up, under the output window, ripple and MIM area."""
+"""Optuna study of the core sizes: the slowest corner's start-up, under the pump's rows, the open-loop margin and the
+MIM area."""
 
 import argparse
 import copy
@@ -17,16 +18,25 @@ from .. import sizes as sizes_file
 from ..blocks import core, output
 from ..blocks.core import STAGES
 from ..netlist import Subcircuits
+from . import conditions
 
 BENCH = sim.ROOT / "benches" / "core_startup.sp"
-FIGURES = ["stalled", "startup_ms", "vout_min_v", "vout_max_v", "ripple_mv", "p_in_nw", "eff_pct", "vopen_v"]
-REPORTED = ["stalled", "startup_ms", "vopen_v", "ripple_mv", "vout_min_v", "vout_max_v"]
+FIGURES = ["stalled", "startup_ms", "vout_min_v", "vout_max_v", "ripple_mv", "p_in_nw", "p_gate_nw", "eff_pct",
+           "eff_plates_pct", "vopen_v", "droop_mv"]
+REPORTED = ["stalled", "startup_ms", "vopen_v", "ripple_mv", "vout_min_v", "vout_max_v", "droop_mv", "eff_pct"]
+
+# every corner runs with the gate clock edges at their earliest and at their latest against the plates
+TIMINGS = {"early": 1, "late": 0}
 
 FINGER_W = 50.0
 MIM_UNIT = 100.0
+BOOST_UNIT = 50.0
 STARTUP_L = 0.5
+CLAMP_L = 0.5
 OUTPUT_PFET_L = 2.0
 PFET_UNDER_MIM = 0.8
+MIM_DENSITY = 2.0e-15         # F/um2
+OUTPUT_PFET_COLD = 2.0e-15    # F/um2 of the inverted pfet at sf and ss, -20 C
 AREA_LIMIT_UM2 = 10e6
 
 PENALTY = 100.0
@@ -38,25 +48,35 @@ def output_pfet_most(units, pfet_w=FINGER_W, pfet_l=OUTPUT_PFET_L, unit=MIM_UNIT
     return math.floor(PFET_UNDER_MIM * units * unit ** 2 / (pfet_w * pfet_l) + 1e-9)
 
 
-def output_pfet_fingers(units, share):
+def output_sizes(farads, share):
+    """MIM units and pfet fingers that give `farads` at the cold corners with `share` of the MIM area in pfet gate."""
+    per_unit = MIM_UNIT ** 2 * (MIM_DENSITY + share * OUTPUT_PFET_COLD)
+    units = max(1, math.ceil(farads / per_unit - 1e-9))
     fingers = round(share * units * MIM_UNIT ** 2 / (FINGER_W * OUTPUT_PFET_L))
-    return max(1, min(fingers, output_pfet_most(units)))
+    return units, max(1, min(fingers, output_pfet_most(units)))
+
+
+def output_cold_farads(sizes):
+    mim, pfet = sizes["output"]["mim"], sizes["output"]["pfet"]
+    return (mim["units"] * mim["unit"] ** 2 * MIM_DENSITY
+            + pfet["fingers"] * pfet["w"] * pfet["l"] * OUTPUT_PFET_COLD)
 
 
 def sizes_from(params):
-    units = params["output_units"]
+    units, fingers = output_sizes(params["cout_nf"] * 1e-9, params["output_pfet_share"])
     return {
         "core": {
             "branches": params["branches"],
             "nfet": {"w": FINGER_W, "l": params["nfet_l"], "fingers": params["nfet_fingers"]},
             "pfet": {"w": FINGER_W, "l": params["pfet_l"], "fingers": params["pfet_fingers"]},
             "flying": {"unit": MIM_UNIT, "units": params["flying_units"]},
+            "boost": {"unit": BOOST_UNIT, "units": params["boost_units"]},
+            "clamp": {"w": params["clamp_w"], "l": CLAMP_L, "fingers": 1, "gating": params["clamp_gating"]},
             "startup": {"w": FINGER_W, "l": STARTUP_L, "fingers": params["startup_fingers"]},
         },
         "output": {
             "mim": {"unit": MIM_UNIT, "units": units},
-            "pfet": {"w": FINGER_W, "l": OUTPUT_PFET_L,
-                     "fingers": output_pfet_fingers(units, params["output_pfet_share"])},
+            "pfet": {"w": FINGER_W, "l": OUTPUT_PFET_L, "fingers": fingers},
         },
     }
 
@@ -65,19 +85,23 @@ def suggest(trial):
     trial.suggest_int("branches", 2, 4)
     trial.suggest_int("nfet_fingers", 40, 400)
     trial.suggest_categorical("nfet_l", [0.5, 0.6, 0.8])
-    trial.suggest_int("pfet_fingers", 4, 200)
+    trial.suggest_int("pfet_fingers", 20, 200)
     trial.suggest_categorical("pfet_l", [0.35, 0.4, 0.5])
-    trial.suggest_int("flying_units", 5, 30)
+    trial.suggest_int("flying_units", 10, 30)
+    trial.suggest_int("boost_units", 2, 16)
+    trial.suggest_categorical("clamp_w", [0.42, 1.0, 2.0, 5.0, 10.0])
+    trial.suggest_categorical("clamp_gating", ["cross", "node"])
     trial.suggest_int("startup_fingers", 1, 20)
-    trial.suggest_int("output_units", 25, 200)
+    trial.suggest_float("cout_nf", 4.0, 16.0)
     trial.suggest_float("output_pfet_share", 0.0, PFET_UNDER_MIM)
     return sizes_from(trial.params)
 
 
 def mim_area_um2(sizes):
-    core, mim = sizes["core"], sizes["output"]["mim"]
-    flying = core["flying"]
-    return core["branches"] * STAGES * 2 * flying["units"] * flying["unit"] ** 2 + mim["units"] * mim["unit"] ** 2
+    core_sizes, mim = sizes["core"], sizes["output"]["mim"]
+    flying, boost = core_sizes["flying"], core_sizes["boost"]
+    per_stage = 2 * (flying["units"] * flying["unit"] ** 2 + boost["units"] * boost["unit"] ** 2)
+    return core_sizes["branches"] * STAGES * per_stage + mim["units"] * mim["unit"] ** 2
 
 
 def core_netlist(sizes, third_stage_units=None):
@@ -95,7 +119,7 @@ def judged_rows():
 
 
 def excess(values, rows=None):
-    """How far one corner's figures lie past the rows, each distance relative to its limit."""
+    """How far one run's figures lie past the rows, each distance relative to its limit."""
     total = 1.0 if values["stalled"] > 0.5 else 0.0
     for row in judged_rows() if rows is None else rows:
         value = values[row.figure]
@@ -121,30 +145,41 @@ def score(figures, area_um2, errors):
     return max(values["startup_ms"] for values in figures.values()), True
 
 
-def evaluate(sizes, folder, jobs, third_stage_units=None, params=None, names=None):
-    """Figures of every corner that ran, and the error text of every corner that did not.
+def runs(names=None, table=None):
+    """(run name, corner, bench parameters) of every corner at both gate clock timings."""
+    table = conditions.load() if table is None else table
+    found = []
+    for name, corner in sim.corners().items():
+        if names is not None and name not in names:
+            continue
+        for timing, early in TIMINGS.items():
+            found.append((f"{name}/{timing}", corner, {**conditions.bench_params(table[name]), "early": early}))
+    return found
 
-    `params` go to the bench, and `names` narrows the corners.
+
+def evaluate(sizes, folder, jobs, third_stage_units=None, params=None, names=None):
+    """Figures of every run that went, and the error text of every run that did not, by "corner/timing".
+
+    `params` go to the bench on top of each corner's conditions, and `names` narrows the corners.
     """
     text = core_netlist(sizes, third_stage_units)
     folder = Path(folder)
     figures, errors = {}, {}
-
-    corners = {name: corner for name, corner in sim.corners().items() if names is None or name in names}
+    planned = [(name, corner, {**bench, **(params or {})}) for name, corner, bench in runs(names)]
 
     # in this process where a single job is asked for
     if jobs == 1:
-        for name, corner in corners.items():
+        for name, corner, bench in planned:
             try:
-                figures[name] = sim.run(text, BENCH, corner, folder / name, FIGURES, params)
+                figures[name] = sim.run(text, BENCH, corner, folder / name, FIGURES, bench)
             except sim.RunError as error:
                 errors[name] = str(error)
         return figures, errors
 
-    # one corner per process
-    with ProcessPoolExecutor(max_workers=min(jobs, len(corners))) as pool:
-        futures = {name: pool.submit(sim.run, text, BENCH, corner, folder / name, FIGURES, params)
-                   for name, corner in corners.items()}
+    # one run per process
+    with ProcessPoolExecutor(max_workers=min(jobs, len(planned))) as pool:
+        futures = {name: pool.submit(sim.run, text, BENCH, corner, folder / name, FIGURES, bench)
+                   for name, corner, bench in planned}
         for name, future in futures.items():
             try:
                 figures[name] = future.result()
@@ -153,11 +188,11 @@ def evaluate(sizes, folder, jobs, third_stage_units=None, params=None, names=Non
     return figures, errors
 
 
-def corner_columns(figures, names):
+def run_columns(figures, names):
     row = {}
-    for corner in names:
+    for name in names:
         for figure in REPORTED:
-            row[f"{corner}_{figure}"] = figures.get(corner, {}).get(figure, "")
+            row[f"{name}_{figure}"] = figures.get(name, {}).get(figure, "")
     return row
 
 
@@ -192,8 +227,9 @@ def study(trials, seed, out, jobs=5, write=None, parallel=1):
         value, feasible = score(figures, area, errors)
         trial.set_user_attr("sizes", sizes)
         trial.set_user_attr("mim_area_mm2", area / 1e6)
+        trial.set_user_attr("cout_cold_nf", output_cold_farads(sizes) * 1e9)
         trial.set_user_attr("feasible", feasible)
-        trial.set_user_attr("corners", figures)
+        trial.set_user_attr("runs", figures)
         if errors:
             trial.set_user_attr("error", "; ".join(f"{name}: {text}" for name, text in errors.items()))
         search.tell(trial, value)
@@ -210,24 +246,27 @@ def study(trials, seed, out, jobs=5, write=None, parallel=1):
     bar.close()
 
     done = search.get_trials(deepcopy=False)
-    names = list(sim.corners())
+    names = [name for name, _, _ in runs()]
     rows = []
     for trial in done:
         row = {"trial": trial.number, **trial.params,
+               "output_units": trial.user_attrs["sizes"]["output"]["mim"]["units"],
                "output_pfet_fingers": trial.user_attrs["sizes"]["output"]["pfet"]["fingers"],
-               "mim_area_mm2": trial.user_attrs["mim_area_mm2"], "objective": trial.value,
-               "feasible": trial.user_attrs["feasible"], "error": trial.user_attrs.get("error", "")}
-        rows.append({**row, **corner_columns(trial.user_attrs["corners"], names)})
+               "cout_cold_nf": trial.user_attrs["cout_cold_nf"], "mim_area_mm2": trial.user_attrs["mim_area_mm2"],
+               "objective": trial.value, "feasible": trial.user_attrs["feasible"],
+               "error": trial.user_attrs.get("error", "")}
+        rows.append({**row, **run_columns(trial.user_attrs["runs"], names)})
     write_csv(out / "trials.csv", rows)
 
     feasible = [trial for trial in done if trial.user_attrs["feasible"]]
     best = min(feasible, key=lambda trial: trial.value) if feasible else None
-    summary = {"study": out.name, "seed": seed, "trials": trials, "feasible_trials": len(feasible),
-               "failed_trials": sum("error" in trial.user_attrs for trial in done), "best": None}
+    summary = {"study": out.name, "seed": seed, "trials": trials, "parallel": parallel,
+               "feasible_trials": len(feasible), "failed_trials": sum("error" in trial.user_attrs for trial in done),
+               "best": None}
     if best is not None:
         summary["best"] = {"trial": best.number, "startup_ms": best.value, "params": best.params,
                            "sizes": best.user_attrs["sizes"], "mim_area_mm2": best.user_attrs["mim_area_mm2"],
-                           "corners": best.user_attrs["corners"]}
+                           "runs": best.user_attrs["runs"]}
     (out / "best.json").write_text(json.dumps(summary, indent=2) + "\n")
 
     if write is not None and best is not None:
@@ -242,81 +281,88 @@ def study(trials, seed, out, jobs=5, write=None, parallel=1):
     return search, best
 
 
-def neighbours(sizes):
-    """The point itself, its core pfets 30 % wider and narrower, and its output capacitor 20 % larger and smaller."""
-    points = [("nominal", sizes)]
-    for label, factor in (("pfet_up30", 1.3), ("pfet_down30", 0.7)):
-        point = copy.deepcopy(sizes)
-        pfet = point["core"]["pfet"]
-        pfet["fingers"] = max(1, round(pfet["fingers"] * factor))
-        points.append((label, point))
-    for label, factor in (("cout_up20", 1.2), ("cout_down20", 0.8)):
-        point = copy.deepcopy(sizes)
-        mim, pfet = point["output"]["mim"], point["output"]["pfet"]
-        mim["units"] = max(1, round(mim["units"] * factor))
-        most = output_pfet_most(mim["units"], pfet["w"], pfet["l"], mim["unit"])
-        pfet["fingers"] = max(1, min(most, round(pfet["fingers"] * factor)))
-        points.append((label, point))
-    return points
+def scaled_output(sizes, factor):
+    point = copy.deepcopy(sizes)
+    mim, pfet = point["output"]["mim"], point["output"]["pfet"]
+    mim["units"] = max(1, round(mim["units"] * factor))
+    most = output_pfet_most(mim["units"], pfet["w"], pfet["l"], mim["unit"])
+    pfet["fingers"] = max(1, min(most, round(pfet["fingers"] * factor)))
+    return point
 
 
-def corner_rows(label, sizes, figures, errors):
+def scaled_pfet(sizes, factor):
+    point = copy.deepcopy(sizes)
+    pfet = point["core"]["pfet"]
+    pfet["fingers"] = max(1, round(pfet["fingers"] * factor))
+    return point
+
+
+def halved_boost(sizes):
+    point = copy.deepcopy(sizes)
+    boost = point["core"]["boost"]
+    boost["units"] = max(1, boost["units"] // 2)
+    return point
+
+
+def variants(sizes):
+    """The reruns of a chosen point: (label, sizes, bench parameters, third stage's flying units)."""
+    half = sizes["core"]["flying"]["units"] // 2
+    return [
+        ("nominal", sizes, {}, None),
+        ("pfet_up30", scaled_pfet(sizes, 1.3), {}, None),
+        ("pfet_down30", scaled_pfet(sizes, 0.7), {}, None),
+        ("cout_up20", scaled_output(sizes, 1.2), {}, None),
+        ("cout_down30", scaled_output(sizes, 0.7), {}, None),
+        ("boost_half", halved_boost(sizes), {}, None),
+        ("gate_swing_1v5", sizes, {"gate_swing": 1.5}, None),
+        ("gate_lag_0u5", sizes, {"gate_delay": "0.5u"}, None),
+        ("gate_start_1ms", sizes, {"gate_start": "1m"}, None),
+        (f"third_stage_units_{half}", sizes, {}, half),
+        ("plate_gap_1us", sizes, {"gap": "1u"}, None),
+    ]
+
+
+def run_rows(label, sizes, figures, errors):
     rows = []
-    for corner in sim.corners():
-        values = figures.get(corner)
+    for name, _, _ in runs():
+        values = figures.get(name)
         row = {"point": label, "pfet_fingers": sizes["core"]["pfet"]["fingers"],
-               "output_units": sizes["output"]["mim"]["units"],
-               "output_pfet_fingers": sizes["output"]["pfet"]["fingers"], "corner": corner}
+               "boost_units": sizes["core"]["boost"]["units"], "output_units": sizes["output"]["mim"]["units"],
+               "output_pfet_fingers": sizes["output"]["pfet"]["fingers"], "run": name}
         row.update({figure: values[figure] if values else "" for figure in FIGURES})
-        row["feasible"] = values is not None and excess(values) == 0
-        row["error"] = errors.get(corner, "")
+        row["missed"] = " ".join(missed_rows(values)) if values else ""
+        row["error"] = errors.get(name, "")
         rows.append(row)
     return rows
+
+
+def missed_rows(values):
+    """Names of the judged rows that one run misses, and "stalled" where it stalled."""
+    names = ["stalled"] if values["stalled"] > 0.5 else []
+    return names + [row.name for row in judged_rows() if excess(values, [row]) > 0]
 
 
 def show(label, sizes, figures, errors):
     value, feasible = score(figures, mim_area_um2(sizes), errors)
     if errors:
-        tqdm.write(f"{label}: {len(errors)} corner(s) failed: {'; '.join(errors.values())}")
+        tqdm.write(f"{label}: {len(errors)} run(s) failed: {'; '.join(errors.values())}")
     elif feasible:
         tqdm.write(f"{label}: feasible, slowest start-up {value:.3f} ms")
     else:
         tqdm.write(f"{label}: infeasible, violation {value - PENALTY:.3f}")
 
 
-def neighbourhood(sizes, out, jobs=5):
-    """Reruns the point and its four neighbours at every corner into OUT/neighbourhood.csv; the rows."""
+def reruns(sizes, out, jobs=5, labels=None):
+    """Reruns the point and its variants at every corner and timing into OUT/reruns.csv; the rows."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     rows = []
-    for label, point in tqdm(neighbours(sizes), desc="neighbourhood", unit="point"):
-        figures, errors = evaluate(point, out / "neighbourhood" / label, jobs)
-        rows += corner_rows(label, point, figures, errors)
+    chosen = [variant for variant in variants(sizes) if labels is None or variant[0] in labels]
+    for label, point, params, third in tqdm(chosen, desc="reruns", unit="point"):
+        figures, errors = evaluate(point, out / "reruns" / label, jobs, third_stage_units=third, params=params)
+        rows += run_rows(label, point, figures, errors)
         show(label, point, figures, errors)
-    write_csv(out / "neighbourhood.csv", rows)
-    return rows
-
-
-def fault_half_third(sizes, out, jobs=5):
-    """Runs the point with the third stage's flying capacitors halved into OUT/fault.csv; the rows."""
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    units = sizes["core"]["flying"]["units"] // 2
-    figures, errors = evaluate(sizes, out / "fault", jobs, third_stage_units=units)
-    rows = corner_rows(f"third_stage_units_{units}", sizes, figures, errors)
-    write_csv(out / "fault.csv", rows)
-    show(f"third stage at {units} units", sizes, figures, errors)
-    return rows
-
-
-def plate_gap(sizes, out, gap_us, jobs=5, names=("fs_cold", "ff_hot")):
-    """Runs the point with both plates low for `gap_us` around every edge into OUT/gap.csv; the rows."""
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    figures, errors = evaluate(sizes, out / "gap", jobs, params={"gap": f"{gap_us}u"}, names=names)
-    rows = corner_rows(f"plate_gap_{gap_us}us", sizes, figures, errors)
-    write_csv(out / "gap.csv", rows)
-    show(f"plates both low for {gap_us} us at each edge", sizes, figures, errors)
+    write_csv(out / "reruns.csv", rows)
     return rows
 
 
@@ -326,39 +372,30 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--out", type=Path, required=True, help="folder of the runs and summaries")
     parser.add_argument("--write", type=Path, help="sizes file to receive the best feasible point")
-    parser.add_argument("--jobs", type=int, default=5, help="corners run at once in each trial")
+    parser.add_argument("--jobs", type=int, default=5, help="runs at once in each trial")
     parser.add_argument("--parallel", type=int, default=1, help="trials run at once")
-    parser.add_argument("--neighbourhood", type=Path, metavar="SIZES_FILE",
-                        help="rerun this point with its pfet and output capacitor moved")
-    parser.add_argument("--fault-half-third", type=Path, nargs="?", const=True, metavar="SIZES_FILE",
-                        help="run this point, or the --neighbourhood one, or sizes/pump.toml, with the third "
-                             "stage's flying capacitors halved")
-    parser.add_argument("--gap-us", type=float, metavar="MICROSECONDS",
-                        help="run the --neighbourhood point, or sizes/pump.toml, at fs_cold and ff_hot with both "
-                             "plates low this long at each edge")
+    parser.add_argument("--reruns", type=Path, metavar="SIZES_FILE",
+                        help="rerun this point and its variants: pfet and output capacitor moved, boost halved, "
+                             "gate clocks weaker, late and delayed, third stage halved and a plate gap")
+    parser.add_argument("--only", nargs="+", metavar="LABEL", help="with --reruns, these variants only")
     args = parser.parse_args(argv)
-    if args.trials is None and args.neighbourhood is None and args.fault_half_third is None and args.gap_us is None:
-        parser.error("give --trials, --neighbourhood, --fault-half-third or --gap-us")
+    if args.trials is None and args.reruns is None:
+        parser.error("give --trials or --reruns")
     if args.trials is not None and args.trials < 1:
         parser.error("--trials must be at least 1")
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
+    known = [label for label, _, _, _ in variants(sizes_file.load())]
+    unknown = [label for label in args.only or [] if label not in known]
+    if unknown:
+        parser.error(f"no variant {', '.join(unknown)}; the variants are {', '.join(known)}")
 
-    # the points to rerun, read before any run
-    reruns = []
-
-    def gap(sizes, out, jobs):
-        return plate_gap(sizes, out, args.gap_us, jobs)
-
-    for wanted, action in ((args.neighbourhood, neighbourhood), (args.fault_half_third, fault_half_third),
-                           (True if args.gap_us is not None else None, gap)):
-        if wanted is None:
-            continue
-        path = (args.neighbourhood or sizes_file.DEFAULT) if wanted is True else wanted
-        try:
-            reruns.append((action, sizes_file.point(path)))
-        except sizes_file.SizesError as error:
-            parser.error(str(error))
+    # the point to rerun and the conditions, read before any run
+    try:
+        point = sizes_file.point(args.reruns) if args.reruns is not None else None
+        conditions.load()
+    except (sizes_file.SizesError, conditions.ConditionsError) as error:
+        parser.error(str(error))
 
     status = 0
     if args.trials is not None:
@@ -375,10 +412,10 @@ def main(argv=None):
             print("every trial failed to run", file=sys.stderr)
             status = 1
 
-    for action, point in reruns:
-        rows = action(point, args.out, args.jobs)
+    if point is not None:
+        rows = reruns(point, args.out, args.jobs, args.only)
         if all(row["error"] for row in rows):
-            print(f"every run of {action.__name__} failed", file=sys.stderr)
+            print("every rerun failed", file=sys.stderr)
             status = 1
     return status
 

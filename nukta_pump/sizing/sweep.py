@@ -5,10 +5,10 @@ import copy
 from pathlib import Path
 
 from .. import sizes as sizes_file
-from .study import corner_rows, evaluate, show, write_csv
+from .study import evaluate, run_rows, show, write_csv
 
 SIZES = {"pfet_fingers": ("core", "pfet", "fingers"), "nfet_fingers": ("core", "nfet", "fingers"),
-         "flying_units": ("core", "flying", "units")}
+         "flying_units": ("core", "flying", "units"), "boost_units": ("core", "boost", "units")}
 
 
 def point(base, size, value):
@@ -24,7 +24,7 @@ def sweep(base, size, values, corners, out, jobs=5):
     for value in values:
         sizes = point(base, size, value)
         figures, errors = evaluate(sizes, out / f"{size}_{value}", jobs, names=corners)
-        rows += [row for row in corner_rows(f"{size}_{value}", sizes, figures, errors) if row["corner"] in corners]
+        rows += [row for row in run_rows(f"{size}_{value}", sizes, figures, errors) if row["run"].split("/")[0] in corners]
         show(f"{size} = {value}", sizes, figures, errors)
     write_csv(out / "sweep.csv", rows)
     return rows
