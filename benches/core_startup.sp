@@ -66,10 +66,22 @@ Vckb ckbs ckb 0
 Vckg ckgs ckg 0
 Vckbg ckbgs ckbg 0
 
-* charge that a driver would draw from the input: what flows out into the plates at VIN, and what flows out into
-* the gate-boost capacitors at 2 VIN, which a supply made from VIN pays twice over
-Bdrawn drawn 0 v = max(i(vck), 0) + max(i(vckb), 0)
-Bgate gate 0 v = 2 * (max(i(vckg), 0) + max(i(vckbg), 0))
+* charge that a driver would draw from the input: what flows out into the plates at VIN, and the net charge that
+* each gate clock takes from its 2 VIN rail while its pull-up is on, from the start of its rise to the start of its
+* fall, which a rail made from VIN pays twice over
+Bckgr ckgr 0 v = (time > {gate_start}) * max(v(stop), max(v(phase) > {t0 + period / 2 - lead - t_gate + gate_delay},
++ v(phase) < {t0 + t_rise + lag + gate_delay}))
+Bckbgr ckbgr 0 v = (time > {gate_start}) * (1 - v(stop)) * (v(phase) > {t0 - lead - t_gate + gate_delay})
++ * (v(phase) < {t0 + period / 2 + t_rise + lag + gate_delay})
+
+* the charges integrate on 1 nF nodes, 1 V a nC, so that they follow the solver's own integration through each
+* short edge
+Cqin qin 0 1n
+Bqin 0 qin i = -i(vin)
+Cqdrive qdrive 0 1n
+Bqdrive 0 qdrive i = max(i(vck), 0) + max(i(vckb), 0)
+Cqgate qgate 0 1n
+Bqgate 0 qgate i = 2 * (i(vckg) * v(ckgr) + i(vckbg) * v(ckbgr))
 
 * both gate clocks high, where the boost nodes must hold
 Bboth both 0 v = (v(ckg) > 0.95 * {gate_swing} * v(vin)) * (v(ckbg) > 0.95 * {gate_swing} * v(vin))
@@ -110,13 +122,13 @@ let window = time gt t_from
 let vout_min_v = vecmin(v(vout) + (1 - window) * 10)
 let vout_max_v = vecmax(v(vout) * window)
 let ripple_mv = (vout_max_v - vout_min_v) * 1e3
-meas tran q_in integ i(vin) from=$&t_from to=6m
-meas tran q_drive integ v(drawn) from=$&t_from to=6m
-meas tran q_gate integ v(gate) from=$&t_from to=6m
+meas tran qin_from find v(qin) at=$&t_from
+meas tran qdrive_from find v(qdrive) at=$&t_from
+meas tran qgate_from find v(qgate) at=$&t_from
 meas tran vout_avg avg v(vout) from=$&t_from to=6m
 let vin_v = v(vin)[last]
-let p_gate_nw = q_gate * vin_v / (t_end - t_from) * 1e9
-let p_in_nw = (-q_in + q_drive) * vin_v / (t_end - t_from) * 1e9 + p_gate_nw
+let p_gate_nw = (v(qgate)[last] - qgate_from) * vin_v / (t_end - t_from)
+let p_in_nw = (v(qin)[last] - qin_from + v(qdrive)[last] - qdrive_from) * vin_v / (t_end - t_from) + p_gate_nw
 let eff_pct = vout_avg * 5u / (p_in_nw * 1e-9) * 100
 let eff_plates_pct = vout_avg * 5u / ((p_in_nw - p_gate_nw) * 1e-9) * 100
 print stalled startup_ms vout_min_v vout_max_v ripple_mv p_in_nw p_gate_nw eff_pct eff_plates_pct

@@ -1,5 +1,5 @@
 driver plate edges, boosted gate levels and settled plate levels
-.param cload=5.4n gap=0.3u fclk=25k tr=20n
+.param cload=6.72n gap=0.3u fclk=25k tr=20n
 
 Xdut ckp ckn ckbp ckbn plate plateb vin 0 driver
 Vin vin 0 {vdd}

@@ -28,9 +28,11 @@ First review
      - C_OUT is sized from the largest packet at ff_hot with high capacitance plus the restart droop, and the
        gate restarts the phases as soon as PUMP_OFF falls. Ripple at every corner is a constraint of the sizing
        study.
-     - The sizing study of record (``doc/sizing.rst``) holds ripple within 80 mV at every corner as a condition,
-       with the packet at ff_hot. The chosen point, 3.66 nF of MIM over 997 pfet fingers, met it at four corners
-       and missed at ff_hot by 0.2 mV (80.2 mV). The pump's ripple row of ``signoff/pump.toml`` is not built yet.
+     - The sizing studies (``doc/sizing.rst``) hold ripple within 80 mV at every corner as a condition. In the
+       first attempt the chosen point, 3.66 nF of MIM over 997 pfet fingers, missed at ff_hot by 0.2 mV. In the
+       second attempt (``second100`` of 2026-12-23) the chosen point, 8.65 nF at the cold corners, meets it at
+       every corner and both gate clock timings, with 79.3 mV at sf_cold at worst. The pump's ripple row of
+       ``signoff/pump.toml`` waits for the pump.
    * - 2
      - Static logic at 0.3 V fails at fs_cold and is too slow at ss_cold.
      - The pfet's off-current at fs_cold is 73 times the nfet's on-current, while two static stages take 16 us at
@@ -49,9 +51,9 @@ First review
      - high
      - A gate-tied diode from the second stage's output to VOUT starts the last stage. The sizing study counts a
        stall as a failure and reruns the chosen point at plus and minus 30 % pfet width and 20 % C_OUT.
-     - The sizing study of record counts a stall as a miss at every corner, and 74 of its 98 trials that ran
-       started at tt and all three cold corners. The neighbourhood of the chosen point (``doc/sizing.rst``) reruns
-       it at plus and minus 30 % pfet width and 20 % C_OUT.
+     - Both sizing studies count a stall as a miss at every corner. The second attempt's chosen point was rerun at
+       plus and minus 30 % pfet width, plus 20 % and minus 30 % C_OUT (``doc/sizing.rst``), and no rerun
+       stalled; the pfet + 30 % and C_OUT - 30 % reruns miss the ripple row.
    * - 4
      - pfet width trades the cold corners against ff_hot.
      - At 5 uA open loop, 2,000 um of pfet per branch gave 0.43 V at ff_hot and 0.06 V at sf_cold. The weakest pfet
@@ -59,10 +61,11 @@ First review
      - high
      - sf_cold is in the corner set, every sizing trial runs all five corners, and a trial needs at least 0.5 V
        open loop at 5 uA at every corner.
-     - The sizing study of record and the pfet width sweep (``doc/sizing.rst``). No width serves both corners
-       with the pfet gate swinging VIN: 5,000 um starts sf_cold (0.523 V open loop) and leaves ff_hot at
-       0.364 V, and no trial of the study reached 0.5 V open loop at ff_hot while starting cold. Open: the larger
-       pfet gate swing from the boosted driver is the next attempt.
+     - The first attempt's study and pfet width sweep (``doc/sizing.rst``): no width serves both corners with
+       the pfet gate swinging VIN, since 5,000 um starts sf_cold (0.523 V open loop) and leaves ff_hot at
+       0.364 V. The second attempt moved each pfet gate onto a boost node swinging about 2 VIN. Its study of
+       record (``second100`` of 2026-12-23) found 45 feasible trials, and its chosen point gives 0.854 to 0.992 V
+       open loop over all five corners.
    * - 5
      - A gap between the two plate phases reverses the pump.
      - At fs_cold, 1 us with both phases low let the stage pfets discharge the flying capacitors, and the open-loop
@@ -91,9 +94,10 @@ First review
      - high
      - The fault halves the third-stage cell that all branches share, in layout and schematic. If no row fails at
        the chosen sizes, the fault stays a listed miss and the pump is not trimmed to catch it.
-     - The chosen core with the third-stage cell at 14 units instead of 29, at every corner (``doc/sizing.rst``):
-       start-up at sf_cold took 5.28 ms and ripple at fs_cold reached 93.6 mV, both rows that the chosen point
-       meets. The fault ``half_flying_cap`` of ``signoff/pump.toml`` follows with the pump.
+     - The second attempt's chosen core with the third-stage cell at 14 units instead of 28, at every corner and
+       both gate clock timings (``doc/sizing.rst``): the ripple at fs_cold reached 104.1 mV, a row that the
+       chosen point meets, so the fault is caught at the chosen sizes. The fault ``half_flying_cap`` of
+       ``signoff/pump.toml`` follows with the pump.
    * - 8
      - 30 to 40 pF boost capacitors switch 5.5 nF too slowly.
      - A 40 pF boost switched 5.5 nF in 1.6 to 1.9 us at fs_cold, and a wider output nfet was slower because its
@@ -162,6 +166,70 @@ the name given until the block's layout meets it.
        94 mV. Even 40 mV of hysteresis gives 40 + 44 + 3 = 87 mV at 8 nF.
      - The hysteresis is measured in every mismatch sample and held to 40 mV. C_OUT covers 40 mV of hysteresis
        plus the largest packet and the restart droop: (350 pC + 5 uA x 5 us) / 40 mV = 9.4 nF at least. The
-       sizing study ran with a 20 mV bench hysteresis, and its chosen output capacitor, 3.66 nF of MIM over
-       99,700 um2 of pfet gate (about 0.8 nF at 8 fF/um2), is short of this.
+       second sizing attempt runs its bench comparator with 40 mV of hysteresis. Its chosen output capacitor,
+       8.65 nF at the cold corners, holds the ripple within 80 mV at every corner (79.3 mV at sf_cold at worst),
+       since the packets that the bench measures are smaller than the 350 pC of the estimate. The monitor is not
+       built yet.
      - ``monitor:spec:hysteresis_mismatch``
+
+Gate-boost review
+-----------------
+
+These findings came from one reading of the gate-boosted core with arithmetic and short ngspice runs. Each row names
+the run of the second sizing attempt (``doc/sizing.rst``) that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 30 8 20 28
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 14
+     - The gate clock rule allowed a lead on the pfet's turn-on edge.
+     - If CKG falls before plate A has risen, GA sits at IN while A is still at IN, and the pfet and nfet of A form
+       a path from OUT to IN: 4.2 uA in regulation and 60 uA in open loop at ff_hot.
+     - medium
+     - The pfets get their own break-before-make. Each gate clock rises before its plate falls and falls after its
+       plate has risen, so both boost nodes are high around every edge. The clamp is minimum size or gated by a
+       signal high only while its pfet should be on, and the bench reports the droop.
+     - ``benches/core_startup.sp`` gives the gate clocks this order with a 0.5 us window, and every trial of
+       ``second100`` runs each corner at the earliest and the latest edges. The chosen point meets every row at
+       both, with at most 94 mV of droop. Its clamp is the minimum 0.42 um, gated by the pfet's own flying node,
+       which the study chose in all 45 feasible trials. Gate clocks 0.5 us behind the plates keep every row but
+       take open-loop VOUT at ff_hot from 0.934 to 0.655 V (rerun ``gate_lag_0u5``).
+   * - 15
+     - The 43 % efficiency row is out of reach.
+     - VOUT stays at or below the 0.55 V rising trip, so the output power is at most 2.75 uW against an ideal
+       6.0 uW. With the gate clocks and 0.5 uW of controller the ceiling is 40.0 %, and 43.1 % with none.
+     - medium
+     - The analysis stands in ``doc/sizing.rst``, and the stretch row is measured and printed as unmet with its
+       best figure. The rising trip is not raised to chase it.
+     - ``doc/sizing.rst``, section Efficiency: the chosen point's nominal rerun reaches 39.4 % at tt at best and
+       30.8 % at ff_hot at worst, with the gate clocks counted at twice their rail charge and without the driver
+       or the controller. The pump's efficiency row waits for the pump.
+   * - 16
+     - 9.4 nF of output capacitance left no time for the clock path's restart.
+     - (350 pC + 5 uA x 5 us) / 40 mV spends the whole restart allowance on the comparator. A release at ss_cold
+       takes about 5.3 us through the clock path plus up to 1 us of plate edge, 83.3 mV of ripple in all.
+     - medium
+     - The restart droop is budgeted at each corner with that corner's packet, and the bench comparator adds the
+       monitor's 5 us and the clock path's restart at that corner, so the study sizes C_OUT itself.
+     - The bench releases 5 us plus the clock path's restart plus the driver's latency after VOUT falls through
+       0.48 V, from ``nukta_pump/sizing/conditions.toml``: 19.7 us in all at sf_cold and 12.2 us at ss_cold at the chosen
+       point's plate load. The study sized C_OUT under that, and the chosen point holds the ripple within 80 mV at
+       every corner.
+   * - 17
+     - The pfet under the output MIM is not inverted at the cold corners.
+     - With its gate at VSS and the rest at 0.4 to 0.6 V, the pfet_01v8_lvt gives 2.0 fF/um2 at sf and ss,
+       -20 C, against 3.2 at tt and 5.5 at ff, 85 C. A split sized at tt gives 6.8 nF at the cold corners.
+     - medium
+     - The pfet is counted at its cold-corner value, the benches use the pfet device, and the C_OUT check of the
+       chosen point runs at -30 %.
+     - The study sizes the output capacitor at its cold-corner value, with the pfet at 2.0 fF/um2
+       (``nukta_pump/sizing/study.py``, ``output_sizes``), and the bench simulates the pfet device. The chosen
+       point's 260 MIM units over 17,239 pfet fingers give 8.65 nF at the cold corners. With C_OUT 30 % smaller the
+       ripple row fails at tt (84.6 mV) and sf_cold (96.5 mV) (rerun ``cout_down30``).

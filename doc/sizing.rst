@@ -2,31 +2,50 @@ Sizing of the DT-CCCP core
 ==========================
 
 The core is ``k`` parallel branches of three DT-CCCP stages between VIN and VOUT, with an output capacitor of MIM
-over an inverted pfet. Its schematic is written by ``nukta_pump/blocks/core.py`` and ``stage.py`` from
-``sizes/pump.toml``, the one file that the schematic and the layout read. The sizing study in
-``nukta_pump/sizing/study.py`` searches the sizes with Optuna and batch ngspice.
+over an inverted pfet. Its schematic is written by ``nukta_pump/blocks/stage.py``, ``core.py`` and ``output.py``
+from ``sizes/pump.toml``, the one file that the schematics and the layouts read. The sizing study in
+``nukta_pump/sizing/study.py`` searches the sizes with Optuna and batch ngspice. The first attempt, with the pfet
+gates cross-coupled to the flying nodes, found no size that serves sf_cold and ff_hot together, and the second
+attempt, with gate-boosted pfets, found 45 sizes that meet every row of the pump's schematic at all five corners.
 
 Stage and core
 --------------
 
-A stage holds the nfet ``bd_pair`` in deep n-well between the stage input and the flying nodes A and B, the pfet
-``bd_pair`` between A and B and the stage output, and one flying MIM array on each node. The gate and bulk of every
-switch follow the opposite flying node. The deep n-well of the nfet pair is tied to the stage output. The flying
-capacitors' top plates face the plate drives CK and CKB. All branches instantiate the same three stage cells. Each
-branch has a start-up diode from its second stage's output to VOUT, an nfet with drain, gate and bulk on the
-second stage's output (design review finding 3).
+A stage holds the nfet ``bd_pair`` in deep n-well between the stage input IN and the flying nodes A and B, the pfet
+pair between A and B and the stage output OUT, one flying MIM array on each flying node, and one boost MIM array on
+each of the gate-boost nodes GA and GB. The gate and bulk of each nfet follow the opposite flying node. Each pfet
+keeps its bulk on the opposite flying node, in its own n-well, and has its gate on its own boost node, GA for the
+pfet of A. The boost capacitor of GA is driven by the gate clock CKG, which swings 2 VIN and is high while A is low,
+and a clamp nfet with its bulk on IN holds the low level of GA at IN. The clamp of GA is gated either by GB
+(``cross``) or by A itself (``node``). The deep n-well of the nfets and the clamps is tied to OUT, the stage's
+highest node. The capacitors' top plates face the drives CK, CKB, CKG and CKBG. All branches instantiate the same
+three stage cells. Each branch has a start-up diode from its second stage's output to VOUT, an nfet with drain,
+gate and bulk on the second stage's output (design review finding 3).
 
-The output capacitor is a MIM array with top plate on VOUT over a pfet_01v8_lvt of L = 2 um in inversion, its gate
-on VSS and its source, drain and well on VOUT. The pfet's gate area is held within 0.8 of the MIM area above it.
+GA sits at IN while A is high, so the pfet of A sees -VIN and conducts, and at IN plus the divided gate clock
+while A is low, so the pfet's gate lies above OUT and its leakage at ff_hot falls by orders of magnitude. The
+gate clocks have their own break-before-make against the plates (design review finding 14): each rises before its
+plate falls and falls only after its plate has risen, so both boost nodes are high around every plate edge.
+
+The output capacitor is a MIM array with its top plate on VOUT over a pfet_01v8_lvt of L = 2 um in inversion,
+its gate on VSS and its source, drain and well on VOUT. The pfet's gate area is held within 0.8 of the MIM area
+above it. The study counts the pfet at 2.0 fF/um2, its value at sf and ss, -20 C, and the MIM at 2 fF/um2
+(design review finding 17).
 
 Start-up bench
 --------------
 
 ``benches/core_startup.sp`` drives the core with complementary plate drives of 25 kHz and VIN swing, with no gap
-between the phases. A bench comparator of 20 mV hysteresis (0.49 and 0.51 V) stops the drives at once with CK low
-and CKB high and restarts them at once into the opposite state. The input ramps to 0.3 V at 20 us. The load is
-5 uA that softens below 50 mV, with 10 pF. The bench uses Gear integration, because trapezoidal ringing on the
-ideal drives would count as drawn charge.
+between the phases, and with two gate clocks of 2 VIN swing. Plates and gate clocks are linear edges whose lengths
+come from each corner's conditions. The gate clocks lead the plate fall and lag the plate rise by a window of
+0.5 us, at their earliest (the whole window as lead) or at their latest (the whole window as lag). A bench
+comparator of 40 mV hysteresis (0.48 and 0.52 V), the most that the monitor may have in any mismatch sample
+(design review case 13), asks for a stop 5 us after VOUT crosses 0.52 V, the monitor's delay, and for a release
+5 us after it crosses 0.48 V plus the clock path's restart and the driver's latency at that corner (finding 16).
+A stop takes effect once the phase reaches the held state, CK low and CKB high with CKG high and CKBG low, and a
+release starts a new period at once. The input ramps to 0.3 V at 20 us. The load is 5 uA that softens below
+50 mV, with 10 pF. The bench uses Gear integration, because trapezoidal ringing on the ideal drives would count as
+drawn charge.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -40,29 +59,89 @@ ideal drives would count as drawn charge.
    * - ``vout_min_v``, ``vout_max_v``, ``ripple_mv``
      - over the regulated window, from the comparator's first stop to the end, and at least the last 100 us
    * - ``p_in_nw``, ``eff_pct``
-     - input power over the window, counting the charge that the plate drives deliver at VIN as a driver would
-       draw it, and the load power over it
+     - input power over the window and the load power over it. The input counts the charge that the plate
+       drives deliver at VIN, and twice the net charge that each gate clock takes from its 2 VIN rail from the
+       start of its rise to the start of its fall, since a rail made from VIN pays for it twice
+   * - ``p_gate_nw``, ``eff_plates_pct``
+     - the gate clocks' share of the input power, and the efficiency without it
    * - ``vopen_v``
      - VOUT over the last 0.5 ms of a second 6 ms run whose drives never stop
+   * - ``droop_mv``
+     - the largest fall of a boost node below its clean high level while both gate clocks are high, over GA and
+       GB of the first and last stage of one branch in the open-loop run
 
-The open-loop figure was compared with the slow-switching output resistance N / (2 k f C). A stand-in core of
-ideal switches and capacitors (``tests/cases/ideal_core.spice``, 3 branches of 1 nF per capacitor) gives
-R = 3 / (2 x 3 x 25 kHz x 1 nF) = 20 kohm and so 1.2 V - 5 uA x 20 kohm = 1.100 V from the formula. The bench gave
-1.106 V (``tests/test_core_bench.py``, which holds it to 20 mV).
+The conditions at each corner are measured on the driver schematic at the plate load of ``sizes/pump.toml`` and on
+the clock path schematic, by ``python -m nukta_pump.sizing.conditions``, which writes
+``nukta_pump/sizing/conditions.toml``. A linear edge spends 0.8 of its length between 10 and 90 %. The gate clocks
+take the slower plate edge, since the driver that makes them is not drawn yet. The committed file was written on
+2026-12-23 at the chosen point's plate load of 6.72 nF.
+
+.. list-table:: Conditions at the chosen point's plate load
+   :header-rows: 1
+
+   * - corner
+     - plate rise, 10 to 90 % (us)
+     - plate fall, 10 to 90 % (us)
+     - driver latency (us)
+     - clock path restart (us)
+   * - tt
+     - 0.084
+     - 0.220
+     - 0.36
+     - 0.37
+   * - fs_cold
+     - 0.076
+     - 0.459
+     - 1.43
+     - 1.95
+   * - ss_cold
+     - 0.532
+     - 0.579
+     - 2.47
+     - 4.69
+   * - sf_cold
+     - 0.763
+     - 0.387
+     - 5.68
+     - 8.98
+   * - ff_hot
+     - 0.052
+     - 0.318
+     - 0.29
+     - 0.07
+
+Three figures of the bench were compared with a hand calculation or a second simulation at tt.
+
+* The open-loop output of a stand-in core of ideal switches (``tests/cases/ideal_core.spice``, 3 branches of
+  1 nF per capacitor) against the slow-switching output resistance N / (2 k f C): R = 3 / (2 x 3 x 25 kHz x 1 nF)
+  = 20 kohm and so 1.2 V - 5 uA x 20 kohm = 1.100 V. The bench gives 1.11 V, and ``tests/test_core_bench.py``
+  holds it to 20 mV.
+* The gate clock power of the same stand-in with 100 pF on each gate clock and no regulation: each clock takes
+  100 pF x 0.6 V a period from its rail, which costs 2 x 2 x 60 pC x 0.3 V x 25 kHz = 1.80 uW at VIN.
+  ``tests/test_core_bench.py`` holds the bench's ``p_gate_nw`` to 3 % of it.
+* The boost node of one stage at tt, in ``benches/boost_node.sp`` with ideal clocks and IN and OUT held at 0.3 and
+  0.6 V, against the capacitive divider of the boost capacitor and the pfet gate (``tests/test_boost_node.py``, run
+  on 2026-12-23 at the chosen point). The pfet gate is measured in the same test, since the pfet is in depletion
+  between IN and IN + 2 VIN and shows only about a third of its oxide capacitance. With Cb = 25.2 pF of MIM and
+  Cg = 7.36 pF, the gate clock's step moves GA by 2 VIN Cb / (Cb + Cg) = 0.464 V, and the bench gives 0.465 V. The
+  rising edges of the gate clocks cost 8 Cs VIN^2 f = 102 nW at VIN, with Cs the series capacitance of Cb and Cg,
+  and the bench gives 96.7 nW. The settled high level lies about 40 mV above the step, because the rise of plate B
+  lifts GA through the pfet's bulk while GA floats. The low level does not reach IN: the chosen 0.42 um clamp,
+  gated by its own flying node, leaves GA 47 mV and GB 23 mV under IN, which only adds to the on pfet's drive. At
+  the gate-boosted feasibility point, with 2 um clamps gated by the other boost node
+  (``tests/cases/feasibility_point.toml``), the low level is IN within 5 mV, as the hand figure assumes.
 
 Study
 -----
 
-Each trial writes a netlist from the generators and runs the bench at all five corners in parallel, each run in its
-own folder on one thread through ``nukta_pump.sim``. The sampler is Optuna's TPE with a fixed seed and a fixed
-trial count. Trials run one after another unless ``--parallel`` asks for more at once. The objective is the
-longest start-up time over the corners. A trial is feasible only if it does not stall at any corner, meets at every
-corner each binding row of the pump on a figure that the bench prints (start-up, VOUT minimum and maximum and
-ripple, read from ``signoff/pump.limits.toml``) and the open-loop row of ``signoff/pump.toml`` (at least 0.5 V
-at 5 uA), and keeps its MIM area within 10 mm2. An infeasible trial scores 100 plus the sum of its normalised
-misses, and a trial whose runs fail scores 1000, so that none is dropped. The study of record below was scored
-before the start-up row joined the score. Its trial 96 starts within 1.2 ms at every corner, so its score is the
-same either way.
+Each trial writes a netlist from the generators and runs the bench at all five corners, each with the gate clocks
+at their earliest and at their latest, ten runs in all, each in its own folder on one thread through
+``nukta_pump.sim``. The sampler is Optuna's TPE with a fixed seed and a fixed trial count. The objective is the
+longest start-up time over the ten runs. A trial is feasible only if no run stalls, every run meets each binding row
+of the pump on a figure that the bench prints (start-up, VOUT minimum and maximum and ripple, read from
+``signoff/pump.limits.toml``) and the open-loop row of ``signoff/pump.toml`` (at least 0.5 V at 5 uA), and the
+MIM area stays within 10 mm2. An infeasible trial scores 100 plus the sum of its normalised misses, and a trial
+whose runs fail scores 1000, so that none is dropped.
 
 .. list-table:: Search space
    :header-rows: 1
@@ -74,19 +153,223 @@ same either way.
    * - nfet switch
      - 40 to 400 fingers of 50 um (2,000 to 20,000 um), L of 0.5, 0.6 or 0.8 um
    * - pfet switch
-     - 4 to 200 fingers of 50 um (200 to 10,000 um), L of 0.35, 0.4 or 0.5 um
+     - 20 to 200 fingers of 50 um (1,000 to 10,000 um), L of 0.35, 0.4 or 0.5 um
    * - flying capacitor
-     - 5 to 30 units of 100 x 100 um (100 to 600 pF) on each node
+     - 10 to 30 units of 100 x 100 um (200 to 600 pF) on each node
+   * - boost capacitor
+     - 2 to 16 units of 50 x 50 um (10 to 80 pF) on each boost node
+   * - clamp
+     - one nfet of 0.42, 1, 2, 5 or 10 um at L = 0.5 um, gated ``cross`` or ``node``
    * - start-up diode
      - 1 to 20 fingers of 50 um, L = 0.5 um
    * - output capacitor
-     - 25 to 200 MIM units, with 0 to 0.8 of their area in pfet gate
+     - 4 to 16 nF at the cold corners, with 0 to 0.8 of the MIM area in pfet gate
 
 ``make study-ci`` runs three trials of seed 1 in CI to keep the machinery working. The study itself runs outside
 CI.
 
-Study results
--------------
+Second attempt: gate-boosted pfets
+----------------------------------
+
+The study of record is ``python -m nukta_pump.sizing.study --trials 100 --seed 10 --jobs 4 --parallel 2 --out
+build/sizing/second100 --write sizes/pump.toml`` of 2026-12-23, 100 trials with two at a time. Because trials ran
+in parallel, the sampler saw them in the order they finished, so a rerun with the same seed may differ. It ran with
+the conditions measured at the gate-boosted feasibility point's plate load of 5.4 nF, whose edges, latencies and
+restarts lie within 0.1 us of the committed ones at tt, fs_cold and ff_hot and within 0.5 us at ss_cold and
+sf_cold. Its summary is committed as ``doc/runs/second100_trials.csv`` and ``doc/runs/second100_best.json``, both
+written by that command. Their efficiency and gate clock power columns count every charge that flows out of a gate
+clock, an earlier form of the count that overstated the gate clocks' share (by 1.67 times in the boost node bench);
+the figures of efficiency below are from the reruns, which use the count described above.
+
+45 of the 100 trials are feasible and none failed to run. All 45 have four branches and clamps gated by their own
+flying node, and they start within 1.26 to 3.52 ms at every corner. Of the 55 infeasible trials, 32 exceed the
+10 mm2 of MIM, 24 miss the open-loop margin, 24 miss the start-up row, 23 stall somewhere and 9 miss the ripple row.
+The sampler gave ``cross`` clamps only 12 trials, and each of them stalled at some corner. The study wrote the
+fastest feasible trial, trial 97, to ``sizes/pump.toml``. Its slowest start-up is 1.26 ms, at fs_cold.
+
+.. list-table:: Chosen point, trial 97
+   :header-rows: 1
+
+   * - size
+     - value
+   * - branches
+     - 4
+   * - nfet switch
+     - 346 fingers of 50 um (17,300 um), L = 0.5 um
+   * - pfet switch
+     - 127 fingers of 50 um (6,350 um), L = 0.4 um
+   * - flying capacitor
+     - 28 units (560 pF) on each node, 26.9 nF in all, 6.72 nF on each plate phase
+   * - boost capacitor
+     - 5 units of 50 um (25 pF) on each boost node
+   * - clamp
+     - 0.42 um, L = 0.5 um, gated by the pfet's own flying node
+   * - start-up diode
+     - 19 fingers of 50 um, L = 0.5 um
+   * - output capacitor
+     - 260 MIM units (5.2 nF) over 17,239 pfet fingers of 50 x 2 um, 8.65 nF at the cold corners
+   * - MIM area
+     - 9.62 mm2
+
+.. list-table:: Trial 97 at the five corners, gate clocks earliest / latest
+   :header-rows: 1
+
+   * - corner
+     - start-up (ms)
+     - VOUT min to max (V)
+     - ripple (mV)
+     - open-loop VOUT (V)
+     - droop (mV)
+   * - tt
+     - 0.26 / 0.26
+     - 0.477 to 0.552
+     - 62.5 / 74.8
+     - 0.990 / 0.992
+     - 54 / 79
+   * - fs_cold
+     - 1.26 / 1.20
+     - 0.476 to 0.528
+     - 49.6 / 51.5
+     - 0.898 / 0.935
+     - 91 / 94
+   * - ss_cold
+     - 0.88 / 0.88
+     - 0.472 to 0.533
+     - 54.8 / 61.1
+     - 0.978 / 0.978
+     - 84 / 77
+   * - sf_cold
+     - 0.48 / 0.50
+     - 0.467 to 0.547
+     - 79.3 / 77.5
+     - 0.854 / 0.864
+     - 84 / 84
+   * - ff_hot
+     - 0.20 / 0.18
+     - 0.477 to 0.550
+     - 58.6 / 72.9
+     - 0.938 / 0.935
+     - 53 / 55
+
+Every row of the pump that the bench measures is met at every corner at both gate clock timings, with the
+open-loop margin of 0.5 V and the ripple at ff_hot, the two rows that the first attempt missed, among them. The
+open-loop output now lies between 0.854 and 0.992 V. The ripple at sf_cold, 79.3 mV against the 80 mV row, leaves
+the least margin: the study's objective is start-up alone, and the fastest feasible point spends its output
+capacitance down to the row. The droop of the boost nodes while both gate clocks are high stays within 94 mV.
+
+Reruns of the chosen point
+--------------------------
+
+The chosen point was rerun at all five corners and both gate clock timings by ``python -m nukta_pump.sizing.study
+--reruns sizes/pump.toml --jobs 8 --out build/sizing/second100_reruns`` of 2026-12-23, with the conditions at its
+own plate load. Its summary is committed as ``doc/runs/second100_reruns.csv``, written by that command. The
+nominal rerun gives the study's open-loop VOUT within 1 mV at every corner and its ripple within 0.5 mV at every
+corner but ss_cold, where the conditions moved most and the ripple with the earliest gate clocks reads 51.2 mV
+instead of 54.8 mV.
+
+.. list-table:: Reruns: rows missed, with the worst figure
+   :header-rows: 1
+
+   * - rerun
+     - rows missed
+     - note
+   * - nominal
+     - none
+     - ripple 79.0 mV at sf_cold
+   * - pfet width + 30 %
+     - ripple at sf_cold, 82.7 mV
+     - open loop at ff_hot falls to 0.918 V
+   * - pfet width - 30 %
+     - none
+     - open loop at sf_cold falls to 0.719 V
+   * - C_OUT + 20 %
+     - none of the pump's rows
+     - 10.14 mm2 of MIM, over the study's 10 mm2; start-up 1.52 ms at fs_cold
+   * - C_OUT - 30 %
+     - ripple at tt, 84.6 mV, and at sf_cold, 96.5 mV
+     - VOUT stays within 0.461 to 0.561 V
+   * - boost capacitors halved
+     - none
+     - droop up to 151 mV at sf_cold; open loop 0.754 V at sf_cold and 0.873 V at ff_hot
+   * - gate clocks of 1.5 VIN
+     - none
+     - open loop 0.747 V at fs_cold and 0.804 V at ff_hot, efficiency 20 % at ff_hot
+   * - gate clocks 0.5 us behind the plates
+     - none
+     - open loop 0.655 V at ff_hot with the latest timing, efficiency 24.8 % there
+   * - gate clocks starting 1 ms after the plates
+     - ripple at sf_cold, 84.1 mV
+     - start-up 2.44 ms at fs_cold
+   * - third stage's flying capacitors halved (14 units)
+     - ripple at fs_cold, 104.1 mV, with the earliest gate clocks
+     - open loop 0.501 V at fs_cold, VOUT down to 0.400 V
+   * - both plates low for 1 us at each edge
+     - ripple at tt, 86.2 mV, and at sf_cold, 84.2 mV
+     - efficiency at fs_cold falls to 22.5 %
+
+The chosen point sits at the edge of the ripple row at sf_cold, so more pfet width, less output capacitance, late
+gate clocks and a plate gap each push it over. Less pfet width, halved boost capacitors, weaker gate clocks and
+gate clocks that lag by 0.5 us keep every row but cost open-loop margin. The faulted copy with the third stage's
+flying capacitors halved (design review finding 7) misses the ripple row at fs_cold, so the fault is caught at the
+chosen sizes. With a gap between the plates (finding 5) the pfets conduct back, and the ripple row fails at tt and
+sf_cold.
+
+Efficiency
+----------
+
+The 43 % stretch row is out of reach by analysis (design review finding 15). VOUT stays at or below the 0.55 V
+rising trip, so a 5 uA load takes at most 2.75 uW. An ideal three-stage pump draws (N + 1) = 4 times the load
+current from VIN, 6.0 uW at 0.3 V. With the gate clocks' 0.38 uW at least this leaves 43.1 %, and with 0.5 uW of
+controller power 40.0 %, before any switch, gate clock or driver loss. The rising trip is not raised to chase the
+row, because VOUT's maximum is the trip plus one packet and must stay below 0.6 V.
+
+.. list-table:: Efficiency of the chosen point in the nominal rerun, gate clocks earliest / latest
+   :header-rows: 1
+
+   * - corner
+     - efficiency (%)
+     - without the gate clocks (%)
+     - gate clock power (nW)
+     - ceiling VOUT / (4 VIN) (%)
+   * - tt
+     - 38.9 / 39.4
+     - 40.3 / 41.1
+     - 236 / 271
+     - 42.4
+   * - fs_cold
+     - 31.9 / 31.2
+     - 34.1 / 34.2
+     - 492 / 710
+     - 41.9
+   * - ss_cold
+     - 32.9 / 32.5
+     - 35.7 / 35.4
+     - 605 / 624
+     - 41.7
+   * - sf_cold
+     - 33.4 / 33.4
+     - 36.1 / 36.1
+     - 561 / 545
+     - 42.1
+   * - ff_hot
+     - 30.8 / 31.1
+     - 31.8 / 32.4
+     - 256 / 315
+     - 42.2
+
+The ceiling takes the mean VOUT over the regulated window, 0.500 to 0.510 V. The best figure is 39.4 % at tt. The
+input power includes the plate drives' charge at VIN and the gate clocks' rail charge at twice VIN, but neither the
+driver's own losses nor the controller's, so the pump's efficiency row will read lower. The gate clocks cost 0.24
+to 0.71 uW, more at the cold corners, where the clamps and the pfets' bulks pull more charge from the boost nodes
+around each edge.
+
+First attempt: cross-coupled pfet gates
+---------------------------------------
+
+The first attempt drove the pfet gates from the opposite flying node, so that they swung VIN only. Its bench
+had a comparator of 20 mV hysteresis (0.49 and 0.51 V) that stopped and restarted the drives at once, smooth
+plate drives and no gate clocks. The commands below are those of the study at that time, whose rerun options have
+since become ``--reruns``.
 
 The study of record is ``python -m nukta_pump.sizing.study --trials 100 --seed 7 --jobs 5 --parallel 4 --out
 build/sizing/study100 --write sizes/pump.toml`` of 2026-12-22, 100 trials with four at a time. Because trials ran in
@@ -178,8 +461,8 @@ fs_cold ss_cold sf_cold ff_hot --out build/sizing/rerun96`` of 2026-12-23, after
 simulation route of ``nukta_pump.sim``, gave every figure of trial 96 in ``doc/runs/study100_trials.csv`` to all
 the printed digits at all five corners.
 
-Neighbourhood, halved capacitor and plate gap
----------------------------------------------
+Neighbourhood, halved capacitor and plate gap, first attempt
+-----------------------------------------------------------
 
 The chosen point was rerun by ``python -m nukta_pump.sizing.study --out build/sizing/followup --neighbourhood
 sizes/pump.toml --fault-half-third sizes/pump.toml`` and, for the gap, by ``python -m nukta_pump.sizing.study --out
@@ -240,8 +523,8 @@ fs_cold falls from 0.933 to 0.501 V, its ripple rises from 53.2 to 113.3 mV and 
 At ff_hot it stalls at 0.25 V. The plates must therefore switch with no intended gap, and the driver's
 break-before-make must stay inside each output inverter.
 
-pfet width against the two binding corners
-------------------------------------------
+pfet width against the two binding corners, first attempt
+--------------------------------------------------------
 
 The pfet switches set the conflict between sf_cold and ff_hot (design review finding 4). The sweep below holds the
 largest nfet and flying capacitor of the search space (400 fingers of 50 um at L = 0.5 um, 30 units on each node,

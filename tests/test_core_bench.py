@@ -29,9 +29,11 @@ def test_droop_is_the_worst_boost_node(tmp_path, first, second):
 
 
 def test_gate_clock_charge_is_paid_twice_at_vin(tmp_path):
-    # the comparator never trips; each of two 100 pF gate clock loads takes 100 pF x 0.6 V a period at 2 VIN,
-    # which costs 2 x 2 x 60 pC x 0.3 V x 25 kHz = 1.8 uW from VIN
-    figures = ideal(tmp_path, cgate="100p", vhi=2, vlo=1.9)
+    # the comparator never trips and 150 pF flying capacitors hold VOUT near 0.5 V, so the window runs from start-up
+    # to the end; each of two 100 pF gate clock loads takes 100 pF x 0.6 V a period from its 2 VIN rail, which
+    # costs 2 x 2 x 60 pC x 0.3 V x 25 kHz = 1.8 uW from VIN
+    figures = ideal(tmp_path, cgate="100p", vhi=2, vlo=1.9, cfly="150p")
+    assert figures["stalled"] == 0 and figures["startup_ms"] < 5
     assert figures["p_gate_nw"] == pytest.approx(1800, rel=0.03)
     plates = figures["eff_plates_pct"]
     assert figures["eff_pct"] == pytest.approx(plates / (1 + figures["p_gate_nw"] / (figures["p_in_nw"] -

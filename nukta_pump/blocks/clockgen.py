@@ -3,6 +3,10 @@
 Every logic device has its bulk tied to its own gate, each nfet in its own isolated p-well and each pfet in its own
 n-well. The two devices driven by PUMP_OFF are the one exception. Their bulks sit on the rails, because the 0.5 V
 from the VSENSE domain would forward-bias a gate-tied p-well.
+
+The cell sizes come from the clockgen tables of sizes/pump.toml. The pfets use 2 um fingers, where the model gives
+them the most current at sf_cold per nA of leakage at ff_hot. The plain pfet of the PUMP_OFF input has no forward
+bias and carries 0.16 nA a finger at sf_cold, so it has forty fingers.
 """
 
 from .. import limits

@@ -28,5 +28,5 @@ CG CKG 0 {cgate}
 CGB CKBG 0 {cgate}
 .ends dtcccp_core
 .subckt output_cap VOUT VSS
-C1 VOUT VSS 2n
+C1 VOUT VSS 20n
 .ends output_cap

@@ -43,15 +43,18 @@ its own, on one ngspice thread, with parameters, seed and mismatch as arguments.
 ## Sizing
 
 The sizes of the core, its output capacitor and the clock path live in `sizes/pump.toml`, which the schematics and
-the layouts read. A sizes file given to the study or the sweep needs to hold only what differs from it. The study that chooses them
-runs outside CI, with a fixed seed and trial count, five corners at once and one ngspice thread each:
+the layouts read. A sizes file given to the study or the sweep needs to hold only what differs from it. The study
+that chooses the core's sizes runs outside CI, with a fixed seed and trial count and one ngspice thread a run. Each
+trial runs the start-up bench at every corner with the gate clock edges at their earliest and at their latest:
 
-    .venv/bin/python -m nukta_pump.sizing.study --trials 100 --seed 7 --out build/sizing/study100
+    .venv/bin/python -m nukta_pump.sizing.study --trials 100 --seed 10 --jobs 4 --parallel 2 --out build/sizing/second100 --write sizes/pump.toml
 
-`--neighbourhood FILE`, `--fault-half-third FILE` and `--gap-us 1` rerun a chosen point with its pfet and output
-capacitor moved, with the third stage's flying capacitors halved, and with a gap between the plate phases.
-`python -m nukta_pump.sizing.sweep` sweeps one size about a base point. `make study-ci` runs three trials, as CI
-does. `doc/sizing.rst` gives the results.
+The bench takes each corner's plate edges, driver latency and clock path restart from
+`nukta_pump/sizing/conditions.toml`, which `python -m nukta_pump.sizing.conditions` writes from the driver and clock
+path schematics. `--reruns FILE` reruns a chosen point with its pfet and output capacitor moved, its boost
+capacitors halved, weaker, lagging and late gate clocks, the third stage's flying capacitors halved and a gap
+between the plate phases (`--only LABEL ...` picks some). `python -m nukta_pump.sizing.sweep` sweeps one size about
+a base point. `make study-ci` runs three trials, as CI does. `doc/sizing.rst` gives the results.
 
 ## Layout
 
