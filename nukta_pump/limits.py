@@ -1,8 +1,9 @@
 """Rows of the specification and of the project's own configurations, as the code judges a bench's figures."""
 
 import dataclasses
-import tomllib
 from pathlib import Path
+
+from .files import read_toml
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -34,13 +35,7 @@ class Row:
 
 
 def read(path):
-    try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except OSError as error:
-        raise LimitsError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LimitsError(f"{path}: {error}") from None
+    return read_toml(path, LimitsError)
 
 
 def rows(config="pump", root=ROOT):

@@ -5,8 +5,9 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
+
+from .files import read_toml
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "pump.limits.toml"
@@ -23,11 +24,10 @@ class RunError(RuntimeError):
 
 
 def corners(limits=LIMITS):
-    try:
-        with open(limits, "rb") as stream:
-            return {corner["name"]: corner for corner in tomllib.load(stream)["corner"]}
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise RunError(f"cannot read the corners of {limits}: {error}") from None
+    table = read_toml(limits, RunError)
+    if not isinstance(table.get("corner"), list):
+        raise RunError(f"{limits} names no corner")
+    return {corner["name"]: corner for corner in table["corner"]}
 
 
 def header(corner, seed=1, mismatch=False):

@@ -1,8 +1,9 @@
 """The chosen sizes of the pump, read by schematic and layout alike."""
 
 import json
-import tomllib
 from pathlib import Path
+
+from .files import read_toml
 
 DEFAULT = Path(__file__).resolve().parent.parent / "sizes" / "pump.toml"
 
@@ -46,13 +47,7 @@ def check(sizes):
 
 
 def read(path):
-    try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except OSError as error:
-        raise SizesError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{path}: {error}") from None
+    return read_toml(path, SizesError)
 
 
 def load(path=DEFAULT):

@@ -49,10 +49,13 @@ def test_a_missing_file_fails(tmp_path, missing):
         run(netlist, bench, corners()["tt"], tmp_path / "run", FIGURES)
 
 
-def test_unreadable_corners_fail(tmp_path):
-    (tmp_path / "broken.toml").write_text("[[corner]\n")
-    with pytest.raises(RunError, match="cannot read the corners"):
+@pytest.mark.parametrize("text, words", [("[[corner]\n", "broken.toml"), ("kind = 1\n", "names no corner")])
+def test_unreadable_corners_fail(tmp_path, text, words):
+    (tmp_path / "broken.toml").write_text(text)
+    with pytest.raises(RunError, match=words):
         corners(tmp_path / "broken.toml")
+    with pytest.raises(RunError, match="cannot read"):
+        corners(tmp_path / "absent.toml")
 
 
 @pytest.mark.parametrize("text, words", [

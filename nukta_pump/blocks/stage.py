@@ -42,30 +42,26 @@ def nfet_pair(circuits, size):
     return circuits.add(pair_spice("nfet", size["w"], size["l"], size["fingers"], name))
 
 
+def device_pair(circuits, kind, prefix, pins, terminals, size):
+    """Two kit devices of one size in a subcircuit named from the prefix and the size; returns its name."""
+    w, l, fingers = size["w"], size["l"], size["fingers"]
+    check(kind, w, l, fingers)
+    name = prefix + name_of(kind, w, l, fingers)
+    model = DEVICES[kind]["model"]
+    lines = [f"XM{index + 1} {' '.join(nets)} {model} W={w:g} L={l:g} m={fingers}" for index, nets in enumerate(terminals)]
+    return circuits.add("\n".join([f".subckt {name} {' '.join(pins)}", *lines, f".ends {name}"]))
+
+
 def pfet_pair(circuits, size):
     """The pfet pair D1 D2 S G1 G2: each gate on its own node and each bulk on the other drain."""
-    w, l, fingers = size["w"], size["l"], size["fingers"]
-    check("pfet", w, l, fingers)
-    name = "gb" + name_of("pfet", w, l, fingers)
-    model = DEVICES["pfet"]["model"]
-    return circuits.add("\n".join([
-        f".subckt {name} D1 D2 S G1 G2",
-        f"XM1 D1 G1 S D2 {model} W={w:g} L={l:g} m={fingers}",
-        f"XM2 D2 G2 S D1 {model} W={w:g} L={l:g} m={fingers}",
-        f".ends {name}"]))
+    return device_pair(circuits, "pfet", "gb", ["D1", "D2", "S", "G1", "G2"],
+                       [("D1", "G1", "S", "D2"), ("D2", "G2", "S", "D1")], size)
 
 
 def clamp_pair(circuits, size):
     """The clamps GA GB IN C1 C2 DNW: each boost node to IN, gated by C1 or C2, bulks on IN in the deep n-well."""
-    w, l, fingers = size["w"], size["l"], size["fingers"]
-    check("nfet", w, l, fingers)
-    name = "clamp" + name_of("nfet", w, l, fingers)
-    model = DEVICES["nfet"]["model"]
-    return circuits.add("\n".join([
-        f".subckt {name} GA GB IN C1 C2 DNW",
-        f"XM1 GA C1 IN IN {model} W={w:g} L={l:g} m={fingers}",
-        f"XM2 GB C2 IN IN {model} W={w:g} L={l:g} m={fingers}",
-        f".ends {name}"]))
+    return device_pair(circuits, "nfet", "clamp", ["GA", "GB", "IN", "C1", "C2", "DNW"],
+                       [("GA", "C1", "IN", "IN"), ("GB", "C2", "IN", "IN")], size)
 
 
 def define(circuits, sizes, name=NAME, flying_units=None):

@@ -3,13 +3,13 @@
 import argparse
 import datetime
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import sim
 from .. import sizes as sizes_file
 from ..blocks import clockgen, driver
+from ..files import read_toml
 
 DEFAULT = Path(__file__).resolve().parent / "conditions.toml"
 KEYS = ["plate_rise_us", "plate_fall_us", "driver_delay_us", "restart_us"]
@@ -49,13 +49,7 @@ def write(table, path, note):
 
 
 def load(path=DEFAULT):
-    try:
-        with open(path, "rb") as stream:
-            table = tomllib.load(stream)
-    except OSError as error:
-        raise ConditionsError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ConditionsError(f"{path}: {error}") from None
+    table = read_toml(path, ConditionsError)
     for corner in sim.corners():
         missing = [key for key in KEYS if not isinstance(table.get(corner, {}).get(key), (int, float))]
         if missing:
