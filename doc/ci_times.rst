@@ -1,34 +1,41 @@
 CI times
 ========
 
-Each step of ``.ci/run`` with the time it took in the run named, on this project's 8-core machine unless a core
-count is given. The limit for a whole CI run is 60 minutes.
+Each step of ``.ci/run`` with the time it took in the run named. The limit for a whole CI run is 60 minutes, on a
+machine of two cores as well.
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - time
-     - run
+     - 2 cores
+     - 8 cores
    * - system packages and tool check
+     - 1 s
      - under 1 s
-     - ``.ci/run`` on a clean clone with an empty HOME, 2026-12-23 at 04:07, 419 s in all
-   * - ``make test``, with the venv install (263 tests)
-     - 131 s
-     - the same
+   * - ``make test``, with the venv install
+     - 237 s (302 tests and one listed miss)
+     - 131 s (263 tests)
    * - ``make all`` and ``make rules``
      - 4 s
-     - the same
+     - 4 s
    * - ``signoff run signoff/primitives.toml``
+     - 35 s
      - 32 s (DRC 23 s, faults 8 s)
-     - the same
    * - ``signoff run signoff/pump.toml``, the schematic rows of the core, driver and clock path at five corners
        and 20 mismatch samples of the clock path at tt
+     - 516 s
      - 206 s (24 CPU minutes)
-     - the same
-   * - ``make study-ci``, three trials at five corners
-     - 46 s
-     - the same
+   * - ``make study-ci``, three trials, each at five corners and two gate clock timings
+     - 354 s
+     - 46 s, three trials of the first attempt's bench at five corners
+   * - whole run
+     - 1,147 s
+     - 419 s
+
+The 2-core column is ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME, 2026-12-23 at 05:41, at
+the commit of the second sizing attempt. The 8-core column is ``.ci/run`` on a clean clone with an empty HOME,
+2026-12-23 at 04:07, at the commit of the single simulation route, before the second sizing attempt.
 
 Extraction of one MIM array, for planning the pump's floorplan:
 
