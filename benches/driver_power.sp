@@ -1,7 +1,7 @@
-driver power from VIN over two periods, split into the plates' C V^2 f and the driver's own overhead
-.param cload=6.72n gap=0.3u fclk=25k tr=20n
+driver power from VIN over two periods, split into the plates' C V^2 f and the driver's own overhead with the gate clocks
+.param cload=6.72n cgate=300p cbehind=84p gap=0.3u fclk=25k tr=20n
 
-Xdut ckp ckn ckbp ckbn plate plateb vin 0 driver
+Xdut ckp ckn ckbp ckbn plate plateb ckg ckbg vin 0 driver
 Vin vin 0 {vdd}
 
 * phases with break-before-make, as in driver_edge
@@ -12,6 +12,14 @@ Vckbn ckbn 0 pulse({vdd} 0 5u {tr} {tr} {0.5 / fclk - tr} {1 / fclk})
 
 Cplate plate 0 {cload}
 Cplateb plateb 0 {cload}
+
+* gate clocks loaded as in driver_gate
+Cgate ckg ga {cgate}
+Cbehind ga 0 {cbehind}
+Rclamp ga 0 1g
+Cgateb ckbg gb {cgate}
+Cbehindb gb 0 {cbehind}
+Rclampb gb 0 1g
 
 * the load and the clock as node voltages, so that the control block can read them
 Vcload load 0 {cload}

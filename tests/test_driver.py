@@ -62,10 +62,11 @@ def test_no_ideal_element_and_every_capacitor_is_mim(text):
             assert words[0][0] == "X", f"{name}: {words[0]} is not a kit device or a subcircuit"
             if words[-1].startswith("mim_"):
                 assert found[words[-1]][1].split()[3] == "sky130_fd_pr__cap_mim_m3_1"
-    boosts = [words for name in found if name.startswith("driver_") for words in instances(found[name])
-              if words[-1].startswith("mim_")]
+    boosts = [words for name in found if name.startswith("driver_") and name != "driver_gate"
+              for words in instances(found[name]) if words[-1].startswith("mim_")]
     # two caps per half, two halves per stage: three front stages and the final one
     assert len(boosts) == 4 * 4
+    assert [words[0] for words in instances(found["driver_gate"]) if words[-1].startswith("mim_")] == ["XCR", "XCE"]
 
 
 def test_boost_capacitors_against_the_output_gates(text):

@@ -6,7 +6,8 @@ capacitor up and one down from its input and switches its output onto the kicked
 -VIN to about 2 VIN with charge drawn from VIN on that same edge. Between stages, inverters with boosted gates drive
 the next stage's capacitors. The last stage restores the capacitor behind each on-level from a gate of the other
 chain, which the break-before-make gap has already switched, so the restore cannot eat the next kick when the two
-phases of a chain arrive skewed at a cold corner.
+phases of a chain arrive skewed at a cold corner. Each chain also makes the gate clock of the core that is high
+while its pfet gate is, from a rail capacitor of its own.
 """
 
 import argparse
@@ -30,10 +31,14 @@ MIM_UNIT = 100.0              # largest unit side, um
 COX = 8.5e-15                 # F/um2, 1.8 V oxide
 OVERLAP = 0.5e-15             # F/um, both overlaps
 REFERENCE_LOAD = 2.7e-9
-PORTS = ["CKP", "CKN", "CKBP", "CKBN", "PLATE", "PLATEB", "VIN", "VSS"]
+PFET_BEHIND = 7e-12           # F, core pfet gate on each gate-boost node
+PORTS = ["CKP", "CKN", "CKBP", "CKBN", "PLATE", "PLATEB", "CKG", "CKBG", "VIN", "VSS"]
 
 # boost capacitors as multiples of the output gate they drive: the on-level side gets the larger ratio
 BOOST = {"n": {"high": 10.0, "low": 3.0}, "p": {"high": 3.5, "low": 7.0}}
+
+# gate clock rail capacitor as a multiple of the load that a gate clock charges
+GATE_BOOST = 6.0
 
 
 def plate_load(sizes):
@@ -42,13 +47,22 @@ def plate_load(sizes):
     return sizes["core"]["branches"] * STAGES * flying["units"] * flying["unit"] ** 2 * MIM_DENSITY
 
 
+def gate_load(sizes):
+    """Boost capacitance on one gate clock and the core pfet gates behind it, in farads."""
+    boost = sizes["core"]["boost"]
+    nodes = sizes["core"]["branches"] * STAGES
+    return {"boost": nodes * boost["units"] * boost["unit"] ** 2 * MIM_DENSITY, "behind": nodes * PFET_BEHIND}
+
+
 def gate_capacitance(w, l):
     return w * (l * COX + OVERLAP)
 
 
-def sizing(load=REFERENCE_LOAD):
-    """Device widths (um), lengths (um) and boost capacitors (F) for a plate load in farads."""
+def sizing(load=REFERENCE_LOAD, gate=None):
+    """Device widths (um), lengths (um) and boost capacitors (F) for a plate load and a gate clock load in farads."""
     scale = load / REFERENCE_LOAD
+    gate_side = gate or {"boost": 300e-12, "behind": 84e-12}
+    charged = gate_side["boost"] * gate_side["behind"] / (gate_side["boost"] + gate_side["behind"])
     output = {"p": 3500 * scale, "n": 1000 * scale}
     gate = {"p": gate_capacitance(output["p"], 0.35), "n": gate_capacitance(output["n"], 0.5)}
 
@@ -72,7 +86,10 @@ def sizing(load=REFERENCE_LOAD):
         {"cap": 6e-12 * scale, "switch_high": 20.0, "switch_low": 60.0, "restore_high": 1.0, "restore_low": 20.0,
          "restore_length": 0.35, "inverter": 200 * scale},
     ]
-    return {"load": load, "output": output, "gate": gate, "final": final, "stages": stages,
+    # gate clocks: their own rail capacitor, kicked from the chain's last inverter
+    clock = {"cap": GATE_BOOST * charged, "switch": 200.0, "restore": 100.0, "finish": 20.0, "sense": 4.0,
+             "sense_cap": 5e-12}
+    return {"load": load, "output": output, "gate": gate, "final": final, "stages": stages, "clock": clock,
             "dtmos": {"p": 20.0, "n": 10.0}}
 
 
@@ -128,6 +145,29 @@ def final_spice(final, caps):
     return "\n".join(lines + [".ends driver_final", ""])
 
 
+def gate_spice(clock, caps):
+    """One gate clock G from its own rail, which K kicks from VIN to about 2 VIN.
+
+    S opens the switch one inverter ahead of the kick and shuts it one inverter ahead of the kick down, so G holds
+    its high level on its load until the plate E has turned. The rail's restore waits for both D, low while K is,
+    and P, the pfet gate of E, which falls as E rises. The sense node sits VIN above E, restored while both S and N,
+    the nfet gate of the other plate, are low, and gates the nfet that pulls G to VSS once N is high.
+    """
+    # the pull-down's lower gate follows the plate itself, so G waits for the plate's rise at every corner
+    return "\n".join([
+        ".subckt driver_gate K S D P N E G VIN VSS",
+        caps("XCR", "K", "rail", clock["cap"]),
+        fet("XSH", PFET, "G", "S", "rail", "rail", clock["switch"], 0.35),
+        fet("XRA", PFET, "rail", "D", "restore", "rail", clock["restore"], 0.35),
+        fet("XRB", PFET, "restore", "P", "VIN", "rail", clock["restore"], 0.35),
+        caps("XCE", "E", "sense", clock["sense_cap"]),
+        fet("XEA", PFET, "sense", "S", "refill", "sense", clock["sense"], 0.35),
+        fet("XEB", PFET, "refill", "N", "VIN", "sense", clock["sense"], 0.35),
+        fet("XNA", NFET, "G", "N", "low", "low", clock["finish"], 0.5),
+        fet("XNB", NFET, "low", "sense", "VSS", "VSS", clock["finish"], 0.5),
+        ".ends driver_gate", ""])
+
+
 def inverters_spice(index, width):
     """Two inverters whose bulks sit on each other's outputs, so an on device gets 0.3 V of forward bias."""
     name = f"driver_inverters{index}"
@@ -148,23 +188,38 @@ def dtmos_spice(dtmos):
 
 
 def chain_spice(stages):
-    """IN high turns ON high, which is always an nfet gate; INB is the complement and drives OP, a pfet gate."""
-    lines = [".subckt driver_chain IN INB ON OP GHN GLP VIN VSS",
-             "XDA INB a0 VIN VSS driver_dtmos", "XDB IN b0 VIN VSS driver_dtmos"]
-    for k in range(len(stages)):
-        lines += [f"XB{k} a{k} b{k} oa{k} ob{k} VIN VSS driver_boost{k}",
-                  f"XI{k} ob{k} oa{k} a{k + 1} b{k + 1} VIN VSS driver_inverters{k}"]
+    """IN high turns ON high, which is always an nfet gate; INB is the complement and drives OP, a pfet gate.
+
+    K is the last inverter output that kicks OP high, and S and D are the boosted nodes ahead of it, low and high
+    while K is high; the gate clock of OP's plate takes all three.
+    """
     last = len(stages)
-    lines += [f"XF a{last} b{last} ON OP GHN GLP VIN VSS driver_final", ".ends driver_chain", ""]
+    ports = {f"b{last}": "K", f"oa{last - 1}": "S", f"ob{last - 1}": "D"}
+
+    def nets(*names):
+        return " ".join(ports.get(name, name) for name in names)
+
+    lines = [".subckt driver_chain IN INB ON OP GHN GLP K S D VIN VSS",
+             "XDA INB a0 VIN VSS driver_dtmos", "XDB IN b0 VIN VSS driver_dtmos"]
+    for k in range(last):
+        lines += [f"XB{k} {nets(f'a{k}', f'b{k}', f'oa{k}', f'ob{k}')} VIN VSS driver_boost{k}",
+                  f"XI{k} {nets(f'ob{k}', f'oa{k}', f'a{k + 1}', f'b{k + 1}')} VIN VSS driver_inverters{k}"]
+    lines += [f"XF {nets(f'a{last}', f'b{last}')} ON OP GHN GLP VIN VSS driver_final", ".ends driver_chain", ""]
     return "\n".join(lines)
 
 
 def top_spice(output):
-    """The nfet gate of one plate and the pfet gate of the other come from one chain; bulks follow the other plate."""
+    """The nfet gate of one plate and the pfet gate of the other come from one chain; bulks follow the other plate.
+
+    Each gate clock is kicked from the chain that turns its plate's pfet off, so it rises a break-before-make gap
+    ahead of its plate's fall.
+    """
     return "\n".join([
         f".subckt driver {' '.join(PORTS)}",
-        "XN CKN CKBP GN GPB GP GNB VIN VSS driver_chain",
-        "XP CKBN CKP GNB GP GPB GN VIN VSS driver_chain",
+        "XN CKN CKBP GN GPB GP GNB KB SB DB VIN VSS driver_chain",
+        "XP CKBN CKP GNB GP GPB GN K S D VIN VSS driver_chain",
+        "XG K S D GP GNB PLATE CKG VIN VSS driver_gate",
+        "XGB KB SB DB GPB GN PLATEB CKBG VIN VSS driver_gate",
         fet("XMP", PFET, "PLATE", "GP", "VIN", "PLATEB", output["p"], 0.35),
         fet("XMN", NFET, "PLATE", "GN", "VSS", "PLATEB", output["n"], 0.5),
         fet("XMPB", PFET, "PLATEB", "GPB", "VIN", "PLATE", output["p"], 0.35),
@@ -174,7 +229,7 @@ def top_spice(output):
 
 def netlist(sizes, load=None):
     """The subcircuit driver and everything below it, sized for the plate load of the sizes or for `load` farads."""
-    size = sizing(plate_load(sizes) if load is None else load)
+    size = sizing(plate_load(sizes) if load is None else load, gate_load(sizes))
     circuits = Subcircuits()
     caps = Capacitors(circuits)
     circuits.add(dtmos_spice(size["dtmos"]))
@@ -182,6 +237,7 @@ def netlist(sizes, load=None):
         circuits.add(boost_spice(k, stage_size, caps))
         circuits.add(inverters_spice(k, stage_size["inverter"]))
     circuits.add(final_spice(size["final"], caps))
+    circuits.add(gate_spice(size["clock"], caps))
     circuits.add(chain_spice(size["stages"]))
     circuits.add(top_spice(size["output"]))
     return circuits.text()
