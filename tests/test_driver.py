@@ -151,3 +151,59 @@ def test_each_bench_loads_the_plates_with_the_flying_capacitance_of_the_sizes(be
     deck = driver.BENCHES[bench][0].read_text()
     load = re.search(r"^\.param cload=(\S+)", deck, re.MULTILINE).group(1)
     assert float(load.rstrip("n")) * 1e-9 == pytest.approx(driver.plate_load(SIZES), rel=1e-3)
+
+
+# gate clocks
+
+def test_gate_clocks_are_ports_and_each_follows_the_pfet_gate_of_its_plate(text):
+    found = subckts(text)
+    assert driver.PORTS[6:8] == ["CKG", "CKBG"]
+    cells = {words[0]: words for words in instances(found["driver"]) if words[-1] == "driver_gate"}
+    chains = {words[0]: words for words in instances(found["driver"]) if words[-1] == "driver_chain"}
+    # K S D P N E G: the kick, switch and restore gates of one chain, the plate's pfet and the other plate's nfet
+    assert cells["XG"][1:8] == chains["XP"][7:10] + ["GP", "GNB", "PLATE", "CKG"]
+    assert cells["XGB"][1:8] == chains["XN"][7:10] + ["GPB", "GN", "PLATEB", "CKBG"]
+    # the chain that turns a plate's pfet off is the one that kicks its gate clock
+    assert chains["XP"][4] == "GP" and chains["XN"][4] == "GPB"
+
+
+def test_gate_clocks_come_from_their_own_boosted_rail(text):
+    found = subckts(text)
+    devices = {words[0]: words for words in instances(found["driver_gate"])}
+    # the pull-up switches G onto a rail that K kicks through a MIM array, restored to VIN only
+    assert devices["XSH"][1:4] == ["G", "S", "rail"] and devices["XSH"][5] == driver.PFET
+    assert devices["XCR"][1:3] == ["K", "rail"] and devices["XCR"][3].startswith("mim_")
+    assert devices["XRA"][1:4] == ["rail", "D", "restore"] and devices["XRB"][1:4] == ["restore", "P", "VIN"]
+    # K is the last inverter's output in each chain, and S and D the boost stage outputs ahead of it
+    chain = instances(found["driver_chain"])
+    last = next(words for words in chain if words[-1] == "driver_inverters2")
+    boost = next(words for words in chain if words[-1] == "driver_boost2")
+    assert last[1:5] == ["D", "S", "a3", "K"] and boost[3:5] == ["S", "D"]
+
+
+def test_gate_rail_against_its_load(text):
+    found = subckts(text)
+    rail = next(words for words in instances(found["driver_gate"]) if words[0] == "XCR")
+    load = driver.gate_load(SIZES)
+    charged = load["boost"] * load["behind"] / (load["boost"] + load["behind"])
+    # a kick of VIN through the rail's share lifts the clock to at least 1.7 VIN
+    assert mim_farads(found[rail[-1]]) >= 5.9 * charged
+
+
+def test_gate_load_from_the_sizes_file():
+    sizes = sizes_file.load()
+    boost = sizes["core"]["boost"]
+    nodes = sizes["core"]["branches"] * 3
+    load = driver.gate_load(sizes)
+    assert load["boost"] == pytest.approx(nodes * boost["units"] * boost["unit"] ** 2 * 2e-15)
+    assert load["behind"] == pytest.approx(nodes * 7e-12)
+    assert load["boost"] == pytest.approx(300e-12)
+
+
+@pytest.mark.parametrize("bench", list(driver.BENCHES))
+def test_each_bench_loads_the_gate_clocks_with_the_boost_capacitance_of_the_sizes(bench):
+    deck = driver.BENCHES[bench][0].read_text()
+    load = driver.gate_load(SIZES)
+    for name, key in (("cgate", "boost"), ("cbehind", "behind")):
+        value = re.search(rf"^\.param .*\b{name}=(\S+)p\b", deck, re.MULTILINE).group(1)
+        assert float(value) * 1e-12 == pytest.approx(load[key], rel=1e-3)

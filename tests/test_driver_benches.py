@@ -117,3 +117,84 @@ def test_crossover_either_side_of_the_limit(cross, missed):
 def test_crossover_without_output_devices_fails(tmp_path):
     with pytest.raises(sim.RunError):
         bench(tmp_path, "driver_bbm")
+
+
+# gate clocks: a linear pulse per clock whose 90 % points are set against the stand-in's RC plates
+
+def gate(tmp_path, netlist=IDEAL, **params):
+    return bench(tmp_path, "driver_gate", netlist, **params)
+
+
+def test_gate_clocks_in_order_meet_every_row(tmp_path):
+    figures = gate(tmp_path)
+    assert figures["gate_swing_ratio"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["gate_lead_us"] == pytest.approx(0.3, abs=0.01)
+    assert figures["gate_lag_us"] == pytest.approx(0.3, abs=0.01)
+    assert rows_missed("driver_gate", figures) == []
+
+
+@pytest.mark.parametrize("clock", ["a", "b"])
+@pytest.mark.parametrize("high, missed", [(0.451, []), (0.449, ["driver_gate_swing"])])
+def test_a_swing_either_side_of_one_and_a_half_vin_on_either_clock(tmp_path, clock, high, missed):
+    figures = gate(tmp_path, **{f"gate_high_{clock}": high})
+    assert figures["gate_swing_ratio"] == pytest.approx(high / 0.3, abs=1e-3)
+    assert rows_missed("driver_gate", figures) == missed
+
+
+def test_a_raised_low_level_narrows_the_swing(tmp_path):
+    figures = gate(tmp_path, gate_low_b=0.16)
+    assert figures["gate_swing_ratio"] == pytest.approx(0.44 / 0.3, abs=1e-3)
+    assert rows_missed("driver_gate", figures) == ["driver_gate_swing"]
+
+
+@pytest.mark.parametrize("clock", ["a", "b"])
+@pytest.mark.parametrize("lead, missed", [("0.02u", []), ("-0.02u", ["driver_gate_lead"])])
+def test_a_lead_either_side_of_zero_on_either_clock(tmp_path, clock, lead, missed):
+    figures = gate(tmp_path, **{f"lead_{clock}": lead})
+    assert figures["gate_lead_us"] == pytest.approx(float(lead[:-1]), abs=0.008)
+    assert rows_missed("driver_gate", figures) == missed
+
+
+@pytest.mark.parametrize("clock", ["a", "b"])
+@pytest.mark.parametrize("lag, missed", [("0.02u", []), ("-0.02u", ["driver_gate_lag"])])
+def test_a_lag_either_side_of_zero_on_either_clock(tmp_path, clock, lag, missed):
+    figures = gate(tmp_path, **{f"lag_{clock}": lag})
+    assert figures["gate_lag_us"] == pytest.approx(float(lag[:-1]), abs=0.008)
+    assert rows_missed("driver_gate", figures) == missed
+
+
+@pytest.mark.parametrize("first, second", [("0.1u", "0.2u"), ("0.2u", "0.1u")])
+def test_the_worse_gate_clock_sets_lead_and_lag(tmp_path, first, second):
+    figures = gate(tmp_path, lead_a=first, lead_b=second, lag_a=second, lag_b=first)
+    assert figures["gate_lead_us"] == pytest.approx(0.1, abs=0.008)
+    assert figures["gate_lag_us"] == pytest.approx(0.1, abs=0.008)
+
+
+# hold and release: the stand-in's plates follow the held phases, and its extra current is the held draw
+
+def hold(tmp_path, netlist=IDEAL, **params):
+    return bench(tmp_path, "driver_hold", netlist, **params)
+
+
+@pytest.mark.parametrize("edge", ["rise_a", "fall_b"])
+@pytest.mark.parametrize("time, missed", [("0.98u", []), ("1.02u", ["driver_release_edge"])])
+def test_a_first_edge_after_ten_ms_either_side_of_the_limit(tmp_path, edge, time, missed):
+    figures = hold(tmp_path, **{edge: time})
+    assert figures["t_first_edge_us"] == pytest.approx(float(time[:-1]), abs=0.01)
+    assert figures["plate_held_pct"] < 0.01
+    assert rows_missed("driver_hold", figures, "ff_hot") == missed
+
+
+@pytest.mark.parametrize("current, missed", [("3.3u", []), ("3.4u", ["driver_held_power"])])
+def test_held_power_either_side_of_one_microwatt_at_ff_hot_only(tmp_path, current, missed):
+    figures = hold(tmp_path, extra=current, t_hold="100u")
+    assert figures["p_held_nw"] == pytest.approx(0.3 * float(current[:-1]) * 1e3, rel=1e-3)
+    assert rows_missed("driver_hold", figures, "ff_hot") == missed
+    assert rows_missed("driver_hold", figures, "tt") == []
+
+
+@pytest.mark.parametrize("name", ["driver_gate", "driver_hold"])
+@pytest.mark.parametrize("netlist", ["absent.sp", "driver_truncated.sp"])
+def test_the_new_benches_fail_on_a_missing_or_broken_netlist(tmp_path, name, netlist):
+    with pytest.raises(sim.RunError):
+        bench(tmp_path, name, CASES / netlist)

@@ -250,6 +250,10 @@ BENCHES = {
                      "plate_low_pct", "plate_high_pct", "t_delay_us", "t_both_low_us"]),
     "driver_bbm": (sim.ROOT / "benches" / "driver_bbm.sp", ["i_cross_ua", "i_load_ua", "cross_pct"]),
     "driver_power": (sim.ROOT / "benches" / "driver_power.sp", ["p_total_uw", "p_load_uw", "p_overhead_uw"]),
+    "driver_gate": (sim.ROOT / "benches" / "driver_gate.sp",
+                    ["gate_swing_ratio", "gate_lead_us", "gate_lag_us", "t_rise_us", "t_fall_us"]),
+    "driver_hold": (sim.ROOT / "benches" / "driver_hold.sp",
+                    ["t_first_edge_us", "t_release_us", "p_held_nw", "plate_held_pct"]),
 }
 
 
@@ -260,19 +264,21 @@ def misses(bench, figures, corner):
     return limits.misses(limits.bench_rows(bench), figures, corner)
 
 
-def characterise(sizes, folder, load=None, benches=tuple(BENCHES), corner_names=None, jobs=2):
+def characterise(sizes, folder, load=None, benches=tuple(BENCHES), corner_names=None, jobs=2, params=None):
     """Runs the benches at the corners on `jobs` ngspice processes; returns {(bench, corner): figures or error}."""
     load = plate_load(sizes) if load is None else load
+    gate = gate_load(sizes)
     table = sim.corners()
     names = corner_names or list(table)
     text = netlist(sizes, load)
     tasks = [(bench, name) for bench in benches for name in names]
+    settings = {"cload": load, "cgate": gate["boost"], "cbehind": gate["behind"], **(params or {})}
 
     def one(task):
         bench, name = task
         deck, figures = BENCHES[bench]
         try:
-            return task, sim.run(text, deck, table[name], Path(folder) / bench / name, figures, {"cload": load})
+            return task, sim.run(text, deck, table[name], Path(folder) / bench / name, figures, settings)
         except sim.RunError as error:
             return task, str(error)
 
@@ -286,14 +292,24 @@ def main(argv=None):
     parser.add_argument("--out", default="build/driver")
     parser.add_argument("--corner", action="append")
     parser.add_argument("--bench", action="append", choices=list(BENCHES))
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="a bench parameter, such as t_hold=1m")
+    parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--netlist", action="store_true", help="print the netlist and stop")
     args = parser.parse_args(argv)
+    try:
+        params = dict(setting.split("=", 1) for setting in args.set)
+    except ValueError:
+        parser.error("--set takes NAME=VALUE")
     sizes = sizes_file.load()
     load = args.load if args.load is not None else plate_load(sizes)
     if args.netlist:
         sys.stdout.write(netlist(sizes, load))
         return 0
-    results = characterise(sizes, Path(args.out) / f"{load * 1e9:g}n", load, tuple(args.bench or BENCHES), args.corner)
+    folder = Path(args.out) / f"{load * 1e9:g}n"
+    for name, value in params.items():
+        folder /= f"{name}_{value}"
+    results = characterise(sizes, folder, load, tuple(args.bench or BENCHES), args.corner, args.jobs, params)
     status = 0
     for (bench, corner), figures in results.items():
         if isinstance(figures, str):
