@@ -31,6 +31,7 @@ MIM_UNIT = 100.0              # largest unit side, um
 COX = 8.5e-15                 # F/um2, 1.8 V oxide
 OVERLAP = 0.5e-15             # F/um, both overlaps
 REFERENCE_LOAD = 2.7e-9
+REFERENCE_GATE = {"boost": 300e-12, "behind": 84e-12}
 PFET_BEHIND = 7e-12           # F, core pfet gate on each gate-boost node
 PORTS = ["CKP", "CKN", "CKBP", "CKBN", "PLATE", "PLATEB", "CKG", "CKBG", "VIN", "VSS"]
 
@@ -61,7 +62,7 @@ def gate_capacitance(w, l):
 def sizing(load=REFERENCE_LOAD, gate=None):
     """Device widths (um), lengths (um) and boost capacitors (F) for a plate load and a gate clock load in farads."""
     scale = load / REFERENCE_LOAD
-    gate_side = gate or {"boost": 300e-12, "behind": 84e-12}
+    gate_side = gate or REFERENCE_GATE
     charged = gate_side["boost"] * gate_side["behind"] / (gate_side["boost"] + gate_side["behind"])
     output = {"p": 3500 * scale, "n": 1000 * scale}
     gate = {"p": gate_capacitance(output["p"], 0.35), "n": gate_capacitance(output["n"], 0.5)}
@@ -86,7 +87,7 @@ def sizing(load=REFERENCE_LOAD, gate=None):
         {"cap": 6e-12 * scale, "switch_high": 20.0, "switch_low": 60.0, "restore_high": 1.0, "restore_low": 20.0,
          "restore_length": 0.35, "inverter": 200 * scale},
     ]
-    # gate clocks: their own rail capacitor, kicked from the chain's last inverter
+    # gate clocks: a rail capacitor of their own against the series load of boost capacitor and pfet gates
     clock = {"cap": GATE_BOOST * charged, "switch": 200.0, "restore": 100.0, "finish": 20.0, "sense": 4.0,
              "sense_cap": 5e-12}
     return {"load": load, "output": output, "gate": gate, "final": final, "stages": stages, "clock": clock,
