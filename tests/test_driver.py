@@ -174,6 +174,9 @@ def test_gate_clocks_come_from_their_own_boosted_rail(text):
     assert devices["XSH"][1:4] == ["G", "S", "rail"] and devices["XSH"][5] == driver.PFET
     assert devices["XCR"][1:3] == ["K", "rail"] and devices["XCR"][3].startswith("mim_")
     assert devices["XRA"][1:4] == ["rail", "D", "restore"] and devices["XRB"][1:4] == ["restore", "P", "VIN"]
+    # the switch's n-well is taken to whichever of rail and G is higher
+    assert devices["XSH"][4] == "well"
+    assert devices["XWA"][1:5] == ["well", "G", "rail", "well"] and devices["XWB"][1:5] == ["well", "rail", "G", "well"]
     # K is the last inverter's output in each chain, and S and D the boost stage outputs ahead of it
     chain = instances(found["driver_chain"])
     last = next(words for words in chain if words[-1] == "driver_inverters2")

@@ -78,14 +78,15 @@ def sizing(load=REFERENCE_LOAD, gate=None):
     }
 
     # front stages and the inverters after each; the first restores its 30 fF high node through L = 1 um, since
-    # a minimum pfet at L = 0.35 um leaks it away within a few microseconds at fs_cold
+    # a minimum pfet at L = 0.35 um leaks it away within a few microseconds at fs_cold, and the last is twice what
+    # the plates alone need, because its inverter also kicks a gate clock rail
     stages = [
         {"cap": 30e-15, "switch_high": 0.42, "switch_low": 1.26, "restore_high": 0.42, "restore_low": 0.42,
          "restore_length": 0.35, "restore_high_length": 1.0, "inverter": 2.0},
         {"cap": 0.3e-12, "switch_high": 2.0, "switch_low": 6.0, "restore_high": 0.42, "restore_low": 2.0,
          "restore_length": 0.35, "inverter": 20.0},
-        {"cap": 6e-12 * scale, "switch_high": 20.0, "switch_low": 60.0, "restore_high": 1.0, "restore_low": 20.0,
-         "restore_length": 0.35, "inverter": 200 * scale},
+        {"cap": 12e-12 * scale, "switch_high": 40.0, "switch_low": 120.0, "restore_high": 2.0, "restore_low": 40.0,
+         "restore_length": 0.35, "inverter": 400 * scale},
     ]
     # gate clocks: a rail capacitor of their own against the series load of boost capacitor and pfet gates
     clock = {"cap": GATE_BOOST * charged, "switch": 200.0, "restore": 100.0, "finish": 20.0, "sense": 4.0,
@@ -150,15 +151,18 @@ def gate_spice(clock, caps):
     """One gate clock G from its own rail, which K kicks from VIN to about 2 VIN.
 
     S opens the switch one inverter ahead of the kick and shuts it one inverter ahead of the kick down, so G holds
-    its high level on its load until the plate E has turned. The rail's restore waits for both D, low while K is,
-    and P, the pfet gate of E, which falls as E rises. The sense node sits VIN above E, restored while both S and N,
-    the nfet gate of the other plate, are low, and gates the nfet that pulls G to VSS once N is high.
+    its high level on its load until the plate E has turned. The switch's n-well follows the higher of rail and G.
+    The rail's restore waits for both D, low while K is, and P, the pfet gate of E, which falls as E rises. The
+    sense node sits VIN above E, restored while both S and N, the nfet gate of the other plate, are low, and gates
+    the nfet that pulls G to VSS once N is high.
     """
     # the pull-down's lower gate follows the plate itself, so G waits for the plate's rise at every corner
     return "\n".join([
         ".subckt driver_gate K S D P N E G VIN VSS",
         caps("XCR", "K", "rail", clock["cap"]),
-        fet("XSH", PFET, "G", "S", "rail", "rail", clock["switch"], 0.35),
+        fet("XSH", PFET, "G", "S", "rail", "well", clock["switch"], 0.35),
+        fet("XWA", PFET, "well", "G", "rail", "well", 1.0, 0.35),
+        fet("XWB", PFET, "well", "rail", "G", "well", 1.0, 0.35),
         fet("XRA", PFET, "rail", "D", "restore", "rail", clock["restore"], 0.35),
         fet("XRB", PFET, "restore", "P", "VIN", "rail", clock["restore"], 0.35),
         caps("XCE", "E", "sense", clock["sense_cap"]),
