@@ -210,3 +210,10 @@ def test_each_bench_loads_the_gate_clocks_with_the_boost_capacitance_of_the_size
     for name, key in (("cgate", "boost"), ("cbehind", "behind")):
         value = re.search(rf"^\.param .*\b{name}=(\S+)p\b", deck, re.MULTILINE).group(1)
         assert float(value) * 1e-12 == pytest.approx(load[key], rel=1e-3)
+
+
+def test_the_first_kick_after_a_stop_has_its_own_restore(text):
+    devices = {words[0]: words for words in instances(subckts(text)["driver_final"])}
+    # a pfet on the kick itself, on while A is low however far GHN has decayed
+    assert devices["XQN"][1:5] == ["xN", "A", "VIN", "xN"] and devices["XQN"][5] == driver.PFET
+    assert devices["XRNH"][2] == "GHN"

@@ -71,7 +71,7 @@ def sizing(load=REFERENCE_LOAD, gate=None):
     final = {
         "n": {"cap_high": BOOST["n"]["high"] * gate["n"], "cap_low": BOOST["n"]["low"] * gate["n"],
               "switch_high": 150 * scale, "switch_low": 450 * scale, "restore_high": 44 * scale,
-              "restore_low": 100 * scale, "restore_length": 0.35, "restore_high_length": 1.0},
+              "restore_low": 100 * scale, "restore_length": 0.35, "restore_high_length": 1.0, "hold": 20.0},
         "p": {"cap_high": BOOST["p"]["high"] * gate["p"], "cap_low": BOOST["p"]["low"] * gate["p"],
               "switch_high": 200 * scale, "switch_low": 600 * scale, "restore_high": 113 * scale,
               "restore_low": 20 * scale, "restore_length": 0.35, "restore_high_length": 1.0},
@@ -89,8 +89,8 @@ def sizing(load=REFERENCE_LOAD, gate=None):
          "restore_length": 0.35, "inverter": 400 * scale},
     ]
     # gate clocks: a rail capacitor of their own against the series load of boost capacitor and pfet gates
-    clock = {"cap": GATE_BOOST * charged, "switch": 200.0, "restore": 100.0, "finish": 20.0, "sense": 4.0,
-             "sense_cap": 5e-12}
+    clock = {"cap": GATE_BOOST * charged, "switch": 200.0, "restore": 50.0, "finish": 20.0, "sense": 4.0,
+             "sense_cap": 20e-12}
     return {"load": load, "output": output, "gate": gate, "final": final, "stages": stages, "clock": clock,
             "dtmos": {"p": 20.0, "n": 10.0}}
 
@@ -144,6 +144,9 @@ def final_spice(final, caps):
     lines = [".subckt driver_final A B ON OP GHN GLP VIN VSS"]
     lines += half("N", "A", "B", "ON", "xP", "uP", final["n"], caps, high_gate="GHN")
     lines += half("P", "B", "A", "OP", "xN", "uN", final["p"], caps, low_gate="GLP")
+
+    # GHN decays in a long stop and leaves xN short of VIN, so a weak restore on A keeps it for the first kick
+    lines.append(fet("XQN", PFET, "xN", "A", "VIN", "xN", final["n"]["hold"], 0.5))
     return "\n".join(lines + [".ends driver_final", ""])
 
 
