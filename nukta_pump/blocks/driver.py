@@ -88,9 +88,10 @@ def sizing(load=REFERENCE_LOAD, gate=None):
         {"cap": 12e-12 * scale, "switch_high": 40.0, "switch_low": 120.0, "restore_high": 2.0, "restore_low": 40.0,
          "restore_length": 0.35, "inverter": 400 * scale},
     ]
-    # gate clocks: a rail capacitor of their own against the series load of boost capacitor and pfet gates
-    clock = {"cap": GATE_BOOST * charged, "switch": 200.0, "restore": 50.0, "finish": 20.0, "sense": 4.0,
-             "sense_cap": 20e-12}
+    # gate clocks: a rail capacitor of their own against the series load of boost capacitor and pfet gates; the
+    # restore's device on D is the wide one, since D's low level is poorest at sf_cold
+    clock = {"cap": GATE_BOOST * charged, "switch": 200.0, "restore_top": 200.0, "restore": 50.0, "finish": 20.0,
+             "sense": 4.0, "sense_cap": 20e-12}
     return {"load": load, "output": output, "gate": gate, "final": final, "stages": stages, "clock": clock,
             "dtmos": {"p": 20.0, "n": 10.0}}
 
@@ -166,7 +167,7 @@ def gate_spice(clock, caps):
         fet("XSH", PFET, "G", "S", "rail", "well", clock["switch"], 0.35),
         fet("XWA", PFET, "well", "G", "rail", "well", 1.0, 0.35),
         fet("XWB", PFET, "well", "rail", "G", "well", 1.0, 0.35),
-        fet("XRA", PFET, "rail", "D", "restore", "rail", clock["restore"], 0.35),
+        fet("XRA", PFET, "rail", "D", "restore", "rail", clock["restore_top"], 0.35),
         fet("XRB", PFET, "restore", "P", "VIN", "rail", clock["restore"], 0.35),
         caps("XCE", "E", "sense", clock["sense_cap"]),
         fet("XEA", PFET, "sense", "S", "refill", "sense", clock["sense"], 0.35),
