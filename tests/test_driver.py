@@ -62,10 +62,11 @@ def test_no_ideal_element_and_every_capacitor_is_mim(text):
             assert words[0][0] == "X", f"{name}: {words[0]} is not a kit device or a subcircuit"
             if words[-1].startswith("mim_"):
                 assert found[words[-1]][1].split()[3] == "sky130_fd_pr__cap_mim_m3_1"
-    boosts = [words for name in found if name.startswith("driver_") for words in instances(found[name])
-              if words[-1].startswith("mim_")]
+    boosts = [words for name in found if name.startswith("driver_") and name != "driver_gate"
+              for words in instances(found[name]) if words[-1].startswith("mim_")]
     # two caps per half, two halves per stage: three front stages and the final one
     assert len(boosts) == 4 * 4
+    assert [words[0] for words in instances(found["driver_gate"]) if words[-1].startswith("mim_")] == ["XCR", "XCE"]
 
 
 def test_boost_capacitors_against_the_output_gates(text):
@@ -150,3 +151,69 @@ def test_each_bench_loads_the_plates_with_the_flying_capacitance_of_the_sizes(be
     deck = driver.BENCHES[bench][0].read_text()
     load = re.search(r"^\.param cload=(\S+)", deck, re.MULTILINE).group(1)
     assert float(load.rstrip("n")) * 1e-9 == pytest.approx(driver.plate_load(SIZES), rel=1e-3)
+
+
+# gate clocks
+
+def test_gate_clocks_are_ports_and_each_follows_the_pfet_gate_of_its_plate(text):
+    found = subckts(text)
+    assert driver.PORTS[6:8] == ["CKG", "CKBG"]
+    cells = {words[0]: words for words in instances(found["driver"]) if words[-1] == "driver_gate"}
+    chains = {words[0]: words for words in instances(found["driver"]) if words[-1] == "driver_chain"}
+    # K S D P N E G: the kick, switch and restore gates of one chain, the plate's pfet and the other plate's nfet
+    assert cells["XG"][1:8] == chains["XP"][7:10] + ["GP", "GNB", "PLATE", "CKG"]
+    assert cells["XGB"][1:8] == chains["XN"][7:10] + ["GPB", "GN", "PLATEB", "CKBG"]
+    # the chain that turns a plate's pfet off is the one that kicks its gate clock
+    assert chains["XP"][4] == "GP" and chains["XN"][4] == "GPB"
+
+
+def test_gate_clocks_come_from_their_own_boosted_rail(text):
+    found = subckts(text)
+    devices = {words[0]: words for words in instances(found["driver_gate"])}
+    # the pull-up switches G onto a rail that K kicks through a MIM array, restored to VIN only
+    assert devices["XSH"][1:4] == ["G", "S", "rail"] and devices["XSH"][5] == driver.PFET
+    assert devices["XCR"][1:3] == ["K", "rail"] and devices["XCR"][3].startswith("mim_")
+    assert devices["XRA"][1:4] == ["rail", "D", "restore"] and devices["XRB"][1:4] == ["restore", "P", "VIN"]
+    # the switch's n-well is taken to whichever of rail and G is higher
+    assert devices["XSH"][4] == "well"
+    assert devices["XWA"][1:5] == ["well", "G", "rail", "well"] and devices["XWB"][1:5] == ["well", "rail", "G", "well"]
+    # K is the last inverter's output in each chain, and S and D the boost stage outputs ahead of it
+    chain = instances(found["driver_chain"])
+    last = next(words for words in chain if words[-1] == "driver_inverters2")
+    boost = next(words for words in chain if words[-1] == "driver_boost2")
+    assert last[1:5] == ["D", "S", "a3", "K"] and boost[3:5] == ["S", "D"]
+
+
+def test_gate_rail_against_its_load(text):
+    found = subckts(text)
+    rail = next(words for words in instances(found["driver_gate"]) if words[0] == "XCR")
+    load = driver.gate_load(SIZES)
+    charged = load["boost"] * load["behind"] / (load["boost"] + load["behind"])
+    # a kick of VIN through the rail's share lifts the clock to at least 1.7 VIN
+    assert mim_farads(found[rail[-1]]) >= 5.9 * charged
+
+
+def test_gate_load_from_the_sizes_file():
+    sizes = sizes_file.load()
+    boost = sizes["core"]["boost"]
+    nodes = sizes["core"]["branches"] * 3
+    load = driver.gate_load(sizes)
+    assert load["boost"] == pytest.approx(nodes * boost["units"] * boost["unit"] ** 2 * 2e-15)
+    assert load["behind"] == pytest.approx(nodes * 7e-12)
+    assert load["boost"] == pytest.approx(300e-12)
+
+
+@pytest.mark.parametrize("bench", list(driver.BENCHES))
+def test_each_bench_loads_the_gate_clocks_with_the_boost_capacitance_of_the_sizes(bench):
+    deck = driver.BENCHES[bench][0].read_text()
+    load = driver.gate_load(SIZES)
+    for name, key in (("cgate", "boost"), ("cbehind", "behind")):
+        value = re.search(rf"^\.param .*\b{name}=(\S+)p\b", deck, re.MULTILINE).group(1)
+        assert float(value) * 1e-12 == pytest.approx(load[key], rel=1e-3)
+
+
+def test_the_first_kick_after_a_stop_has_its_own_restore(text):
+    devices = {words[0]: words for words in instances(subckts(text)["driver_final"])}
+    # a pfet on the kick itself, on while A is low however far GHN has decayed
+    assert devices["XQN"][1:5] == ["xN", "A", "VIN", "xN"] and devices["XQN"][5] == driver.PFET
+    assert devices["XRNH"][2] == "GHN"
