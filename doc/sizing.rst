@@ -73,8 +73,10 @@ drawn charge.
 The conditions at each corner are measured on the driver schematic at the plate load of ``sizes/pump.toml`` and on
 the clock path schematic, by ``python -m nukta_pump.sizing.conditions``, which writes
 ``nukta_pump/sizing/conditions.toml``. A linear edge spends 0.8 of its length between 10 and 90 %. The gate clocks
-take the slower plate edge, since the driver that makes them is not drawn yet. The committed file was written on
-2026-12-23 at the chosen point's plate load of 6.72 nF.
+took the slower plate edge, since the driver did not make them yet. The committed file was written on 2026-12-23
+at the chosen point's plate load of 6.72 nF. The driver has since gained its gate clocks (``doc/driver.rst``),
+which lengthen its latency at sf_cold from 5.68 to 7.68 us. The conditions and the reruns below were not redone
+with it.
 
 .. list-table:: Conditions at the chosen point's plate load
    :header-rows: 1

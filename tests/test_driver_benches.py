@@ -147,20 +147,13 @@ def test_a_raised_low_level_narrows_the_swing(tmp_path):
     assert rows_missed("driver_gate", figures) == ["driver_gate_swing"]
 
 
+@pytest.mark.parametrize("margin", ["lead", "lag"])
 @pytest.mark.parametrize("clock", ["a", "b"])
-@pytest.mark.parametrize("lead, missed", [("0.02u", []), ("-0.02u", ["driver_gate_lead"])])
-def test_a_lead_either_side_of_zero_on_either_clock(tmp_path, clock, lead, missed):
-    figures = gate(tmp_path, **{f"lead_{clock}": lead})
-    assert figures["gate_lead_us"] == pytest.approx(float(lead[:-1]), abs=0.008)
-    assert rows_missed("driver_gate", figures) == missed
-
-
-@pytest.mark.parametrize("clock", ["a", "b"])
-@pytest.mark.parametrize("lag, missed", [("0.02u", []), ("-0.02u", ["driver_gate_lag"])])
-def test_a_lag_either_side_of_zero_on_either_clock(tmp_path, clock, lag, missed):
-    figures = gate(tmp_path, **{f"lag_{clock}": lag})
-    assert figures["gate_lag_us"] == pytest.approx(float(lag[:-1]), abs=0.008)
-    assert rows_missed("driver_gate", figures) == missed
+@pytest.mark.parametrize("value, missed", [("0.02u", False), ("-0.02u", True)])
+def test_a_lead_or_lag_either_side_of_zero_on_either_clock(tmp_path, margin, clock, value, missed):
+    figures = gate(tmp_path, **{f"{margin}_{clock}": value})
+    assert figures[f"gate_{margin}_us"] == pytest.approx(float(value[:-1]), abs=0.008)
+    assert rows_missed("driver_gate", figures) == ([f"driver_gate_{margin}"] if missed else [])
 
 
 @pytest.mark.parametrize("first, second", [("0.1u", "0.2u"), ("0.2u", "0.1u")])
