@@ -11,30 +11,30 @@ machine of two cores as well.
      - 2 cores
      - 8 cores
    * - system packages and tool check
-     - 1 s
+     - under 1 s
      - under 1 s
    * - ``make test``, with the venv install
-     - 237 s (302 tests and one listed miss)
+     - 254 s (341 tests and one listed miss)
      - 131 s (263 tests)
    * - ``make all`` and ``make rules``
      - 4 s
      - 4 s
    * - ``signoff run signoff/primitives.toml``
-     - 35 s
+     - 41 s
      - 32 s (DRC 23 s, faults 8 s)
    * - ``signoff run signoff/pump.toml``, the schematic rows of the core, driver and clock path at five corners
        and 20 mismatch samples of the clock path at tt
-     - 516 s
-     - 206 s (24 CPU minutes)
+     - 544 s
+     - 206 s (24 CPU minutes), before the driver's gate clock and hold rows
    * - ``make study-ci``, three trials, each at five corners and two gate clock timings
-     - 354 s
+     - 370 s
      - 46 s, three trials of the first attempt's bench at five corners
    * - whole run
-     - 1,147 s
+     - 1,213 s
      - 419 s
 
-The 2-core column is ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME, 2026-12-23 at 05:41, at
-the commit of the second sizing attempt. The 8-core column is ``.ci/run`` on a clean clone with an empty HOME,
+The 2-core column is ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME, 2026-12-23 at 06:33, at
+the commit of the driver's datasheet. The 8-core column is ``.ci/run`` on a clean clone with an empty HOME,
 2026-12-23 at 04:07, at the commit of the single simulation route, before the second sizing attempt.
 
 Extraction of one MIM array, for planning the pump's floorplan:

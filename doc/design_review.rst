@@ -95,7 +95,7 @@ First review
      - The fault halves the third-stage cell that all branches share, in layout and schematic. If no row fails at
        the chosen sizes, the fault stays a listed miss and the pump is not trimmed to catch it.
      - The second attempt's chosen core with the third-stage cell at 14 units instead of 28, at every corner and
-       both gate clock timings (``doc/sizing.rst``): the ripple at fs_cold reached 104.1 mV, a row that the
+       both gate clock timings (``doc/sizing.rst``): the ripple at fs_cold reached 103.1 mV, a row that the
        chosen point meets, so the fault is caught at the chosen sizes. The fault ``half_flying_cap`` of
        ``signoff/pump.toml`` follows with the pump.
    * - 8
@@ -200,7 +200,7 @@ the run of the second sizing attempt (``doc/sizing.rst``) that covers it.
        ``second100`` runs each corner at the earliest and the latest edges. The chosen point meets every row at
        both, with at most 94 mV of droop. Its clamp is the minimum 0.42 um, gated by the pfet's own flying node,
        which the study chose in all 45 feasible trials. Gate clocks 0.5 us behind the plates keep every row but
-       take open-loop VOUT at ff_hot from 0.934 to 0.655 V (rerun ``gate_lag_0u5``).
+       take open-loop VOUT at ff_hot from 0.939 to 0.636 V (rerun ``gate_lag_0u5``).
    * - 15
      - The 43 % efficiency row is out of reach.
      - VOUT stays at or below the 0.55 V rising trip, so the output power is at most 2.75 uW against an ideal
@@ -209,7 +209,7 @@ the run of the second sizing attempt (``doc/sizing.rst``) that covers it.
      - The analysis stands in ``doc/sizing.rst``, and the stretch row is measured and printed as unmet with its
        best figure. The rising trip is not raised to chase it.
      - ``doc/sizing.rst``, section Efficiency: the chosen point's nominal rerun reaches 39.4 % at tt at best and
-       30.8 % at ff_hot at worst, with the gate clocks counted at twice their rail charge and without the driver
+       31.2 % at ff_hot at worst, with the gate clocks counted at twice their rail charge and without the driver
        or the controller. The pump's efficiency row waits for the pump.
    * - 16
      - 9.4 nF of output capacitance left no time for the clock path's restart.
@@ -219,7 +219,7 @@ the run of the second sizing attempt (``doc/sizing.rst``) that covers it.
      - The restart droop is budgeted at each corner with that corner's packet, and the bench comparator adds the
        monitor's 5 us and the clock path's restart at that corner, so the study sizes C_OUT itself.
      - The bench releases 5 us plus the clock path's restart plus the driver's latency after VOUT falls through
-       0.48 V, from ``nukta_pump/sizing/conditions.toml``: 19.7 us in all at sf_cold and 12.2 us at ss_cold at the chosen
+       0.48 V, from ``nukta_pump/sizing/conditions.toml``: 21.7 us in all at sf_cold and 12.8 us at ss_cold at the chosen
        point's plate load. The study sized C_OUT under that, and the chosen point holds the ripple within 80 mV at
        every corner.
    * - 17
@@ -232,4 +232,4 @@ the run of the second sizing attempt (``doc/sizing.rst``) that covers it.
      - The study sizes the output capacitor at its cold-corner value, with the pfet at 2.0 fF/um2
        (``nukta_pump/sizing/study.py``, ``output_sizes``), and the bench simulates the pfet device. The chosen
        point's 260 MIM units over 17,239 pfet fingers give 8.65 nF at the cold corners. With C_OUT 30 % smaller the
-       ripple row fails at tt (84.6 mV) and sf_cold (96.5 mV) (rerun ``cout_down30``).
+       ripple row fails at tt (82.4 mV) and sf_cold (98.5 mV) (rerun ``cout_down30``).

@@ -140,4 +140,6 @@ the output pfet gate falls to about 0.40 V within 100 us, that pfet alone carrie
 drifts to 80 % of VIN, so the first edge after a long stop is no edge at all. A slow refresh of the boosted gates
 while stopped, or a held state that keeps the output devices off without them, is the next attempt. The lag at
 ff_hot, 9 ns, is about one step of the bench. The driver's latency at sf_cold grew from 5.68 to 7.68 us with the
-gate clocks, and the start-up bench's conditions and the core's reruns were not redone with it.
+gate clocks. The start-up bench's conditions and the core's reruns take that latency and the plate edges of this
+driver, but the bench still makes the gate clocks ideal, and the core has not yet run with the driver's schematic
+in place of the bench's clocks.

@@ -73,10 +73,9 @@ drawn charge.
 The conditions at each corner are measured on the driver schematic at the plate load of ``sizes/pump.toml`` and on
 the clock path schematic, by ``python -m nukta_pump.sizing.conditions``, which writes
 ``nukta_pump/sizing/conditions.toml``. A linear edge spends 0.8 of its length between 10 and 90 %. The gate clocks
-took the slower plate edge, since the driver did not make them yet. The committed file was written on 2026-12-23
-at the chosen point's plate load of 6.72 nF. The driver has since gained its gate clocks (``doc/driver.rst``),
-which lengthen its latency at sf_cold from 5.68 to 7.68 us. The conditions and the reruns below were not redone
-with it.
+take the slower plate edge. The committed file was written on 2026-12-23 at the chosen point's plate load of
+6.72 nF, by the driver that makes the gate clocks (``doc/driver.rst``), whose gate clocks the bench still makes
+ideal.
 
 .. list-table:: Conditions at the chosen point's plate load
    :header-rows: 1
@@ -87,29 +86,29 @@ with it.
      - driver latency (us)
      - clock path restart (us)
    * - tt
-     - 0.084
-     - 0.220
-     - 0.36
+     - 0.086
+     - 0.221
+     - 0.41
      - 0.37
    * - fs_cold
-     - 0.076
-     - 0.459
-     - 1.43
+     - 0.069
+     - 0.477
+     - 1.50
      - 1.95
    * - ss_cold
-     - 0.532
-     - 0.579
-     - 2.47
+     - 0.704
+     - 0.677
+     - 3.12
      - 4.69
    * - sf_cold
-     - 0.763
-     - 0.387
-     - 5.68
+     - 0.760
+     - 0.407
+     - 7.68
      - 8.98
    * - ff_hot
-     - 0.052
-     - 0.318
-     - 0.29
+     - 0.053
+     - 0.185
+     - 0.25
      - 0.07
 
 Three figures of the bench were compared with a hand calculation or a second simulation at tt.
@@ -176,9 +175,9 @@ Second attempt: gate-boosted pfets
 The study of record is ``python -m nukta_pump.sizing.study --trials 100 --seed 10 --jobs 4 --parallel 2 --out
 build/sizing/second100 --write sizes/pump.toml`` of 2026-12-23, 100 trials with two at a time. Because trials ran
 in parallel, the sampler saw them in the order they finished, so a rerun with the same seed may differ. It ran with
-the conditions measured at the gate-boosted feasibility point's plate load of 5.4 nF, whose edges, latencies and
-restarts lie within 0.1 us of the committed ones at tt, fs_cold and ff_hot and within 0.5 us at ss_cold and
-sf_cold. Its summary is committed as ``doc/runs/second100_trials.csv`` and ``doc/runs/second100_best.json``, both
+the conditions measured at the gate-boosted feasibility point's plate load of 5.4 nF, on the driver before its gate
+clocks. Those edges, latencies and restarts lie within 0.15 us of the committed ones at tt, fs_cold and ff_hot,
+within 0.9 us at ss_cold and within 2.5 us at sf_cold, where the driver's latency has grown from 5.21 to 7.68 us. Its summary is committed as ``doc/runs/second100_trials.csv`` and ``doc/runs/second100_best.json``, both
 written by that command. Their efficiency and gate clock power columns count every charge that flows out of a gate
 clock, an earlier form of the count that overstated the gate clocks' share (by 1.67 times in the boost node bench);
 the figures of efficiency below are from the reruns, which use the count described above.
@@ -263,11 +262,11 @@ Reruns of the chosen point
 --------------------------
 
 The chosen point was rerun at all five corners and both gate clock timings by ``python -m nukta_pump.sizing.study
---reruns sizes/pump.toml --jobs 8 --out build/sizing/second100_reruns`` of 2026-12-23, with the conditions at its
-own plate load. Its summary is committed as ``doc/runs/second100_reruns.csv``, written by that command. The
-nominal rerun gives the study's open-loop VOUT within 1 mV at every corner and its ripple within 0.5 mV at every
-corner but ss_cold, where the conditions moved most and the ripple with the earliest gate clocks reads 51.2 mV
-instead of 54.8 mV.
+--reruns sizes/pump.toml --jobs 6 --out build/sizing/second100_reruns_gate`` of 2026-12-23, with the committed
+conditions. Its summary is committed as ``doc/runs/second100_reruns.csv``, written by that command. The nominal
+rerun gives the study's open-loop VOUT within 4 mV at every corner and its ripple within 2 mV at every corner but
+ss_cold, where the conditions moved most and the ripple with the earliest gate clocks reads 60.3 mV instead of
+54.8 mV.
 
 .. list-table:: Reruns: rows missed, with the worst figure
    :header-rows: 1
@@ -277,37 +276,37 @@ instead of 54.8 mV.
      - note
    * - nominal
      - none
-     - ripple 79.0 mV at sf_cold
+     - ripple 79.2 mV at sf_cold
    * - pfet width + 30 %
-     - ripple at sf_cold, 82.7 mV
-     - open loop at ff_hot falls to 0.918 V
+     - ripple at sf_cold, 82.9 mV
+     - open loop down to 0.882 V
    * - pfet width - 30 %
      - none
-     - open loop at sf_cold falls to 0.719 V
+     - open loop at sf_cold falls to 0.721 V
    * - C_OUT + 20 %
      - none of the pump's rows
      - 10.14 mm2 of MIM, over the study's 10 mm2; start-up 1.52 ms at fs_cold
    * - C_OUT - 30 %
-     - ripple at tt, 84.6 mV, and at sf_cold, 96.5 mV
-     - VOUT stays within 0.461 to 0.561 V
+     - ripple at tt, 82.4 mV, and at sf_cold, 98.5 mV
+     - VOUT stays within 0.460 to 0.559 V
    * - boost capacitors halved
      - none
-     - droop up to 151 mV at sf_cold; open loop 0.754 V at sf_cold and 0.873 V at ff_hot
+     - droop up to 151 mV; open loop 0.754 V at sf_cold
    * - gate clocks of 1.5 VIN
      - none
-     - open loop 0.747 V at fs_cold and 0.804 V at ff_hot, efficiency 20 % at ff_hot
+     - open loop 0.747 V at fs_cold, efficiency down to 20.0 %
    * - gate clocks 0.5 us behind the plates
      - none
-     - open loop 0.655 V at ff_hot with the latest timing, efficiency 24.8 % there
+     - open loop 0.636 V at ff_hot with the latest timing, efficiency down to 22.4 %
    * - gate clocks starting 1 ms after the plates
-     - ripple at sf_cold, 84.1 mV
+     - ripple at sf_cold, 85.6 mV
      - start-up 2.44 ms at fs_cold
    * - third stage's flying capacitors halved (14 units)
-     - ripple at fs_cold, 104.1 mV, with the earliest gate clocks
-     - open loop 0.501 V at fs_cold, VOUT down to 0.400 V
+     - ripple at fs_cold, 103.1 mV, with the earliest gate clocks
+     - open loop 0.501 V at fs_cold, VOUT down to 0.401 V
    * - both plates low for 1 us at each edge
-     - ripple at tt, 86.2 mV, and at sf_cold, 84.2 mV
-     - efficiency at fs_cold falls to 22.5 %
+     - ripple at tt, 86.2 mV, and at sf_cold, 86.7 mV
+     - efficiency down to 22.6 %
 
 The chosen point sits at the edge of the ripple row at sf_cold, so more pfet width, less output capacitance, late
 gate clocks and a plate gap each push it over. Less pfet width, halved boost capacitors, weaker gate clocks and
@@ -336,33 +335,33 @@ row, because VOUT's maximum is the trip plus one packet and must stay below 0.6 
    * - tt
      - 38.9 / 39.4
      - 40.3 / 41.1
-     - 236 / 271
+     - 237 / 271
      - 42.4
    * - fs_cold
-     - 31.9 / 31.2
-     - 34.1 / 34.2
-     - 492 / 710
+     - 32.0 / 31.4
+     - 34.1 / 34.4
+     - 488 / 696
      - 41.9
    * - ss_cold
-     - 32.9 / 32.5
-     - 35.7 / 35.4
-     - 605 / 624
-     - 41.7
+     - 32.7 / 32.7
+     - 35.6 / 35.6
+     - 634 / 633
+     - 41.6
    * - sf_cold
-     - 33.4 / 33.4
-     - 36.1 / 36.1
-     - 561 / 545
+     - 33.9 / 32.9
+     - 36.6 / 35.5
+     - 551 / 555
      - 42.1
    * - ff_hot
-     - 30.8 / 31.1
-     - 31.8 / 32.4
-     - 256 / 315
+     - 31.3 / 31.2
+     - 32.3 / 32.4
+     - 263 / 310
      - 42.2
 
 The ceiling takes the mean VOUT over the regulated window, 0.500 to 0.510 V. The best figure is 39.4 % at tt. The
 input power includes the plate drives' charge at VIN and the gate clocks' rail charge at twice VIN, but neither the
 driver's own losses nor the controller's, so the pump's efficiency row will read lower. The gate clocks cost 0.24
-to 0.71 uW, more at the cold corners, where the clamps and the pfets' bulks pull more charge from the boost nodes
+to 0.70 uW, more at the cold corners, where the clamps and the pfets' bulks pull more charge from the boost nodes
 around each edge.
 
 First attempt: cross-coupled pfet gates

@@ -248,3 +248,18 @@ def test_one_real_trial(tmp_path):
     trial = search.trials[0]
     assert "error" not in trial.user_attrs, trial.user_attrs.get("error")
     assert set(trial.user_attrs["runs"]) == set(RUNS)
+
+
+def test_reruns_can_take_other_conditions(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(sim, "run", fake_run(seen=seen))
+    table = {corner: {"plate_rise_us": 0.8, "plate_fall_us": 0.8, "driver_delay_us": 1.0, "restart_us": 2.0}
+             for corner in CORNERS}
+    path = tmp_path / "conditions.toml"
+    conditions.write(table, path, "written by a test")
+    assert study.main(["--out", str(tmp_path), "--jobs", "1", "--reruns", str(sizes_file.DEFAULT), "--only", "nominal",
+                       "--conditions", str(path)]) == 0
+    assert {params["t_restart"] for _, params, _ in seen} == {"3u"}
+    with pytest.raises(SystemExit):
+        study.main(["--out", str(tmp_path), "--reruns", str(sizes_file.DEFAULT), "--conditions",
+                    str(tmp_path / "absent.toml")])

@@ -157,15 +157,16 @@ def runs(names=None, table=None):
     return found
 
 
-def evaluate(sizes, folder, jobs, third_stage_units=None, params=None, names=None):
+def evaluate(sizes, folder, jobs, third_stage_units=None, params=None, names=None, table=None):
     """Figures of every run that went, and the error text of every run that did not, by "corner/timing".
 
-    `params` go to the bench on top of each corner's conditions, and `names` narrows the corners.
+    `params` go to the bench on top of each corner's conditions, `table` replaces the committed conditions, and
+    `names` narrows the corners.
     """
     text = core_netlist(sizes, third_stage_units)
     folder = Path(folder)
     figures, errors = {}, {}
-    planned = [(name, corner, {**bench, **(params or {})}) for name, corner, bench in runs(names)]
+    planned = [(name, corner, {**bench, **(params or {})}) for name, corner, bench in runs(names, table)]
 
     # in this process where a single job is asked for
     if jobs == 1:
@@ -352,14 +353,15 @@ def show(label, sizes, figures, errors):
         tqdm.write(f"{label}: infeasible, violation {value - PENALTY:.3f}")
 
 
-def reruns(sizes, out, jobs=5, labels=None):
+def reruns(sizes, out, jobs=5, labels=None, table=None):
     """Reruns the point and its variants at every corner and timing into OUT/reruns.csv; the rows."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     rows = []
     chosen = [variant for variant in variants(sizes) if labels is None or variant[0] in labels]
     for label, point, params, third in tqdm(chosen, desc="reruns", unit="point"):
-        figures, errors = evaluate(point, out / "reruns" / label, jobs, third_stage_units=third, params=params)
+        figures, errors = evaluate(point, out / "reruns" / label, jobs, third_stage_units=third, params=params,
+                                   table=table)
         rows += run_rows(label, point, figures, errors)
         show(label, point, figures, errors)
     write_csv(out / "reruns.csv", rows)
@@ -378,6 +380,8 @@ def main(argv=None):
                         help="rerun this point and its variants: pfet and output capacitor moved, boost halved, "
                              "gate clocks weaker, late and delayed, third stage halved and a plate gap")
     parser.add_argument("--only", nargs="+", metavar="LABEL", help="with --reruns, these variants only")
+    parser.add_argument("--conditions", type=Path, metavar="FILE",
+                        help="with --reruns, the bench conditions of this file instead of the committed ones")
     args = parser.parse_args(argv)
     if args.trials is None and args.reruns is None:
         parser.error("give --trials or --reruns")
@@ -394,6 +398,7 @@ def main(argv=None):
     try:
         point = sizes_file.point(args.reruns) if args.reruns is not None else None
         conditions.load()
+        table = conditions.load(args.conditions) if args.conditions is not None else None
     except (sizes_file.SizesError, conditions.ConditionsError) as error:
         parser.error(str(error))
 
@@ -413,7 +418,7 @@ def main(argv=None):
             status = 1
 
     if point is not None:
-        rows = reruns(point, args.out, args.jobs, args.only)
+        rows = reruns(point, args.out, args.jobs, args.only, table)
         if all(row["error"] for row in rows):
             print("every rerun failed", file=sys.stderr)
             status = 1
