@@ -1,6 +1,6 @@
 driver hold and release: the phases stop with CK high for t_hold, then release; first plate edges and held power
 .param cload=6.72n cgate=300p cbehind=84p gap=0.3u fclk=25k tr=20n t_hold=10m tmax=1u
-.param t_stop={5u + 2 / fclk + gap} t_release={t_stop + t_hold} t_end={t_release + 20u}
+.param t_stop={5u + 2 / fclk + gap} t_release={t_stop + t_hold} t_end={t_release + 100u}
 
 Xdut ckp ckn ckbp ckbn plate plateb ckg ckbg vin 0 driver
 Vin vin 0 {vdd}

@@ -30,3 +30,18 @@ def test_edges_at_tt_against_cv_over_i_of_the_output_devices(tmp_path):
     estimate_rise = 0.8 * LOAD * VIN / (currents["i_p_ua"] * 1e-6) * 1e6
     assert 0.5 < edges["t_fall_us"] / estimate_fall < 2
     assert 0.5 < edges["t_rise_us"] / estimate_rise < 2
+
+
+def test_gate_clock_swing_at_tt_against_the_divider_of_its_rail(tmp_path):
+    sizes = sizes_file.load()
+    tt = sim.corners()["tt"]
+    deck, figures = driver.BENCHES["driver_gate"]
+    load = driver.gate_load(sizes)
+    params = {"cload": driver.plate_load(sizes), "cgate": load["boost"], "cbehind": load["behind"]}
+    swing = sim.run(driver.netlist(sizes), deck, tt, tmp_path, figures, params)["gate_swing_ratio"]
+
+    # the rail, restored to VIN and kicked by VIN, shares its charge with the clock's series load, which starts at 0
+    rail = driver.sizing(driver.plate_load(sizes), load)["clock"]["cap"]
+    charged = load["boost"] * load["behind"] / (load["boost"] + load["behind"])
+    estimate = 2 * rail / (rail + charged)
+    assert 0.85 < swing / estimate < 1.0
