@@ -64,6 +64,11 @@ meas tran held_b find v(plateb) at=$&t_release
 let drift_a = held_a
 let drift_b = vdd - held_b
 let plate_held_pct = 100 * ((drift_a gt drift_b) * drift_a + (drift_a le drift_b) * drift_b) / vdd
-print t_first_edge_us t_release_us p_held_nw plate_held_pct
+
+* the held plate's boosted gates just before the release: the pfet gate that keeps it low must stay above VIN
+let just_before = t_release - 1u
+meas tran gp_held_v find v(xdut.gp) at=$&just_before
+meas tran gn_held_v find v(xdut.gn) at=$&just_before
+print t_first_edge_us t_release_us p_held_nw plate_held_pct gp_held_v gn_held_v
 .endc
 .end

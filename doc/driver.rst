@@ -14,7 +14,9 @@ output gate swings from about -VIN to about 2 VIN. The boost capacitors are MIM 
 output gate they drive (design review finding 8). Each chain also kicks a rail capacitor of its own from VIN to
 about 2 VIN, and a switch from that rail drives its gate clock high one inverter ahead of the plate's fall. The
 gate clock falls through an nfet pair whose lower gate is kicked by the plate itself, so it waits for the plate's
-rise at every corner (design review finding 14).
+rise at every corner (design review finding 14). The last boost stage restores its low nodes through 400 um pfets,
+ten times the width of the first attempt, because the low level of its outputs sets both the restore of the gate
+clock rails and the kick of the last inverters at sf_cold.
 
 Ports
 -----
@@ -56,10 +58,12 @@ Rows
 ----
 
 The rows are the project's own, in ``signoff/pump.toml``. Signoff holds them to the schematic until the layout
-exists. The figures below are of ``python -m nukta_pump.blocks.driver --bench driver_edge --bench driver_bbm
---bench driver_power --bench driver_gate --jobs 4 --out build/driver_final`` of 2026-12-23, at the committed plate
-load, and of the same command with ``--bench driver_hold --set t_hold=10m`` for the hold rows. Bold figures miss
-their row.
+exists. The benches drive the driver with ideal break-before-make phases of 25 kHz and a phase gap of 0.3 us, and
+load each plate with the 6.72 nF and each gate clock with the 300 pF of boost MIM and 84 pF of pfet gates of
+``sizes/pump.toml``. The edge and gate benches find the third period's edges from 85 us, so a latency of up to most
+of a half period reads the same edges. The figures below are of ``python -m nukta_pump.blocks.driver --bench
+driver_edge --bench driver_bbm --bench driver_power --bench driver_gate --jobs 3`` of 2026-12-23, and of ``--bench
+driver_hold --set t_hold=100u`` (and ``1m``, ``10m``) for the hold rows. Bold figures miss their row.
 
 .. list-table::
    :header-rows: 1
@@ -73,73 +77,211 @@ their row.
      - ff_hot
    * - plate rise, 10 to 90 % (us)
      - at most 1
-     - 0.086
-     - 0.069
-     - 0.704
-     - 0.760
-     - 0.053
+     - 0.084
+     - 0.076
+     - 0.426
+     - 0.757
+     - 0.057
    * - plate fall, 90 to 10 % (us)
      - at most 1
-     - 0.221
-     - 0.477
-     - 0.677
-     - 0.407
-     - 0.185
+     - 0.220
+     - 0.478
+     - 0.547
+     - 0.524
+     - 0.189
+   * - settled low level, worse plate (% of VIN)
+     - at most 5
+     - 0.0001
+     - 0.11
+     - 0.24
+     - 1.05
+     - 0.11
+   * - settled high level, worse plate (% of VIN)
+     - at least 95
+     - 100.0
+     - 99.99
+     - 99.88
+     - 99.34
+     - 100.0
    * - crossover current against the charging current (%)
      - at most 10
      - 0.00002
-     - 0.00007
-     - 0.00009
-     - 0.0008
-     - 0.023
+     - 0.0001
+     - 0.000002
+     - 0.018
+     - 0.026
    * - gate clock swing (VIN)
      - at least 1.5
      - 1.713
-     - 1.679
-     - 1.674
-     - **1.415**
-     - 1.534
+     - 1.669
+     - 1.684
+     - 1.549
+     - 1.609
    * - gate clock lead on its plate's fall (us)
      - at least 0
-     - 0.281
-     - 0.346
-     - 0.108
-     - **-1.673**
-     - 0.276
+     - 0.286
+     - 0.353
+     - 0.295
+     - **-0.131**
+     - 0.233
    * - gate clock lag behind its plate's rise (us)
      - at least 0
-     - 0.151
-     - 0.551
-     - 0.411
-     - 0.146
-     - 0.0089
+     - 0.150
+     - 0.528
+     - 0.406
+     - 0.032
+     - **-0.011**
+   * - first plate edge after a 100 us stop (us)
+     - at most 1
+     - 0.216
+     - 0.440
+     - 0.582
+     - 0.735
+     - 0.260
+   * - first plate edge after a 1 ms stop (us)
+     - at most 1
+     - 0.211
+     - 0.723
+     - 0.570
+     - 0.608
+     - **889**
    * - first plate edge after a 10 ms stop (us)
      - at most 1
-     - 0.229
-     - 0.734
-     - 0.570
-     - 0.630
+     - 0.228
+     - 0.772
+     - 0.569
+     - 0.538
      - **9,889**
-   * - power drawn while stopped (nW)
+   * - power drawn in the second half of a 10 ms stop (nW)
      - at most 1,000 at ff_hot
-     - 182
-     - 619
+     - 180
+     - 616
      - 55
      - 55
-     - **93,880**
+     - **93,920**
 
-The settled plate levels lie within 0.11 % of the rails at every corner. The driver's own power while running, over
-the plates' C V^2 f, is 1.5 to 2.0 uW at the cold corners and tt and 12.4 uW at ff_hot.
+The same runs give these figures, which no row limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - fs_cold
+     - ss_cold
+     - sf_cold
+     - ff_hot
+   * - driver latency, late phase to plate (us)
+     - 
+     - 0.41
+     - 1.55
+     - 3.16
+     - 7.27
+     - 0.32
+   * - running overhead over the plates' C V^2 f (uW)
+     - 
+     - 2.03
+     - 0.93
+     - 1.76
+     - 1.70
+     - 12.63
+   * - held pfet gate of the low plate at the end of a 10 ms stop (V)
+     - 
+     - 0.383
+     - 0.392
+     - 0.497
+     - 0.498
+     - 0.288
+
+In the pump the phases come from the clock path, whose least gap between the phases of one plate is much smaller
+than 0.3 us at ff_hot and much larger at the cold corners (``benches/clockgen_toggle.sp`` on the clock path
+schematic, 2026-12-23). The gate bench was run again at each corner with that gap (``--corner CORNER --set
+gap=GAP``), which shows where the gate clock rows stand in the pump.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - fs_cold
+     - ss_cold
+     - sf_cold
+     - ff_hot
+   * - clock path's least phase gap (us)
+     - 
+     - 0.14
+     - 0.70
+     - 2.59
+     - 4.40
+     - 0.024
+   * - gate clock swing (VIN)
+     - at least 1.5
+     - 1.713
+     - 1.665
+     - 1.684
+     - **1.400**
+     - 1.612
+   * - gate clock lead on its plate's fall (us)
+     - at least 0
+     - 0.163
+     - 0.748
+     - 2.488
+     - 0.696
+     - **-0.072**
+   * - gate clock lag behind its plate's rise (us)
+     - at least 0
+     - 0.149
+     - 0.531
+     - 0.427
+     - 0.422
+     - **-0.013**
+
+Hand checks
+-----------
+
+``tests/test_driver_op.py`` compares two figures with a hand calculation at tt. The plate edges lie within a factor
+of two of 0.8 C VIN over the current of each output device at the gate level that the edge bench saw, from
+``benches/driver_op.sp``. The gate clock swing is 1.713 VIN against 1.714 VIN for the rail's share of the charge,
+2 VIN times the rail capacitance over the rail capacitance plus the series load of boost MIM and pfet gates, with
+the rail restored to VIN and kicked by VIN and the clock starting at 0.
 
 Open items
 ----------
 
-At sf_cold the weak pfets kick the gate clock rails slowly. The gate clocks then swing only 1.42 VIN and reach
-their high level 1.7 us after the plate has begun to fall, against the bench's phase gap of 0.3 us. At ff_hot a stopped driver leaks once its boosted output gates decay towards VIN:
-the output pfet gate falls to about 0.40 V within 100 us, that pfet alone carries 72 uA, and the held low plate
-drifts to 80 % of VIN, so the first edge after a long stop is no edge at all. A slow refresh of the boosted gates
-while stopped, or a held state that keeps the output devices off without them, is the next attempt. The lag at
-ff_hot, 9 ns, is about one step of the bench. The driver's latency at sf_cold grew from 5.68 to 7.68 us with the
-gate clocks. The start-up bench's conditions and the core's reruns take that latency and the plate edges of this
-driver, but the bench still makes the gate clocks ideal, and the core has not yet run with the driver's schematic
-in place of the bench's clocks.
+The gate clock rows had three attempts. The first attempt swung 1.42 VIN at sf_cold and reached its high level
+1.67 us after its plate began to fall. The second widened the low-node restores of the last boost stage from 40 to
+400 um, which lifts the swing at sf_cold to 1.55 VIN and the lead to -0.13 us. The third held each chain's turn-on
+edge until the gate clock of its plate was up, through a NAND and a NOR at the chain's input. That made the lead
+positive at every corner and for any phase gap, but the turn-on edge then waited for the whole of the other chain,
+so the latency at sf_cold grew from 7.3 to 14.8 us, the gate clock's fall at sf_cold outlasted the plate's high half,
+and after a 10 ms stop at ss_cold the first edge took 1.23 us and came 50 us after the release. It was not kept.
+Sizes tried on the second attempt's circuit, each at sf_cold and ff_hot, did not clear both rows either. A rail
+restore of 600 um slowed the plate edges at sf_cold to 1.8 us, and a rail of eight times its load with a longer
+gate clock pull-down cleared both rows at the 0.3 us gap with 3 ns of lag at ff_hot but slowed the plate rise at
+sf_cold to 1.17 us. A rail inverter of its own and a wider last inverter on the kick both broke the sf_cold edges.
+
+Two rows stay open on the second attempt. At sf_cold the gate clock's high level comes 0.13 us late at the bench's
+gap, because the last inverter that kicks the rail also kicks the output pfet's boost capacitors and carries about
+4.6 times the load of the inverter that turns the other plate's nfet on. In the pump the clock path's gap of 4.4 us
+at sf_cold gives a lead of 0.70 us, but a swing of only 1.40 VIN, since the rail's restore window shortens by the
+gap. At ff_hot the gate clock reaches 90 % of its fall 11 ns before the plate reaches 90 % of its rise, where
+both edges take about 60 ns, and the clock path's 24 ns gap there makes the lead -0.07 us as well. A wider gap at
+ff_hot from the clock path, or an interlock late in the chain, is the next step.
+
+The hold rows had three attempts, and are out of reach for this driver. While the pump is stopped every boosted
+gate decays towards a rail, and at ff_hot a pfet_01v8_lvt with its gate at its source leaks 48 to 119 nA/um
+(the architecture's device figures). After 10 ms the low plate's 8,700 um output pfet has its gate at 0.288 V,
+12 mV under its source, where that leakage comes to 0.4 to 1 mA over its width, while the gate of its nfet has
+decayed to 0.294 V. The held plate drifts to 80 % of VIN within 1 ms, and the driver draws 94 uW, 94 times the
+row. A stop of 100 us still gives a clean first edge at ff_hot, with 46 uW. The first attempt
+is the one described above. The second gave the output pfet's boosted gate a restore of L = 2 and 4 um, which left
+the decay and the figures as they were (95 and 90 uW), because the boosted node also leaks through the switches
+around it. The third put the output pfets' n-wells on the gate clocks, which are high while their plate is low,
+for a reverse bulk bias in the held state. The gate clocks decay just as fast, the figures stayed at 94 uW and a
+drifted plate, and the plate rise at sf_cold slowed to 3.2 us. Within 1 uW the whole driver may hold no more than
+30 to 70 um of such a pfet at a rail, so a held state within the row needs every pfet gate kept beyond its rail
+through the stop, which takes a clock. The clock path's divider keeps running on CLK_EXT while the phases are
+held, so a refresh clock from it into a small charge pump that keeps the pfet gates boosted is the next attempt.
+The running overhead at ff_hot, 12.6 uW, has the same cause.

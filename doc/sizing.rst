@@ -75,7 +75,10 @@ the clock path schematic, by ``python -m nukta_pump.sizing.conditions``, which w
 ``nukta_pump/sizing/conditions.toml``. A linear edge spends 0.8 of its length between 10 and 90 %. The gate clocks
 take the slower plate edge. The committed file was written on 2026-12-23 at the chosen point's plate load of
 6.72 nF, by the driver that makes the gate clocks (``doc/driver.rst``), whose gate clocks the bench still makes
-ideal.
+ideal. It was written again on the same day after the driver's last boost stage got wider restores and its
+benches began to find each edge instead of reading fixed times. The reruns below ran on the file before that
+change, whose figures differ from these by at most 0.28 us of plate rise (ss_cold) and 0.41 us of latency
+(sf_cold).
 
 .. list-table:: Conditions at the chosen point's plate load
    :header-rows: 1
@@ -86,29 +89,29 @@ ideal.
      - driver latency (us)
      - clock path restart (us)
    * - tt
-     - 0.086
-     - 0.221
+     - 0.084
+     - 0.220
      - 0.41
      - 0.37
    * - fs_cold
-     - 0.069
-     - 0.477
-     - 1.50
+     - 0.076
+     - 0.478
+     - 1.55
      - 1.95
    * - ss_cold
-     - 0.704
-     - 0.677
-     - 3.12
+     - 0.426
+     - 0.547
+     - 3.16
      - 4.69
    * - sf_cold
-     - 0.760
-     - 0.407
-     - 7.68
+     - 0.757
+     - 0.524
+     - 7.27
      - 8.98
    * - ff_hot
-     - 0.053
-     - 0.185
-     - 0.25
+     - 0.057
+     - 0.189
+     - 0.32
      - 0.07
 
 Three figures of the bench were compared with a hand calculation or a second simulation at tt.

@@ -262,7 +262,8 @@ BENCHES = {
     "driver_gate": (sim.ROOT / "benches" / "driver_gate.sp",
                     ["gate_swing_ratio", "gate_lead_us", "gate_lag_us", "t_rise_us", "t_fall_us"]),
     "driver_hold": (sim.ROOT / "benches" / "driver_hold.sp",
-                    ["t_first_edge_us", "t_release_us", "p_held_nw", "plate_held_pct"]),
+                    ["t_first_edge_us", "t_release_us", "p_held_nw", "plate_held_pct", "gp_held_v",
+                     "gn_held_v"]),
 }
 
 
