@@ -21,5 +21,23 @@ class Subcircuits:
         self.texts.setdefault(name, body)
         return name
 
+    def extend(self, text):
+        """Adds every subcircuit of a netlist text; returns their names. Anything outside them but comments is refused."""
+        names, block = [], []
+        for number, line in enumerate(text.splitlines(), 1):
+            word = line.split()[0].lower() if line.split() else ""
+            if not block and word not in (".subckt", "") and not word.startswith("*"):
+                raise NetlistError(f"line {number} lies outside any subcircuit: {line[:60]!r}")
+            if word == ".subckt" and block:
+                raise NetlistError(f"line {number} opens a subcircuit inside another")
+            if word == ".subckt" or block:
+                block.append(line)
+            if word.startswith(".ends") and block:
+                names.append(self.add("\n".join(block)))
+                block = []
+        if block:
+            raise NetlistError(f"subcircuit {block[0].split()[1] if len(block[0].split()) > 1 else ''} has no .ends")
+        return names
+
     def text(self):
         return "\n".join(self.texts.values())

@@ -52,3 +52,8 @@ def test_a_value_that_is_not_a_number_fails(tmp_path):
     path.write_text(table.replace("restart_us = 1", 'restart_us = "one"', 1))
     with pytest.raises(conditions.ConditionsError, match="lacks restart_us"):
         conditions.load(path)
+
+
+def test_driven_bench_waits_for_the_restart_only():
+    # the driver schematic makes its own edges and latency in the driven deck
+    assert conditions.driven_params(VALUES) == {"t_restart": "3u"}

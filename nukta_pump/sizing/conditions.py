@@ -69,6 +69,15 @@ def bench_params(values):
             "t_restart": f"{values['restart_us'] + values['driver_delay_us']:.4g}u"}
 
 
+def driven_params(values):
+    """Parameters of benches/core_driven.sp for one corner's conditions.
+
+    The driver's schematic makes the plate edges and the latency itself, so the release waits only for the clock
+    path's restart on top of the monitor's decision.
+    """
+    return {"t_restart": f"{values['restart_us']:.4g}u"}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m nukta_pump.sizing.conditions", description=__doc__)
     parser.add_argument("--out", type=Path, default=Path("build/conditions"), help="folder of the runs")

@@ -145,15 +145,20 @@ def score(figures, area_um2, errors):
     return max(values["startup_ms"] for values in figures.values()), True
 
 
-def runs(names=None, table=None):
-    """(run name, corner, bench parameters) of every corner at both gate clock timings."""
+def runs(names=None, table=None, timings=None, bench_params=conditions.bench_params):
+    """(run name, corner, bench parameters) of every corner at each timing, both gate clock timings by default.
+
+    `timings` maps each timing's name to its own bench parameters, and `bench_params` turns one corner's
+    conditions into the bench's.
+    """
     table = conditions.load() if table is None else table
+    timings = {timing: {"early": early} for timing, early in TIMINGS.items()} if timings is None else timings
     found = []
     for name, corner in sim.corners().items():
         if names is not None and name not in names:
             continue
-        for timing, early in TIMINGS.items():
-            found.append((f"{name}/{timing}", corner, {**conditions.bench_params(table[name]), "early": early}))
+        for timing, extra in timings.items():
+            found.append((f"{name}/{timing}", corner, {**bench_params(table[name]), **extra}))
     return found
 
 
@@ -163,24 +168,28 @@ def evaluate(sizes, folder, jobs, third_stage_units=None, params=None, names=Non
     `params` go to the bench on top of each corner's conditions, `table` replaces the committed conditions, and
     `names` narrows the corners.
     """
-    text = core_netlist(sizes, third_stage_units)
+    planned = [(name, corner, {**bench, **(params or {})}) for name, corner, bench in runs(names, table)]
+    return run_all(core_netlist(sizes, third_stage_units), BENCH, FIGURES, planned, folder, jobs)
+
+
+def run_all(text, bench, expected, planned, folder, jobs):
+    """Runs the bench on the netlist text once for each (name, corner, parameters); figures and errors by name."""
     folder = Path(folder)
     figures, errors = {}, {}
-    planned = [(name, corner, {**bench, **(params or {})}) for name, corner, bench in runs(names, table)]
 
     # in this process where a single job is asked for
     if jobs == 1:
-        for name, corner, bench in planned:
+        for name, corner, params in planned:
             try:
-                figures[name] = sim.run(text, BENCH, corner, folder / name, FIGURES, bench)
+                figures[name] = sim.run(text, bench, corner, folder / name, expected, params)
             except sim.RunError as error:
                 errors[name] = str(error)
         return figures, errors
 
     # one run per process
     with ProcessPoolExecutor(max_workers=min(jobs, len(planned))) as pool:
-        futures = {name: pool.submit(sim.run, text, BENCH, corner, folder / name, FIGURES, bench)
-                   for name, corner, bench in planned}
+        futures = {name: pool.submit(sim.run, text, bench, corner, folder / name, expected, params)
+                   for name, corner, params in planned}
         for name, future in futures.items():
             try:
                 figures[name] = future.result()
@@ -323,14 +332,15 @@ def variants(sizes):
     ]
 
 
-def run_rows(label, sizes, figures, errors):
+def run_rows(label, sizes, figures, errors, names=None, columns=FIGURES):
+    """One CSV row a run, every run of `runs()` unless `names` are given, with the figures named in `columns`."""
     rows = []
-    for name, _, _ in runs():
+    for name in [name for name, _, _ in runs()] if names is None else names:
         values = figures.get(name)
         row = {"point": label, "pfet_fingers": sizes["core"]["pfet"]["fingers"],
                "boost_units": sizes["core"]["boost"]["units"], "output_units": sizes["output"]["mim"]["units"],
                "output_pfet_fingers": sizes["output"]["pfet"]["fingers"], "run": name}
-        row.update({figure: values[figure] if values else "" for figure in FIGURES})
+        row.update({figure: values[figure] if values else "" for figure in columns})
         row["missed"] = " ".join(missed_rows(values)) if values else ""
         row["error"] = errors.get(name, "")
         rows.append(row)
@@ -340,7 +350,7 @@ def run_rows(label, sizes, figures, errors):
 def missed_rows(values):
     """Names of the judged rows that one run misses, and "stalled" where it stalled."""
     names = ["stalled"] if values["stalled"] > 0.5 else []
-    return names + [row.name for row in judged_rows() if excess(values, [row]) > 0]
+    return names + [row.name for row in judged_rows() if excess({**values, "stalled": 0.0}, [row]) > 0]
 
 
 def show(label, sizes, figures, errors):
