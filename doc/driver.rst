@@ -141,5 +141,7 @@ drifts to 80 % of VIN, so the first edge after a long stop is no edge at all. A 
 while stopped, or a held state that keeps the output devices off without them, is the next attempt. The lag at
 ff_hot, 9 ns, is about one step of the bench. The driver's latency at sf_cold grew from 5.68 to 7.68 us with the
 gate clocks. The start-up bench's conditions and the core's reruns take that latency and the plate edges of this
-driver, but the bench still makes the gate clocks ideal, and the core has not yet run with the driver's schematic
-in place of the bench's clocks.
+driver, but that bench still makes the gate clocks ideal. The core driven by this schematic is given in Sizing of
+the DT-CCCP core, section Rerun with the driver's schematic. It meets every row of the pump that its bench
+measures, while its gate clocks reach only 1.10 VIN at sf_cold and its held leakage takes the input power at ff_hot
+to 34.7 uW.

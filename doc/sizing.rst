@@ -360,9 +360,191 @@ row, because VOUT's maximum is the trip plus one packet and must stay below 0.6 
 
 The ceiling takes the mean VOUT over the regulated window, 0.500 to 0.510 V. The best figure is 39.4 % at tt. The
 input power includes the plate drives' charge at VIN and the gate clocks' rail charge at twice VIN, but neither the
-driver's own losses nor the controller's, so the pump's efficiency row will read lower. The gate clocks cost 0.24
+driver's own losses nor the controller's, so the pump's efficiency row will read lower (the rerun with the driver's
+schematic below counts the driver). The gate clocks cost 0.24
 to 0.70 uW, more at the cold corners, where the clamps and the pfets' bulks pull more charge from the boost nodes
 around each edge.
+
+Rerun with the driver's schematic
+---------------------------------
+
+``benches/core_driven.sp`` places the driver's schematic between the core and ideal clock path phases, with the
+driver and the core fed from the same VIN. The driver netlist is written by ``driver.netlist`` from the sizes at
+every rerun, so the figures below belong to the driver schematic of their commit, and a changed driver needs the
+command run again. The bench drives the four phases from 0 to VIN with 20 ns edges and the 0.3 us break-before-make
+gap of the driver benches, because the conditions hold no gap figure. CKN falls and CKP follows a gap later, CKP
+rises half a period on and CKN a gap after it, and CKBP and CKBN are the complements of CKN and CKP. A stop takes
+effect once the phases reach the held state, CKP and CKN high, in which the driver holds PLATE low, PLATEB high,
+CKG high and CKBG low. A release comes 5 us after VOUT crosses 0.48 V plus the clock path's restart at that corner.
+The driver's latency is simulated, so it is not added to the restart as in the start-up bench. The comparator,
+load, input ramp, regulated window and open-loop run are those of the start-up bench, and the deck prints the same
+figures, which the same rows judge.
+
+The input power ``p_in_nw`` is what VIN delivers to the core and the driver together. It holds the driver's own
+losses, its leakage while held and the true cost of its gate clock rails, where the start-up bench counts the plate
+charge at VIN and twice each gate clock's rail charge. ``p_gate_nw`` keeps the start-up bench's count, twice the
+charge that the driver's gate clocks push into the core, at VIN, for comparison, and ``eff_plates_pct`` leaves it
+out. The deck prints six more figures.
+
+.. list-table:: Further figures of the driven bench
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``p_core_nw``, ``p_driver_nw``
+     - power into the core's VIN pin and into the driver's, over the regulated window
+   * - ``p_plates_nw``
+     - charge that the plates push into the core, at VIN, over the regulated window
+   * - ``run_pct``
+     - share of the regulated window in which the phases run
+   * - ``gate_high_v``
+     - level of the lower gate clock in the open-loop run, CKG's read where the last whole period ends and CKBG's
+       half a period earlier, where each is high at any driver latency under half a period
+   * - ``gate_overlap_us``
+     - time per plate edge with both gate clocks above 0.95 of that level, over the last 0.5 ms of the open-loop
+       run. Where it is zero there is no interval for ``droop_mv``, which then reads 0
+
+The chosen point was rerun by ``taskset -c 6,7 python -m nukta_pump.sizing.driven sizes/pump.toml --out
+build/sizing/driven --jobs 2`` on 2026-12-23, with the committed conditions, in 538 s on two cores. The two 6 ms
+runs of one corner took 172 s at tt, 232 s at fs_cold, 165 s at ss_cold, 145 s at ff_hot and 200 s at sf_cold on
+one core, so the run length was kept. Its summary is committed as ``doc/runs/driven_reruns.csv``, written by that
+command, and every figure of this section but the hand check comes from it.
+
+.. list-table:: Chosen point driven by the driver's schematic
+   :header-rows: 1
+
+   * - corner
+     - start-up (ms)
+     - VOUT min to max (V)
+     - ripple (mV)
+     - open-loop VOUT (V)
+     - input power (nW)
+     - efficiency (%)
+     - pump running (%)
+   * - tt
+     - 0.28
+     - 0.478 to 0.549
+     - 71.7
+     - 0.980
+     - 6,578
+     - 38.7
+     - 14.3
+   * - fs_cold
+     - 1.26
+     - 0.477 to 0.526
+     - 49.5
+     - 0.875
+     - 8,302
+     - 30.2
+     - 52.9
+   * - ss_cold
+     - 1.44
+     - 0.473 to 0.534
+     - 60.9
+     - 0.972
+     - 7,592
+     - 33.1
+     - 41.9
+   * - sf_cold
+     - 1.22
+     - 0.469 to 0.546
+     - 76.9
+     - 0.850
+     - 7,398
+     - 34.0
+     - 33.2
+   * - ff_hot
+     - 0.26
+     - 0.476 to 0.537
+     - 61.9
+     - 0.852
+     - 34,691
+     - 7.3
+     - 25.9
+
+.. list-table:: Power split and gate clocks in the same runs
+   :header-rows: 1
+
+   * - corner
+     - core's VIN pin (nW)
+     - driver's VIN pin (nW)
+     - into the plates (nW)
+     - gate clock level (V)
+     - both gate clocks high, per plate edge (us)
+     - droop (mV)
+   * - tt
+     - 1,529
+     - 5,049
+     - 4,639
+     - 0.546
+     - 0.028
+     - 70
+   * - fs_cold
+     - 1,525
+     - 6,776
+     - 5,675
+     - 0.526
+     - 0.218
+     - 79
+   * - ss_cold
+     - 1,506
+     - 6,085
+     - 5,350
+     - 0.532
+     - 0.005
+     - 38
+   * - sf_cold
+     - 1,537
+     - 5,861
+     - 5,282
+     - 0.331
+     - 0
+     - 0 (no interval)
+   * - ff_hot
+     - 1,507
+     - 33,184
+     - 11,787
+     - 0.475
+     - 0.276
+     - 81
+
+Every binding row that the deck measures is met at all five corners: start-up, VOUT minimum and maximum, ripple
+and the open-loop margin of 0.5 V. The 43 % efficiency stretch row is missed at every corner, with 38.7 % at tt the
+best. The controller power row is not measured by this deck.
+
+Against the nominal rerun of the start-up bench, whose figures are given here as earliest / latest gate clocks,
+start-up is slower at ss_cold (1.44 against 0.90 / 0.90 ms) and sf_cold (1.22 against 0.48 / 0.50 ms), and the
+open-loop VOUT falls most at ff_hot (0.852 against 0.940 / 0.939 V). The ripple at sf_cold, 76.9 mV, stays closest
+to the 80 mV row, as before.
+
+At ff_hot the input power is 34.7 uW and the efficiency 7.3 %. The driver draws 33.2 uW of it. The pump runs for
+25.9 % of the window, so the driver's running overhead of 12.4 uW at ff_hot (Boosted driver, section Rows)
+accounts for about 3.2 uW, and the plates for 11.8 uW. The remaining 18.2 uW is drawn while the driver is held,
+about 24.5 uW over the held 74 % of the window. This is the held-power miss of Boosted driver, section Rows
+(93.9 uW after a 10 ms stop), over the shorter stops of regulation. The plates also carry more than twice their
+share at the other corners. A held plate that drifts towards VIN, as Boosted driver, section Open items, reports
+for a long stop, would cause that, but these runs were not examined for it.
+
+At sf_cold the gate clocks reach only 0.331 V (1.10 VIN) in the core, against 1.415 VIN on the driver's own bench,
+and they are never both above 0.95 of that level, so no droop is measured there. The core still meets every row at
+sf_cold, where its pfets leak least. At tt and ss_cold the gate clocks are both high for 0.028 and 0.005 us per
+edge, a few time steps, so the droop figures of those corners rest on few points and move with the level that
+defines the interval.
+
+The input power at tt was compared with a hand count from the driver's own benches. An ideal three-stage pump draws
+four times its load current, 6.00 uW at 5 uA and 0.3 V, of which 1.50 uW enters the core's VIN pin and 4.50 uW
+the plates. The driver adds its running overhead for the share of the window in which it runs and its held power
+for the rest. ``python -m nukta_pump.blocks.driver --bench driver_power --bench driver_hold --corner tt --jobs 2
+--out build/driver_handcheck`` of 2026-12-23 gives 2.002 uW of overhead over the plates' C V^2 f and 182.3 nW
+while held, so 0.143 x 2.002 + 0.857 x 0.182 = 0.442 uW and 6.44 uW in all. The deck gives 6.58 uW, 2.1 % more,
+with 1.529 uW at the core's pin, 4.639 uW into the plates and 0.410 uW for the driver's own use. A count without the
+driver would read 1.53 uW. ``tests/test_driven.py`` holds the driver's share on the stand-in core and driver to
+3 uW, the fixed current that the stand-in draws.
+
+The phases are ideal, so neither the clock path's own edges and gaps at each corner nor its stop and release
+logic are part of this rerun. The variants of the reruns above (pfet and output capacitor moved, halved
+capacitors, weaker or late gate clocks, the halved third stage and the plate gap) were not run with the driver, and
+neither mismatch nor the 0.25 V stretch row was.
 
 First attempt: cross-coupled pfet gates
 ---------------------------------------

@@ -53,8 +53,10 @@ The bench takes each corner's plate edges, driver latency and clock path restart
 `nukta_pump/sizing/conditions.toml`, which `python -m nukta_pump.sizing.conditions` writes from the driver and clock
 path schematics. `--reruns FILE` reruns a chosen point with its pfet and output capacitor moved, its boost
 capacitors halved, weaker, lagging and late gate clocks, the third stage's flying capacitors halved and a gap
-between the plate phases (`--only LABEL ...` picks some). `python -m nukta_pump.sizing.sweep` sweeps one size about
-a base point. `make study-ci` runs three trials, as CI does. `doc/sizing.rst` gives the results.
+between the plate phases (`--only LABEL ...` picks some). `python -m nukta_pump.sizing.driven sizes/pump.toml --out
+DIR` reruns a point at every corner with the driver's schematic in place of the bench's clocks, writing the driver
+netlist afresh for each rerun (`--corner` and `--set NAME=VALUE` narrow it). `python -m nukta_pump.sizing.sweep`
+sweeps one size about a base point. `make study-ci` runs three trials, as CI does. `doc/sizing.rst` gives the results.
 
 ## Layout
 
