@@ -76,9 +76,9 @@ the clock path schematic, by ``python -m nukta_pump.sizing.conditions``, which w
 take the slower plate edge. The committed file was written on 2026-12-23 at the chosen point's plate load of
 6.72 nF, by the driver that makes the gate clocks (``doc/driver.rst``), whose gate clocks the bench still makes
 ideal. It was written again on the same day after the driver's last boost stage got wider restores and its
-benches began to find each edge instead of reading fixed times. The reruns below ran on the file before that
-change, whose figures differ from these by at most 0.28 us of plate rise (ss_cold) and 0.41 us of latency
-(sf_cold).
+benches began to find each edge instead of reading fixed times. The reruns of the next sections ran on the file
+before that change, whose figures differ from these by at most 0.26 us of plate rise (ss_cold) and 0.36 us of
+latency (sf_cold).
 
 .. list-table:: Conditions at the chosen point's plate load
    :header-rows: 1
@@ -89,29 +89,29 @@ change, whose figures differ from these by at most 0.28 us of plate rise (ss_col
      - driver latency (us)
      - clock path restart (us)
    * - tt
-     - 0.084
-     - 0.220
-     - 0.41
+     - 0.086
+     - 0.221
+     - 0.42
      - 0.37
    * - fs_cold
-     - 0.076
-     - 0.478
-     - 1.55
+     - 0.074
+     - 0.477
+     - 1.53
      - 1.95
    * - ss_cold
-     - 0.426
-     - 0.547
-     - 3.16
+     - 0.441
+     - 0.546
+     - 3.06
      - 4.69
    * - sf_cold
-     - 0.757
-     - 0.524
-     - 7.27
+     - 0.694
+     - 0.428
+     - 7.32
      - 8.98
    * - ff_hot
-     - 0.057
-     - 0.189
-     - 0.32
+     - 0.053
+     - 0.186
+     - 0.28
      - 0.07
 
 Three figures of the bench were compared with a hand calculation or a second simulation at tt.
@@ -407,10 +407,10 @@ out. The deck prints six more figures.
      - time per plate edge with both gate clocks above 0.95 of that level, over the last 0.5 ms of the open-loop
        run. Where it is zero there is no interval for ``droop_mv``, which then reads 0
 
-The chosen point was rerun by ``taskset -c 6,7 python -m nukta_pump.sizing.driven sizes/pump.toml --out
-build/sizing/driven --jobs 2`` on 2026-12-23, with the committed conditions, in 538 s on two cores. The two 6 ms
-runs of one corner took 172 s at tt, 232 s at fs_cold, 165 s at ss_cold, 145 s at ff_hot and 200 s at sf_cold on
-one core, so the run length was kept. Its summary is committed as ``doc/runs/driven_reruns.csv``, written by that
+The chosen point was rerun by ``python -m nukta_pump.sizing.driven sizes/pump.toml --out build/sizing/driven
+--jobs 5`` on 2026-12-23, with the committed conditions and the driver of ``doc/driver.rst``, in 218 s on five
+cores. The same command on the driver before its last change took 172 s at tt, 232 s at fs_cold, 165 s at ss_cold,
+145 s at ff_hot and 200 s at sf_cold for the two 6 ms runs of one corner on one core, so the run length was kept. Its summary is committed as ``doc/runs/driven_reruns.csv``, written by that
 command, and every figure of this section but the hand check comes from it.
 
 .. list-table:: Chosen point driven by the driver's schematic
@@ -427,43 +427,43 @@ command, and every figure of this section but the hand check comes from it.
    * - tt
      - 0.28
      - 0.478 to 0.549
-     - 71.7
-     - 0.980
-     - 6,578
+     - 71.3
+     - 0.979
+     - 6,583
      - 38.7
      - 14.3
    * - fs_cold
      - 1.26
      - 0.477 to 0.526
-     - 49.5
-     - 0.875
-     - 8,302
-     - 30.2
-     - 52.9
+     - 49.1
+     - 0.869
+     - 8,380
+     - 29.8
+     - 51.3
    * - ss_cold
-     - 1.44
-     - 0.473 to 0.534
-     - 60.9
-     - 0.972
-     - 7,592
-     - 33.1
-     - 41.9
+     - 1.53
+     - 0.472 to 0.536
+     - 64.2
+     - 0.952
+     - 7,836
+     - 32.0
+     - 43.6
    * - sf_cold
-     - 1.22
-     - 0.469 to 0.546
-     - 76.9
-     - 0.850
-     - 7,398
-     - 34.0
-     - 33.2
+     - 1.03
+     - 0.469 to 0.543
+     - 74.3
+     - 0.851
+     - 7,653
+     - 32.9
+     - 37.0
    * - ff_hot
      - 0.26
-     - 0.476 to 0.537
-     - 61.9
-     - 0.852
-     - 34,691
+     - 0.476 to 0.538
+     - 62.5
+     - 0.849
+     - 35,016
      - 7.3
-     - 25.9
+     - 25.7
 
 .. list-table:: Power split and gate clocks in the same runs
    :header-rows: 1
@@ -476,72 +476,72 @@ command, and every figure of this section but the hand check comes from it.
      - both gate clocks high, per plate edge (us)
      - droop (mV)
    * - tt
-     - 1,529
-     - 5,049
-     - 4,639
+     - 1,528
+     - 5,054
+     - 4,637
      - 0.546
-     - 0.028
+     - 0.039
      - 70
    * - fs_cold
-     - 1,525
-     - 6,776
-     - 5,675
+     - 1,536
+     - 6,844
+     - 5,729
      - 0.526
-     - 0.218
-     - 79
+     - 0.251
+     - 75
    * - ss_cold
-     - 1,506
-     - 6,085
-     - 5,350
-     - 0.532
-     - 0.005
-     - 38
+     - 1,497
+     - 6,339
+     - 5,461
+     - 0.541
+     - 0.041
+     - 69
    * - sf_cold
-     - 1,537
-     - 5,861
-     - 5,282
-     - 0.331
-     - 0
-     - 0 (no interval)
+     - 1,523
+     - 6,130
+     - 5,394
+     - 0.391
+     - 0.004
+     - 85
    * - ff_hot
-     - 1,507
-     - 33,184
-     - 11,787
+     - 1,481
+     - 33,535
+     - 11,764
      - 0.475
-     - 0.276
-     - 81
+     - 0.257
+     - 83
 
 Every binding row that the deck measures is met at all five corners: start-up, VOUT minimum and maximum, ripple
 and the open-loop margin of 0.5 V. The 43 % efficiency stretch row is missed at every corner, with 38.7 % at tt the
 best. The controller power row is not measured by this deck.
 
 Against the nominal rerun of the start-up bench, whose figures are given here as earliest / latest gate clocks,
-start-up is slower at ss_cold (1.44 against 0.90 / 0.90 ms) and sf_cold (1.22 against 0.48 / 0.50 ms), and the
-open-loop VOUT falls most at ff_hot (0.852 against 0.940 / 0.939 V). The ripple at sf_cold, 76.9 mV, stays closest
+start-up is slower at ss_cold (1.53 against 0.90 / 0.90 ms) and sf_cold (1.03 against 0.48 / 0.50 ms), and the
+open-loop VOUT falls most at ff_hot (0.849 against 0.940 / 0.939 V). The ripple at sf_cold, 74.3 mV, stays closest
 to the 80 mV row, as before.
 
-At ff_hot the input power is 34.7 uW and the efficiency 7.3 %. The driver draws 33.2 uW of it. The pump runs for
-25.9 % of the window, so the driver's running overhead of 12.4 uW at ff_hot (Boosted driver, section Rows)
-accounts for about 3.2 uW, and the plates for 11.8 uW. The remaining 18.2 uW is drawn while the driver is held,
-about 24.5 uW over the held 74 % of the window. This is the held-power miss of Boosted driver, section Rows
+At ff_hot the input power is 35.0 uW and the efficiency 7.3 %. The driver draws 33.5 uW of it. The pump runs for
+25.7 % of the window, so the driver's running overhead of 12.5 uW at ff_hot (Boosted driver, section Rows)
+accounts for about 3.2 uW, and the plates for 11.8 uW. The remaining 18.5 uW is drawn while the driver is held,
+about 25 uW over the held 74 % of the window. This is the held-power miss of Boosted driver, section Rows
 (93.9 uW after a 10 ms stop), over the shorter stops of regulation. The plates also carry more than twice their
 share at the other corners. A held plate that drifts towards VIN, as Boosted driver, section Open items, reports
 for a long stop, would cause that, but these runs were not examined for it.
 
-At sf_cold the gate clocks reach only 0.331 V (1.10 VIN) in the core, against 1.415 VIN on the driver's own bench,
-and they are never both above 0.95 of that level, so no droop is measured there. The core still meets every row at
-sf_cold, where its pfets leak least. At tt and ss_cold the gate clocks are both high for 0.028 and 0.005 us per
-edge, a few time steps, so the droop figures of those corners rest on few points and move with the level that
-defines the interval.
+At sf_cold the gate clocks reach only 0.391 V (1.30 VIN) in the core, against 1.548 VIN on the driver's own bench,
+whose load stands in for the boost nodes without their clamps. They are both above 0.95 of that level for 0.004 us
+per edge only. The core still meets every row at sf_cold, where its pfets leak least. At tt, ss_cold and sf_cold
+the gate clocks are both high for 0.039, 0.041 and 0.004 us per edge, a few time steps, so the droop figures of
+those corners rest on few points and move with the level that defines the interval. On the driver before its last
+change, the same command read 0.331 V at sf_cold.
 
 The input power at tt was compared with a hand count from the driver's own benches. An ideal three-stage pump draws
 four times its load current, 6.00 uW at 5 uA and 0.3 V, of which 1.50 uW enters the core's VIN pin and 4.50 uW
 the plates. The driver adds its running overhead for the share of the window in which it runs and its held power
-for the rest. ``python -m nukta_pump.blocks.driver --bench driver_power --bench driver_hold --corner tt --jobs 2
---out build/driver_handcheck`` of 2026-12-23 gives 2.002 uW of overhead over the plates' C V^2 f and 182.3 nW
-while held, so 0.143 x 2.002 + 0.857 x 0.182 = 0.442 uW and 6.44 uW in all. The deck gives 6.58 uW, 2.1 % more,
-with 1.529 uW at the core's pin, 4.639 uW into the plates and 0.410 uW for the driver's own use. A count without the
-driver would read 1.53 uW. ``tests/test_driven.py`` holds the driver's share on the stand-in core and driver to
+for the rest. The driver's datasheet runs of 2026-12-23 (Boosted driver, section Rows) give 2.013 uW of overhead
+over the plates' C V^2 f at tt and 177 nW while held, so 0.143 x 2.013 + 0.857 x 0.177 = 0.439 uW and 6.44 uW in
+all. The deck gives 6.58 uW, 2.2 % more, with 1.528 uW at the core's pin, 4.637 uW into the plates and 0.417 uW for
+the driver's own use. A count without the driver would read 1.53 uW. ``tests/test_driven.py`` holds the driver's share on the stand-in core and driver to
 3 uW, the fixed current that the stand-in draws.
 
 The phases are ideal, so neither the clock path's own edges and gaps at each corner nor its stop and release

@@ -85,7 +85,7 @@ def sizing(load=REFERENCE_LOAD, gate=None):
          "restore_length": 0.35, "restore_high_length": 1.0, "inverter": 2.0},
         {"cap": 0.3e-12, "switch_high": 2.0, "switch_low": 6.0, "restore_high": 0.42, "restore_low": 2.0,
          "restore_length": 0.35, "inverter": 20.0},
-        {"cap": 12e-12 * scale, "switch_high": 40.0, "switch_low": 120.0, "restore_high": 2.0, "restore_low": 400.0,
+        {"cap": 12e-12 * scale, "switch_high": 40.0, "switch_low": 120.0, "restore_high": 2.0, "restore_low": 200.0,
          "restore_length": 0.35, "inverter": 400 * scale},
     ]
     # gate clocks: a rail capacitor of their own against the series load of boost capacitor and pfet gates; the
