@@ -270,10 +270,11 @@ chain's input. That made the lead positive at every corner and for any phase gap
 for the whole of the other chain, so the latency at sf_cold grew from 7.3 to 14.8 us, the gate clock's fall at
 sf_cold outlasted the plate's high half, and after a 10 ms stop at ss_cold the first edge took 1.23 us and came 50 us
 after the release. It was not kept. Sizes tried on the second attempt's circuit, each at sf_cold and ff_hot, did not
-clear both rows either. A rail restore of 600 um slowed the plate edges at sf_cold to 1.8 us, and a rail of eight
-times its load with a longer gate clock pull-down cleared both rows at the 0.3 us gap with 3 ns of lag at ff_hot but
-slowed the plate rise at sf_cold to 1.17 us. A rail inverter of its own and a wider last inverter on the kick both
-broke the sf_cold edges.
+clear both rows either. A rail restore of 600 um slowed the plate edges at sf_cold to 1.8 us. A rail of eight
+times its load with a longer and wider gate clock pull-down gave a lead of -0.20 us and a lag of -0.15 us at
+sf_cold and slowed the plate rise there to 1.17 us. Together with the third attempt's interlock it cleared both
+rows at the 0.3 us gap, with 3 ns of lag at ff_hot. A rail inverter of its own and a wider last inverter on the
+kick both broke the sf_cold edges.
 
 Two rows stay open on the second attempt. At sf_cold the gate clock's high level comes 0.27 us late at the bench's
 gap, because the last inverter that kicks the rail also kicks the output pfet's boost capacitors and carries about
