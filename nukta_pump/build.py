@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import sizes as sizes_file
-from .blocks import clockgen, core, driver, output, stage
+from .blocks import assembly, clockgen, core, driver, output, stage
 from .library import CELLS, build
 
 # block cell: writer of its netlist from the sizes
@@ -18,6 +18,9 @@ BLOCKS = {
     "driver": driver.netlist,
     "clockgen": clockgen.netlist,
 }
+
+# blocks whose layout is drawn from their netlist
+DRAWN = {"driver"}
 
 
 def write(name, folder):
@@ -35,8 +38,17 @@ def write(name, folder):
 def write_block(name, folder, sizes):
     spice = folder / "spice" / f"{name}.spice"
     spice.parent.mkdir(parents=True, exist_ok=True)
-    spice.write_text(f"* {name}, written by nukta_pump.build from {sizes_file.DEFAULT.name}\n" + BLOCKS[name](sizes))
-    return [spice]
+    text = BLOCKS[name](sizes)
+    spice.write_text(f"* {name}, written by nukta_pump.build from {sizes_file.DEFAULT.name}\n" + text)
+    if name not in DRAWN:
+        return [spice]
+    layout, block = assembly.build(text, name)
+    gds = folder / "gds" / f"{name}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.select_cell(block.cell.cell_index())
+    layout.write(str(gds), options)
+    return [spice, gds]
 
 
 def main(argv=None):

@@ -1,0 +1,168 @@
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from nukta_pump import sizes as sizes_file
+from nukta_pump.blocks import assembly, driver
+from nukta_pump.primitives.base import LayoutError
+from nukta_pump.primitives.mosfet import COLUMN
+
+CASES = Path(__file__).parent / "cases"
+SMALL = (CASES / "assembly_cell.spice").read_text()
+DIFF, POLY, CAPM, NSDM, PSDM = (65, 20), (66, 20), (89, 44), (93, 44), (94, 20)
+MET2, MET2_LABEL = (69, 20), (69, 5)
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    text = driver.netlist(sizes_file.load())
+    layout, block = assembly.build(text, "driver")
+    return text, layout, block.cell
+
+
+def region(layout, cell, spec):
+    index = layout.find_layer(*spec)
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def schematic_totals(text, top):
+    """Fingers and summed width of gates by kind and length, and MIM units and area, flattened, all in nm."""
+    circuits = assembly.parse(text)
+    gates, mims = Counter(), Counter()
+
+    def walk(name, count):
+        circuit = circuits[name]
+        if circuit.mim:
+            unit, rows, columns = circuit.mim
+            mims["units"] += count * rows * columns
+            mims["nm2"] += count * rows * columns * round(unit * 1000) ** 2
+        for part in circuit.elements:
+            if isinstance(part, assembly.Device):
+                key = (part.kind, round(part.l * 1000))
+                gates[key + ("fingers",)] += count * part.fingers
+                gates[key + ("width",)] += count * part.fingers * round(part.w * 1000)
+            else:
+                walk(part.reference, count)
+
+    walk(top, 1)
+    return gates, mims
+
+
+def layout_totals(layout, cell):
+    gates, mims = Counter(), Counter()
+    channels = region(layout, cell, POLY) & region(layout, cell, DIFF)
+    for kind, implant in (("nfet", NSDM), ("pfet", PSDM)):
+        for gate in channels.overlapping(region(layout, cell, implant)).each():
+            key = (kind, gate.bbox().width())
+            gates[key + ("fingers",)] += 1
+            gates[key + ("width",)] += gate.bbox().height()
+    plates = db.Region(cell.begin_shapes_rec(layout.find_layer(*CAPM)))
+    mims["units"] = plates.count()
+    mims["nm2"] = sum(plate.area() for plate in plates.each())
+    return gates, mims
+
+
+# agreement with the netlist
+
+def test_devices_and_mim_units_agree_with_the_netlist(drawn):
+    text, layout, cell = drawn
+    assert layout_totals(layout, cell) == schematic_totals(text, "driver")
+
+
+def test_the_small_case_agrees_too():
+    layout, block = assembly.build(SMALL, "block")
+    assert layout_totals(layout, block.cell) == schematic_totals(SMALL, "block")
+
+
+def test_a_missing_device_is_seen(drawn):
+    text, layout, cell = drawn
+    fewer = text.replace("XQN xN A VIN xN sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 m=1\n", "")
+    assert fewer != text
+    assert layout_totals(layout, cell) != schematic_totals(fewer, "driver")
+
+
+def test_every_top_port_is_labelled_on_its_track(drawn):
+    _, layout, cell = drawn
+    metal = region(layout, cell, MET2)
+    labels = {}
+    for shape in cell.shapes(layout.find_layer(*MET2_LABEL)).each():
+        labels[shape.text.string] = shape.text.trans.disp.to_p()
+    assert sorted(labels) == sorted(driver.PORTS)
+    for point in labels.values():
+        assert metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() == 1
+
+
+def test_ports_end_at_the_right_edge_in_pin_order():
+    layout, block = assembly.build(SMALL, "block")
+    assert list(block.ports) == ["IN", "INB", "OUT", "OUTB", "VIN", "VSS"]
+    assert {port.right for port in block.ports.values()} == {block.cell.bbox().right}
+
+
+# device mapping
+
+@pytest.mark.parametrize("bulk, wells", [("VSS", (0, 0)), ("OA", (1, 0))])
+def test_an_nfet_goes_into_a_deep_well_only_when_its_bulk_moves(bulk, wells):
+    text = ".subckt one OA A VIN VSS\nXN OA A VSS {} sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 m=1\n.ends one\n"
+    layout, block = assembly.build(text.format(bulk), "one")
+    deep, nwell = region(layout, block.cell, (64, 18)), region(layout, block.cell, (64, 20))
+    assert (deep.count(), (nwell - deep.sized(500)).count()) == wells
+
+
+def test_a_pfet_gets_its_own_well():
+    layout, block = assembly.build(SMALL, "block")
+    wells = region(layout, block.cell, (64, 20)) - region(layout, block.cell, (64, 18)).sized(1500)
+    assert wells.count() == 2
+
+
+def test_a_moving_bulk_without_vin_is_refused():
+    text = ".subckt one OA A VSS\nXN OA A VSS OA sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 m=1\n.ends one\n"
+    with pytest.raises(LayoutError, match="deep n-well on VIN"):
+        assembly.build(text, "one")
+
+
+@pytest.mark.parametrize("model", ["sky130_fd_pr__res_xhigh_po", "nokit_fet"])
+def test_a_device_it_cannot_map_is_refused(model):
+    text = SMALL.replace("sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 m=3", f"{model} W=1 L=0.35 m=3")
+    with pytest.raises(LayoutError, match="no layout for the device"):
+        assembly.build(text, "block")
+
+
+# pieces against the latch-up span
+
+@pytest.mark.parametrize("l", [0.35, 0.5, 1])
+def test_a_device_just_past_the_span_is_split(l):
+    pitch = round(l * 1000) + COLUMN
+    most = assembly.PIECE // pitch
+    assert len(assembly.pieces(assembly.Device("XM", "nfet", {}, 50, l, most))) == 1
+    pieces = assembly.pieces(assembly.Device("XM", "nfet", {}, 50, l, most + 1))
+    assert len(pieces) == 2
+    assert sum(piece.fingers for piece in pieces) == most + 1
+    assert max(piece.fingers for piece in pieces) * pitch <= assembly.PIECE
+
+
+# garbled, truncated and empty netlists
+
+@pytest.mark.parametrize("old, new, words", [
+    ("XQ OUT mid VSS VSS sky130", "XQ OUT mid VSS sky130", "drain, gate, source and bulk"),
+    ("W=1 L=0.5 m=2", "W=1 L=0.5 m=2.5", "whole m"),
+    ("W=1 L=0.5 m=2", "W=one L=0.5 m=2", "not a number"),
+    ("W=1 L=0.5 m=2", "L=0.5 m=2", "W, L"),
+    ("XI IN INB mid midb VIN VSS pair", "XI IN INB mid midb VIN pair", "6 pins of pair"),
+    ("XI IN INB mid midb VIN VSS pair", "XI IN INB mid midb VIN VSS pear", "not defined"),
+    ("XC A OB mim_u10_r1_c2", "RC A OB 1k", "only kit devices"),
+    ("W=10 L=10 m=2", "W=10 L=10 m=3", "1 x 2 units"),
+    (".ends block", "", "has no .ends"),
+    (".subckt pair", "XZ a b c d sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5\n.subckt pair", "outside any subcircuit"),
+])
+def test_a_garbled_netlist_fails(old, new, words):
+    assert old in SMALL
+    with pytest.raises(LayoutError, match=words):
+        assembly.build(SMALL.replace(old, new, 1), "block")
+
+
+@pytest.mark.parametrize("text", ["", "* nothing\n", SMALL[:SMALL.index(".subckt block")]])
+def test_a_netlist_without_the_top_fails(text):
+    with pytest.raises(LayoutError, match="no subcircuit block"):
+        assembly.build(text, "block")
