@@ -33,9 +33,9 @@ DEEP_WELL_NET = "VIN"
 WIDE_DEVICE = 1000.0
 
 STRIPE = {False: 400, True: 2000}
-TRACK = {False: 400, True: 3000}
-STRIPE_SPACE = 400
-TRACK_SPACE = 600
+TRACK = {False: 300, True: 3000}
+STRIPE_SPACE = 800
+TRACK_SPACE = 1200
 CHANNEL_GAP = 1000            # the tallest column to the first track
 
 # an outline to the nearest stripe: met3.2 beside a device, capm.11 and capm.2b_a beside a MIM or a cell that may hold one
@@ -243,25 +243,22 @@ def instance_element(block, nets):
 
 # placement
 
-def span(order, skip):
-    """Summed length of the inner nets along a plain row of the elements in this order."""
+def span(order, wide, pins):
+    """Summed length of the narrow nets along a plain row of the elements in this order; a port runs to the end."""
     ends, x = {}, 0
     for element in order:
         right = x + element.outline.width()
         for terminal in element.terminals:
-            if terminal.net not in skip:
+            if terminal.net not in wide:
                 low, high = ends.get(terminal.net, (x, right))
                 ends[terminal.net] = (min(low, x), max(high, right))
         x = right
-    return sum(high - low for low, high in ends.values())
+    return sum((x if net in pins else high) - low for net, (low, high) in ends.items())
 
 
-def arrange(elements, skip):
-    """The elements reordered by moves and swaps while one shortens the inner nets, so boosted nodes stay short.
-
-    Wide nets and ports are left out of the length, since their tracks run the whole row anyway.
-    """
-    order, best = list(elements), span(elements, skip)
+def arrange(elements, wide, pins):
+    """The elements reordered by moves and swaps while one shortens the narrow nets, so boosted nodes stay short."""
+    order, best = list(elements), span(elements, wide, pins)
     improved = True
     while improved:
         improved = False
@@ -272,20 +269,24 @@ def arrange(elements, skip):
                 swapped = list(order)
                 swapped[i], swapped[j] = order[j], order[i]
                 for trial in (moved, swapped):
-                    cost = span(trial, skip)
+                    cost = span(trial, wide, pins)
                     if cost < best:
                         order, best, improved = trial, cost, True
     return order
 
 
 def stack(order, height):
-    """Columns of consecutive elements, each no taller than `height` unless one element alone is."""
+    """Columns of consecutive devices and MIMs, each no taller than `height` unless one element alone is.
+
+    An instance of a subcircuit stands alone in its column. The nets between instances, such as those of the chain's
+    front stages, carry a few tens of fF, and a stripe that climbs a stacked column would add as much again.
+    """
     columns = [[]]
     for element in order:
         column = columns[-1]
         used = sum(part.outline.height() for part in column) + sum(
             REACH[a.kind] + REACH[b.kind] for a, b in zip(column, column[1:] + [element]))
-        if column and used + element.outline.height() > height:
+        if column and (used + element.outline.height() > height or "cell" in (element.kind, column[-1].kind)):
             columns.append([])
         columns[-1].append(element)
     return columns
@@ -349,8 +350,8 @@ def jog(cell, terminal, stripe):
 
 
 def place(cell, columns, wide):
-    """Instances of the columns' elements, their jogs and the feet of their stripes: [(net, stripe)]."""
-    stripes, x = [], 0
+    """Instances of the columns' elements, their jogs and stripe feet: [(net, stripe)], [(left, right, top)] and the edge."""
+    stripes, skyline, x = [], [], 0
     for column, following in zip(columns, columns[1:] + [None]):
         y, terminals = 0, []
         for element, above in zip(column, column[1:] + [None]):
@@ -369,9 +370,39 @@ def place(cell, columns, wide):
             band = jog(cell, terminal, db.Box(left, 0, left + width, 0))
             stripes.append((terminal.net, db.Box(left, band.bottom - RULES["via3.5"], left + width, band.top)))
             left += width + STRIPE_SPACE
+        skyline.append((x, left - STRIPE_SPACE, max(y + column[-1].outline.height(), *(s.top for _, s in stripes[-len(terminals):]))))
         end = left - STRIPE_SPACE + (margin(following) if following else STRIPE_MARGIN["cell"])
         x = max(end, right + reach(column) + reach(following)) if following else end
-    return stripes, x
+    return stripes, skyline, x
+
+
+def channel(nets, stripes, skyline, edge, pins, widths):
+    """The y extent of each net's track: above the columns under it, and clear of every track placed before it.
+
+    A track runs from the net's first stripe to its last, or to the right-hand edge for a port. Low, short tracks
+    are placed first, so that a net local to a few short columns is not carried over the tallest one.
+    """
+    spans = {}
+    for net in nets:
+        mine = [stripe for owner, stripe in stripes if owner == net]
+        left = min((stripe.left for stripe in mine), default=edge - STRIPE_MARGIN["cell"])
+        right = edge if net in pins else max(stripe.right for stripe in mine)
+        floor = max(top for start, end, top in skyline if start < right and end > left) if mine else 0
+        spans[net] = (left, right, max(floor, max((stripe.top for stripe in mine), default=0)) + CHANNEL_GAP)
+    tracks, placed = {}, []
+    for net in sorted(nets, key=lambda net: (spans[net][2], spans[net][1] - spans[net][0])):
+        left, right, y = spans[net]
+        height = widths[net]
+        clash = True
+        while clash:
+            clash = False
+            for other_left, other_right, bottom, top in placed:
+                if (other_left < right + TRACK_SPACE and other_right > left - TRACK_SPACE
+                        and bottom < y + height + TRACK_SPACE and top > y - TRACK_SPACE):
+                    y, clash = top + TRACK_SPACE, True
+        placed.append((left, right, y, y + height))
+        tracks[net] = db.Box(left, y, right, y + height)
+    return tracks
 
 
 def draw(circuits, name, layout, blocks):
@@ -395,29 +426,23 @@ def draw(circuits, name, layout, blocks):
             elements.append(instance_element(blocks[part.reference], part.nets))
     if not elements:
         raise LayoutError(f"{name} holds nothing to draw")
-    stripes, edge = place(cell, columns_for(arrange(elements, wide | set(circuit.pins)), wide), wide)
+    stripes, skyline, edge = place(cell, columns_for(arrange(elements, wide, circuit.pins), wide), wide)
 
-    # channel: inner nets nearest the row, so that their stripes stay short, then the ports
-    inner = [net for net, _ in stripes if net not in circuit.pins]
-    nets = list(dict.fromkeys([*sorted(inner, key=lambda net: min(s.left for n, s in stripes if n == net)),
-                               *circuit.pins]))
-    y = max(cell.bbox().top, max(stripe.top for _, stripe in stripes)) + CHANNEL_GAP
+    # tracks, and the stripes up to their own
+    nets = list(dict.fromkeys([*(net for net, _ in stripes), *circuit.pins]))
+    tracks = channel(nets, stripes, skyline, edge, circuit.pins, {net: TRACK[net in wide] for net in nets})
+    for net, stripe in stripes:
+        track = tracks[net]
+        box(cell, "met3", stripe.left, stripe.bottom, stripe.right, track.top + RULES["met3.4"])
+        crossing = db.Box(stripe.left, track.bottom, stripe.right, track.top)
+        cut_array(cell, "via2", crossing, RULES["via2.1a"], RULES["via2.2"], RULES["via2.4a"], RULES["via2.4"])
     ports = {}
-    for net in nets:
-        bottom, ceiling = y, y + TRACK[net in wide]
-        y = ceiling + TRACK_SPACE
-        mine = [stripe for owner, stripe in stripes if owner == net]
-        for stripe in mine:
-            box(cell, "met3", stripe.left, stripe.bottom, stripe.right, ceiling)
-            crossing = db.Box(stripe.left, bottom, stripe.right, ceiling)
-            cut_array(cell, "via2", crossing, RULES["via2.1a"], RULES["via2.2"], RULES["via2.4a"], RULES["via2.4a"])
-        start = min((stripe.left for stripe in mine), default=edge - STRIPE_MARGIN["cell"])
-        end = edge if net in circuit.pins else max(stripe.right for stripe in mine)
-        box(cell, "met2", start, bottom, end, ceiling)
+    for net, track in tracks.items():
+        box(cell, "met2", track.left, track.bottom, track.right, track.top)
         if net in circuit.pins:
-            ports[net] = db.Box(end - STRIPE_MARGIN["cell"], bottom, end, ceiling)
+            ports[net] = db.Box(track.right - STRIPE_MARGIN["cell"], track.bottom, track.right, track.top)
             label(cell, "met2", net, ports[net])
-    blocks[name] = Block(cell, ports, wide & set(circuit.pins))
+    blocks[name] = Block(cell, {pin: ports[pin] for pin in circuit.pins}, wide & set(circuit.pins))
     return blocks[name]
 
 
