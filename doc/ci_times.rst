@@ -37,12 +37,16 @@ The 2-core column is ``taskset -c 0,1 bash .ci/run`` on a clean clone with an em
 the commit of the driver's datasheet. The 8-core column is ``.ci/run`` on a clean clone with an empty HOME,
 2026-12-23 at 04:07, at the commit of the single simulation route, before the second sizing attempt.
 
-Extraction of one MIM array, for planning the pump's floorplan:
+With the driver's layout in place, ``taskset -c 4,5 signoff run signoff/pump.toml`` took 1,034 s on 2026-12-23 in a
+worktree rather than a clean clone: DRC 179 s, LVS 38 s, extraction 35 s, the rows at five corners 992 s and the
+driver's fault 42 s, some of them side by side.
+
+Extraction times, for planning the pump's floorplan:
 
 .. list-table::
    :header-rows: 1
 
-   * - array
+   * - layout
      - time
      - memory
      - run
@@ -54,3 +58,7 @@ Extraction of one MIM array, for planning the pump's floorplan:
      - 2.9 s
      - 150 MB
      - ``signoff extract signoff/timing/mim_extract.toml mim_u100_r10_c10_band`` on two cores, 2026-12-23
+   * - the driver, 1.0 mm2 of MIM in 124 units and 156 devices
+     - 38 s
+     - 288 MB
+     - ``taskset -c 4,5 signoff extract signoff/pump.toml driver``, 2026-12-23

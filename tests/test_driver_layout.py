@@ -22,6 +22,14 @@ def drawn():
     return text, layout, block.cell
 
 
+@pytest.fixture(scope="module")
+def smaller():
+    """The driver at a plate load of its own, so that finger counts and MIM arrays differ from the committed sizes."""
+    text = driver.netlist(sizes_file.load(), 2.7e-9)
+    layout, block = assembly.build(text, "driver")
+    return text, layout, block.cell
+
+
 def region(layout, cell, spec):
     index = layout.find_layer(*spec)
     return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
@@ -66,8 +74,9 @@ def layout_totals(layout, cell):
 
 # agreement with the netlist
 
-def test_devices_and_mim_units_agree_with_the_netlist(drawn):
-    text, layout, cell = drawn
+@pytest.mark.parametrize("case", ["drawn", "smaller"])
+def test_devices_and_mim_units_agree_with_the_netlist(case, request):
+    text, layout, cell = request.getfixturevalue(case)
     assert layout_totals(layout, cell) == schematic_totals(text, "driver")
 
 
@@ -166,3 +175,27 @@ def test_a_garbled_netlist_fails(old, new, words):
 def test_a_netlist_without_the_top_fails(text):
     with pytest.raises(LayoutError, match="no subcircuit block"):
         assembly.build(text, "block")
+
+
+# channel
+
+def test_tracks_sit_over_their_own_columns_and_never_overlap():
+    skyline = [(0, 10000, 50000), (20000, 30000, 4000)]
+    stripes = [("long", db.Box(9000, 100, 9400, 600)), ("long", db.Box(21000, 100, 21400, 600)),
+               ("short", db.Box(22000, 100, 22400, 600)), ("short", db.Box(24000, 100, 24400, 600)),
+               ("beside", db.Box(23000, 100, 23400, 600)), ("beside", db.Box(29000, 100, 29400, 600))]
+    widths = {"long": 300, "short": 300, "beside": 300}
+    tracks = assembly.channel(list(widths), stripes, skyline, 32000, [], widths)
+    assert tracks["long"].bottom == 50000 + assembly.CHANNEL_GAP
+    assert tracks["short"].bottom == 4000 + assembly.CHANNEL_GAP
+    assert tracks["beside"].bottom == tracks["short"].top + assembly.TRACK_SPACE
+    for first in tracks.values():
+        for second in tracks.values():
+            assert first is second or not first.enlarged(assembly.TRACK_SPACE - 1, assembly.TRACK_SPACE - 1).overlaps(second)
+
+
+def test_a_port_track_runs_to_the_edge_over_every_column():
+    skyline = [(0, 10000, 4000), (20000, 30000, 50000)]
+    stripes = [("IN", db.Box(9000, 100, 9400, 600))]
+    tracks = assembly.channel(["IN"], stripes, skyline, 32000, ["IN"], {"IN": 300})
+    assert (tracks["IN"].right, tracks["IN"].bottom) == (32000, 50000 + assembly.CHANNEL_GAP)

@@ -1,10 +1,10 @@
 """Layout of a block drawn from its schematic netlist, one cell per subcircuit.
 
-The devices and instances of a subcircuit stand in a row. Each of their terminals runs right on its own met2 (or its
-own plate metal) to a vertical met3 stripe of its own, and the stripes rise into a channel of horizontal met2 tracks
-above the row, one track per net, with a via2 where a stripe meets its own net's track. Stripes never cross stripes
-and tracks never cross tracks. The subcircuit's ports are the right-hand ends of their tracks, which the level above
-treats as the terminals of the instance.
+The devices and instances of a subcircuit stand in a row of columns. Each terminal runs right on met2 (or on its
+own plate metal) to a vertical met3 stripe of its own, which rises to a horizontal met2 track of its net, with a via2
+only where it meets that track. A track lies just above the columns it spans. Stripes never cross stripes and tracks
+never cross tracks. The subcircuit's ports are the right-hand ends of their tracks, which the level above treats as
+the terminals of the instance.
 """
 
 import dataclasses
@@ -45,6 +45,7 @@ STRIPE_MARGIN = {"deep": 500, "well": 500, "plain": 500, "mim": 1500, "cell": 15
 # dnwell.3 between deep n-wells and nwell.7 from a deep n-well to another n-well, both less the nwell.5a margin,
 # and nwell.2a between n-wells; a cell may have a deep n-well at its edge
 REACH = {"deep": 3000, "well": 1200, "plain": 200, "mim": 1000, "cell": 3000}
+
 BAND = RULES["via2.1a"] + 2 * RULES["via2.4a"]   # met2 height of a jog from a met1 terminal
 VIA_RUN = 2000                # length of a met1 terminal's end that takes via1 cuts
 MIM_BAND = 2                  # via3 rows along each MIM unit's edge, which keeps the extraction short
@@ -370,7 +371,8 @@ def place(cell, columns, wide):
             band = jog(cell, terminal, db.Box(left, 0, left + width, 0))
             stripes.append((terminal.net, db.Box(left, band.bottom - RULES["via3.5"], left + width, band.top)))
             left += width + STRIPE_SPACE
-        skyline.append((x, left - STRIPE_SPACE, max(y + column[-1].outline.height(), *(s.top for _, s in stripes[-len(terminals):]))))
+        feet = [stripe.top for _, stripe in stripes[-len(terminals):]]
+        skyline.append((x, left - STRIPE_SPACE, max(y + column[-1].outline.height(), *feet)))
         end = left - STRIPE_SPACE + (margin(following) if following else STRIPE_MARGIN["cell"])
         x = max(end, right + reach(column) + reach(following)) if following else end
     return stripes, skyline, x

@@ -33,7 +33,8 @@ The sign-off runs from the project's root once `build/` exists, one configuratio
 Its verdict is the last line. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists
 what is not built or not met yet, with the reason. `signoff/primitives.toml` signs off the primitive cells.
 `signoff/pump.toml` holds the pump's locked rows and the project's own rows for the core, the driver and the clock
-path, which are judged on their schematics until their layouts exist. The code reads every limit from these
+path, which are judged on their schematics until their layouts exist. The driver has its layout, so its rows
+run on the netlist that signoff extracts from it. The code reads every limit from these
 configurations and the locked files that they include. `make rules` runs the project's guard-ring rule deck
 (`rules/guard_ring.py`) over every GDS in `build/gds/`.
 
@@ -62,7 +63,7 @@ a base point. `make study-ci` runs three trials, as CI does. `doc/sizing.rst` gi
 |---|---|
 | `nukta_pump/` | `tech.py` (sky130A layers and rule values), `sim.py` (the simulation route), `limits.py` (the rows of the configurations), `netlist.py` (subcircuits collected once each), `sizes.py`, `library.py` (the signed-off cells), `build.py` (writes `build/`) |
 | `nukta_pump/primitives/` | one module per primitive, each drawing a cell and writing its own subcircuit |
-| `nukta_pump/blocks/` | stage, core, output capacitor, driver and clock path, each with `netlist(sizes)` |
+| `nukta_pump/blocks/` | stage, core, output capacitor, driver and clock path, each with `netlist(sizes)`, and `assembly.py`, which draws a block's layout from its netlist (the driver's so far) |
 | `nukta_pump/sizing/` | the Optuna study and the one-size sweep |
 | `sizes/` | `pump.toml`, the chosen sizes that the schematics and layouts read |
 | `benches/` | ngspice testbenches, one deck per measurement, each printing named figures |
