@@ -23,6 +23,9 @@ class RunError(RuntimeError):
     """A run that gave no trustworthy figures."""
 
 
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+
 def corners(limits=LIMITS):
     table = read_toml(limits, RunError)
     if not isinstance(table.get("corner"), list):
@@ -113,8 +116,9 @@ def run(netlist, bench, corner, folder, expected, params=None, seed=1, mismatch=
     (folder / "netlist.spice").write_text(netlist)
     (folder / "run.sp").write_text(deck)
 
-    # this ngspice is built with OpenMP and takes two threads unless told here
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # start from signoff's own settings, since the extracted driver ran differently at ff_hot without them; this
+    # ngspice is built with OpenMP and takes two threads unless told
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     if shutil.which(ngspice) is None:
         raise RunError(f"{ngspice} is not on PATH")
     done = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
