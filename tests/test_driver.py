@@ -145,12 +145,42 @@ def test_the_plate_load_sets_the_sizes():
     assert driver.netlist(sizes) != driver.netlist(sizes, 2.7e-9)
 
 
+REPLICAS = {"Xplate_pfet": "XMP", "Xplate_nfet": "XMN", "Xplateb_pfet": "XMPB", "Xplateb_nfet": "XMNB"}
+
+
+def deck_params(deck):
+    return dict(re.findall(r"(\w+)=(\S+)", " ".join(re.findall(r"^\.param (.*)$", deck, re.MULTILINE))))
+
+
+def device(words, params=None):
+    """Terminals, model and sizes of a kit device line, with a bench's copied nets named as in the driver."""
+    nets = [{"vin": "VIN", "0": "VSS"}.get(net, net.removeprefix("copy_").upper()) for net in words[1:5]]
+    sizes = {key: float((params or {}).get(value.strip("{}"), value))
+             for key, value in (word.split("=") for word in words[6:])}
+    return nets, words[5], sizes
+
+
 @pytest.mark.parametrize("bench", list(driver.BENCHES))
-def test_each_bench_loads_the_plates_with_the_flying_capacitance_of_the_sizes(bench):
-    # signoff runs the decks as they are, so their default load must be the one the driver is sized for
+def test_each_bench_is_set_for_the_driver_of_the_sizes(bench):
+    # signoff runs the decks as they are, so their default load must be the one the driver is sized for, and so
+    # must the sizes of the crossover bench's replica output devices
     deck = driver.BENCHES[bench][0].read_text()
-    load = re.search(r"^\.param cload=(\S+)", deck, re.MULTILINE).group(1)
-    assert float(load.rstrip("n")) * 1e-9 == pytest.approx(driver.plate_load(SIZES), rel=1e-3)
+    params = deck_params(deck)
+    assert float(params["cload"].rstrip("n")) * 1e-9 == pytest.approx(driver.plate_load(SIZES), rel=1e-3)
+
+    kit = {words[0]: device(words, params) for words in map(str.split, deck.splitlines())
+           if len(words) > 5 and words[5].startswith("sky130_fd_pr__")}
+    output = {words[0]: words for words in instances(subckts(driver.netlist(SIZES))["driver"])}
+    expected = {name: device(output[original]) for name, original in REPLICAS.items()}
+    assert kit == (expected if bench == "driver_bbm" else {})
+
+
+
+def test_the_replicas_follow_the_output_devices_at_another_load(text):
+    output = {words[0]: device(words) for words in instances(subckts(text)["driver"]) if words[0] in ("XMP", "XMN")}
+    replica = driver.replicas(driver.sizing(2.7e-9, driver.gate_load(SIZES))["output"])
+    assert output["XMP"][2] == {"W": replica["wp"], "L": 0.35, "m": replica["mp"]}
+    assert output["XMN"][2] == {"W": replica["wn"], "L": 0.5, "m": replica["mn"]}
 
 
 # gate clocks

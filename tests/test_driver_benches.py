@@ -91,22 +91,37 @@ def test_power_of_a_broken_netlist_fails(tmp_path):
         bench(tmp_path, "driver_power", CASES / "driver_truncated.sp")
 
 
-# crossover: kit output inverters with ideal gates, in order or with each gate on the other phase of its plate
+# crossover: kit output inverters with ideal gates, in order or with each gate on the other phase of its plate;
+# the bench's replicas take the stand-in's sizes
 
-def crossover(tmp_path, swap):
-    return bench(tmp_path, "driver_bbm", CASES / "driver_overlap.sp", swap=swap)
+OVERLAP = CASES / "driver_overlap.sp"
+STAND_IN = {"wp": 50, "mp": 10, "wn": 50, "mn": 4}
+
+
+def crossover(tmp_path, netlist=OVERLAP, **params):
+    return bench(tmp_path, "driver_bbm", netlist, **STAND_IN, **params)
 
 
 def test_break_before_make_shows_no_crossover(tmp_path):
-    figures = crossover(tmp_path, 0)
+    figures = crossover(tmp_path)
     assert figures["cross_pct"] < 0.01
     assert rows_missed("driver_bbm", figures) == []
 
 
 def test_overlapping_gates_show_crossover(tmp_path):
-    figures = crossover(tmp_path, 1)
+    figures = crossover(tmp_path, swap_a=1, swap_b=1)
     assert figures["cross_pct"] > 10
     assert rows_missed("driver_bbm", figures) == ["driver_crossover"]
+
+
+def test_the_worse_inverter_sets_the_crossover_whichever_plate_it_drives(tmp_path):
+    first = crossover(tmp_path / "a", swap_a=1)
+    second = crossover(tmp_path / "b", swap_b=1)
+    both = crossover(tmp_path / "both", swap_a=1, swap_b=1)
+    assert second["i_cross_ua"] == pytest.approx(first["i_cross_ua"], rel=1e-3)
+    assert first["i_cross_ua"] == pytest.approx(both["i_cross_ua"], rel=0.05)
+    for figures in (first, second):
+        assert rows_missed("driver_bbm", figures) == ["driver_crossover"]
 
 
 @pytest.mark.parametrize("cross, missed", [(9.9, []), (10.1, ["driver_crossover"])])
@@ -114,9 +129,15 @@ def test_crossover_either_side_of_the_limit(cross, missed):
     assert rows_missed("driver_bbm", {"cross_pct": cross, "i_cross_ua": 1, "i_load_ua": 10}) == missed
 
 
-def test_crossover_without_output_devices_fails(tmp_path):
+@pytest.mark.parametrize("netlist", ["absent.sp", "driver_truncated.sp", "driver_renamed.sp"])
+def test_crossover_of_a_missing_broken_or_renamed_netlist_fails(tmp_path, netlist):
     with pytest.raises(sim.RunError):
-        bench(tmp_path, "driver_bbm")
+        crossover(tmp_path, CASES / netlist)
+
+
+def test_crossover_with_an_output_gate_that_never_switches_fails(tmp_path):
+    with pytest.raises(sim.RunError, match="gp_fall"):
+        crossover(tmp_path, held=1)
 
 
 # gate clocks: a linear pulse per clock whose 90 % points are set against the stand-in's RC plates

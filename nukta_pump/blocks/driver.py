@@ -96,10 +96,15 @@ def sizing(load=REFERENCE_LOAD, gate=None):
             "dtmos": {"p": 20.0, "n": 10.0}}
 
 
+def split(w):
+    """Finger width (um, snapped to the grid) and finger count of a device of total width w um."""
+    fingers = max(1, math.ceil(w / FINGER - 1e-9))
+    return nm(w / fingers) / 1000, fingers
+
+
 def fet(name, model, d, g, s, b, w, l):
     """A kit device of total width w um in fingers of at most 50 um, each snapped to the grid and checked."""
-    fingers = max(1, math.ceil(w / FINGER - 1e-9))
-    width = nm(w / fingers) / 1000
+    width, fingers = split(w)
     check("nfet" if model == NFET else "pfet", width, l, fingers)
     return f"{name} {d} {g} {s} {b} {model} W={width:g} L={l:g} m={fingers}"
 
@@ -252,6 +257,12 @@ def netlist(sizes, load=None):
     return circuits.text()
 
 
+def replicas(output):
+    """Finger widths and counts of the crossover bench's replicas of the output devices, for output widths in um."""
+    (wp, mp), (wn, mn) = split(output["p"]), split(output["n"])
+    return {"wp": wp, "mp": mp, "wn": wn, "mn": mn}
+
+
 # benches and the figures each prints
 BENCHES = {
     "driver_edge": (sim.ROOT / "benches" / "driver_edge.sp",
@@ -282,13 +293,15 @@ def characterise(sizes, folder, load=None, benches=tuple(BENCHES), corner_names=
     names = corner_names or list(table)
     text = netlist(sizes, load)
     tasks = [(bench, name) for bench in benches for name in names]
-    settings = {"cload": load, "cgate": gate["boost"], "cbehind": gate["behind"], **(params or {})}
+    settings = {"cload": load, "cgate": gate["boost"], "cbehind": gate["behind"]}
+    replica = replicas(sizing(load, gate)["output"])
 
     def one(task):
         bench, name = task
         deck, figures = BENCHES[bench]
+        values = {**settings, **(replica if bench == "driver_bbm" else {}), **(params or {})}
         try:
-            return task, sim.run(text, deck, table[name], Path(folder) / bench / name, figures, settings)
+            return task, sim.run(text, deck, table[name], Path(folder) / bench / name, figures, values)
         except sim.RunError as error:
             return task, str(error)
 
