@@ -239,6 +239,86 @@ gap=GAP``), which shows where the gate clock rows stand in the pump.
      - 0.431
      - **-0.011**
 
+Crossover bench
+---------------
+
+The crossover bench reads no device of the driver, because signoff runs it on the extracted driver, which keeps
+the names of the nets but numbers the devices and draws each output device as several parallel pieces. Instead
+the bench copies the output gates GP, GN, GPB and GNB and both plates with voltage-controlled sources, and drives
+with the copies four kit devices of the output devices' model, finger width, length and finger count, each with
+its bulk on the copy of the other plate as in the driver. Each replica carries the current of the device it copies
+without loading the driver, and the bench takes the replicas' channel currents. A 0 V source in a replica's drain
+would also carry the displacement current of its junction and gate overlap on every plate edge, 3 to 120 uA on the
+schematic against a crossover of 0.001 to 9 uA. The replica sizes are defaults of the deck for the plate load of
+``sizes/pump.toml``, ``driver.characterise`` sets them for any other load, and ``tests/test_driver.py`` fails when
+they differ from the output devices of ``driver.sizing``. A run in which an output gate does not cross VIN/2 both
+ways in the measured period fails, and so does a run on a netlist that lacks one of the gate nets.
+
+The table compares the former bench, which read the output devices' drain currents by instance name, with the
+replica bench. Both ran through ``nukta_pump.sim.run`` with the defaults of the deck on 2026-12-23, on the
+schematic of ``driver.netlist`` and on the netlist of ``signoff extract signoff/pump.toml driver`` of the same
+day. The last two rows are the sign-off tool's own runs of the replica bench on the same day, ``signoff sim
+signoff/pump.toml driver_bbm`` with ``--schematic``, with ``--corner tt,ff_hot`` and with ``--corner
+fs_cold,ss_cold,sf_cold``. ``nukta_pump.sim.run`` was not run on the extracted driver at the cold corners. In the
+sign-off tool's runs there, no output gate crosses VIN/2 in the measured period, so they give no figure and the row
+fails. A dash is such a run and an empty cell a run not made. Bold figures miss the row's limit of 10 %.
+
+.. list-table:: Crossover current against the charging current (%)
+   :header-rows: 1
+
+   * - bench and netlist
+     - tt
+     - fs_cold
+     - ss_cold
+     - sf_cold
+     - ff_hot
+   * - former bench, schematic
+     - 1.90e-5
+     - 1.06e-4
+     - 2.21e-5
+     - 0.00552
+     - 0.0237
+   * - replica bench, schematic
+     - 1.93e-5
+     - 1.06e-4
+     - 2.27e-5
+     - 0.00608
+     - 0.0240
+   * - replica bench, extracted
+     - 1.81
+     -
+     -
+     -
+     - 3.62
+   * - ``signoff sim``, schematic
+     - 1.82e-5
+     - 1.06e-4
+     - 2.02e-5
+     - 0.00608
+     - 0.0245
+   * - ``signoff sim``, extracted
+     - 1.86
+     - **-**
+     - **-**
+     - **-**
+     - **107**
+
+On the schematic the two benches agree within 2 % of each other at tt, fs_cold and ff_hot, 3 % at ss_cold and
+10 % at sf_cold. A copy of the deck that read the probed drain currents, the replicas' channel currents and the
+currents of 0 V sources in the replicas' drains in one run, on the schematic at all five corners on the same day,
+gave equal figures from the first two to every printed digit, so the differences come from ngspice's time steps,
+which the replicas change. The crossover and the charging current are peaks that the bench samples at steps of up
+to 20 ns. With steps of up to 4 ns the two benches agree within 0.5 % except at sf_cold, where they give 0.00706
+and 0.00658 %, and the charging current at ff_hot rises from 39 to 52 mA, so the 20 ns steps overstate the row's
+figure there.
+
+On the extracted driver at ff_hot the output gates swing only between about -0.1 and 0.34 V in the sign-off
+tool's run, against about -VIN to 2 VIN on the schematic. Both devices of each inverter then conduct through most
+of the period, and PLATE moves only between 0.22 and 0.30 V. The worse inverter's crossover, 307 uA, exceeds the
+slower plate's largest charging current, 286 uA. ``nukta_pump.sim.run`` gives 3.62 % on the same deck and netlist,
+and there PLATE falls to 0.02 V. The sign-off tool starts ngspice with settings of its own, among them HSPICE
+compatibility, and a driver that only half switches settles differently under the two.
+
 In the pump
 -----------
 
@@ -259,9 +339,9 @@ of two of 0.8 C VIN over the current of each output device at the gate level tha
 the rail restored to VIN and kicked by VIN and the clock starting at 0.
 
 On the extracted layout the front stages of each chain stall at the three cold corners, so no plate edge is made
-there. The figures are those of ``taskset -c 4,5 signoff run signoff/pump.toml`` of 2026-12-23. A dash is a run in
-which a measure found no edge. The crossover row cannot be measured on
-the extracted netlist, because its bench probes the output devices by instance name. Bold figures miss their row.
+there. The figures are those of ``taskset -c 4,5 signoff run signoff/pump.toml`` of 2026-12-23, except the
+crossover row, which is from ``signoff sim signoff/pump.toml driver_bbm`` of the same day (section Crossover
+bench). A dash is a run in which a measure found no edge. Bold figures miss their row.
 
 .. list-table::
    :header-rows: 1
@@ -287,6 +367,13 @@ the extracted netlist, because its bench probes the output devices by instance n
      - **-**
      - **-**
      - 0.336
+   * - crossover current against the charging current (%)
+     - at most 10
+     - 1.86
+     - **-**
+     - **-**
+     - **-**
+     - **107**
    * - latency from the late phase to the plate (us)
      -
      - 17.5
