@@ -67,24 +67,28 @@ def sizing(load=REFERENCE_LOAD, gate=None):
     output = {"p": 3500 * scale, "n": 1000 * scale}
     gate = {"p": gate_capacitance(output["p"], 0.35), "n": gate_capacitance(output["n"], 0.5)}
 
-    # last stage, one side per output gate; restores of the high nodes are long so that they hold at ff_hot
+    # last stage, one side per output gate; restores of the high nodes are long so that they hold at ff_hot, and
+    # the nfet side's low node is restored through a wide pfet, which is slowest at sf_cold
     final = {
         "n": {"cap_high": BOOST["n"]["high"] * gate["n"], "cap_low": BOOST["n"]["low"] * gate["n"],
               "switch_high": 150 * scale, "switch_low": 450 * scale, "restore_high": 44 * scale,
-              "restore_low": 100 * scale, "restore_length": 0.35, "restore_high_length": 1.0, "hold": 20.0},
+              "restore_low": 400 * scale, "restore_length": 0.35, "restore_high_length": 1.0, "hold": 20.0},
         "p": {"cap_high": BOOST["p"]["high"] * gate["p"], "cap_low": BOOST["p"]["low"] * gate["p"],
               "switch_high": 200 * scale, "switch_low": 600 * scale, "restore_high": 113 * scale,
               "restore_low": 20 * scale, "restore_length": 0.35, "restore_high_length": 1.0},
     }
 
-    # front stages and the inverters after each; the first restores its 30 fF high node through L = 1 um, since
-    # a minimum pfet at L = 0.35 um leaks it away within a few microseconds at fs_cold, and the last is twice what
-    # the plates alone need, because its inverter also kicks a gate clock rail
+    # front stages and the inverters after each, sized for the 40 to 150 fF of wiring and well capacitance that
+    # extraction adds to each of their nets: every boost capacitor is about five times the node it switches onto.
+    # The restores of the high nodes are long, because a restore still on when a fast pfet corner kicks ahead of
+    # the switch bleeds the kick away. The last is twice what the plates alone need, because its inverter also
+    # kicks a gate clock rail. The front stages also restore each high node through an nfet gated by the other
+    # high node, which is fastest where the pfets are slowest and is off once its own side has been kicked.
     stages = [
-        {"cap": 30e-15, "switch_high": 0.42, "switch_low": 1.26, "restore_high": 0.42, "restore_low": 0.42,
-         "restore_length": 0.35, "restore_high_length": 1.0, "inverter": 2.0},
-        {"cap": 0.3e-12, "switch_high": 2.0, "switch_low": 6.0, "restore_high": 0.42, "restore_low": 2.0,
-         "restore_length": 0.35, "inverter": 20.0},
+        {"cap": 0.8e-12, "switch_high": 8.0, "switch_low": 24.0, "restore_high": 8.0, "restore_low": 8.0,
+         "restore_length": 0.35, "restore_high_length": 1.0, "inverter": 10.0, "cross": 8.0},
+        {"cap": 1.5e-12, "switch_high": 12.0, "switch_low": 36.0, "restore_high": 6.0, "restore_low": 12.0,
+         "restore_length": 0.35, "restore_high_length": 1.0, "inverter": 60.0, "cross": 12.0},
         {"cap": 12e-12 * scale, "switch_high": 40.0, "switch_low": 120.0, "restore_high": 2.0, "restore_low": 200.0,
          "restore_length": 0.35, "inverter": 400 * scale},
     ]
@@ -92,8 +96,11 @@ def sizing(load=REFERENCE_LOAD, gate=None):
     # restore's device on D is the wide one, since D's low level is poorest at sf_cold
     clock = {"cap": GATE_BOOST * charged, "switch": 200.0, "restore_top": 200.0, "restore": 50.0, "finish": 20.0,
              "sense": 4.0, "sense_cap": 20e-12}
+    # input inverters with their bulks on their gates; the nfet is as wide as the pfet, so that at fs_cold
+    # the switching edge of a boost stage does not trail its kick by long
+    dtmos = {"p": 160.0, "n": 160.0}
     return {"load": load, "output": output, "gate": gate, "final": final, "stages": stages, "clock": clock,
-            "dtmos": {"p": 20.0, "n": 10.0}}
+            "dtmos": dtmos}
 
 
 def split(w):
@@ -143,6 +150,9 @@ def boost_spice(index, front, caps):
     lines = [f".subckt {name} A B OA OB VIN VSS"]
     lines += half("A", "A", "B", "OA", "xB", "uB", size, caps)
     lines += half("B", "B", "A", "OB", "xA", "uA", size, caps)
+    if "cross" in front:
+        lines += [fet("XKA", NFET, "xA", "xB", "VIN", "VSS", front["cross"], 0.5),
+                  fet("XKB", NFET, "xB", "xA", "VIN", "VSS", front["cross"], 0.5)]
     return "\n".join(lines + [f".ends {name}", ""])
 
 
