@@ -44,10 +44,11 @@ Xplateb_nfet copy_plateb copy_gnb 0 copy_plate sky130_fd_pr__nfet_01v8_lvt W={wn
 
 .control
 set noaskquit
-tran 5n 125u 0 20n
+tran 5n 200u 0 20n
 
-* the third period, once every output gate has crossed mid-supply both ways in it; a gate net missing from the
-* netlist, or one that never switches, leaves its measure undefined and the run fails
+* one period from the first output gate edge after 85 us, so that a driver latency of up to most of a half period
+* still gives a whole period; a gate net missing from the netlist, or one that never crosses mid-supply both ways
+* by the end, leaves its measure undefined and the run fails
 let mid = 0.5 * vecmax(v(vin))
 meas tran gp_fall when v(copy_gp)=$&mid fall=1 td=85u
 meas tran gp_rise when v(copy_gp)=$&mid rise=1 td=85u
@@ -58,7 +59,10 @@ meas tran gpb_rise when v(copy_gpb)=$&mid rise=1 td=85u
 meas tran gnb_fall when v(copy_gnb)=$&mid fall=1 td=85u
 meas tran gnb_rise when v(copy_gnb)=$&mid rise=1 td=85u
 let edges = gp_fall * gp_rise * gn_fall * gn_rise * gpb_fall * gpb_rise * gnb_fall * gnb_rise
-let window = (time gt 85u) * (time lt 125u) * (edges gt 0)
+meas tran first_edge when v(copy_gp)=$&mid cross=1 td=85u
+let window_from = first_edge - 1u
+let window_to = window_from + 40u
+let window = (time gt window_from) * (time lt window_to) * (edges gt 0)
 
 * channel currents of the replicas; a 0 V source in a drain would add the displacement current of its junction
 * and overlap on every plate edge, far above the channel's crossover

@@ -16,7 +16,8 @@ about 2 VIN, and a switch from that rail drives its gate clock high one inverter
 gate clock falls through an nfet pair whose lower gate is kicked by the plate itself, so it waits for the plate's
 rise at every corner (design review finding 14). The last boost stage restores its low nodes through 200 um pfets,
 five times the width of the first attempt, because the low level of its outputs sets both the restore of the gate
-clock rails and the kick of the last inverters at sf_cold.
+clock rails and the kick of the last inverters at sf_cold. The front stages are sized for the wiring and well
+capacitance that extraction adds to their nets (section Front stages against the extracted nets).
 
 Ports
 -----
@@ -60,11 +61,18 @@ Rows
 The rows are the project's own, in ``signoff/pump.toml``. Signoff judges them on the netlist that it extracts
 from the layout (section Layout). The benches drive the driver with ideal break-before-make phases of 25 kHz and a
 phase gap of 0.3 us, and load each plate with the 6.72 nF and each gate clock with the 300 pF of boost MIM and 84 pF
-of pfet gates of ``sizes/pump.toml``. The edge and gate benches find the third period's edges from 85 us, so a
-latency of up to most of a half period reads the same edges. The schematic figures below are of ``python -m
-nukta_pump.blocks.driver --bench driver_edge --bench driver_bbm --bench driver_power --bench driver_gate --jobs 3
+of pfet gates of ``sizes/pump.toml``. The edge, gate and crossover benches find the third period's edges from
+85 us, so a latency of up to most of a half period reads the same edges. The schematic figures below are of the
+driver with its resized front stages (section Front stages against the extracted nets), from ``python -m
+nukta_pump.blocks.driver --bench driver_edge --bench driver_bbm --bench driver_power --bench driver_gate --jobs 2
 --out build/driver_final`` of 2026-12-23, and of ``--bench driver_hold --set t_hold=100u`` (and ``1m``, ``10m``) for
-the hold rows. Bold figures miss their row.
+the hold rows. The crossover figures are from the bench before its window followed the latency. Bold figures miss
+their row.
+
+Every run through ``nukta_pump.sim`` starts ngspice with the settings that signoff's own runs start with, HSPICE
+compatibility among them, since the first extracted driver ran differently at ff_hot without them. With them the
+project's runner and signoff agree on the extracted driver, for example on a plate rise at sf_cold of 0.9952 us
+from ``nukta_pump.sim.run`` and 0.9951507 us from ``signoff run`` of the same day.
 
 .. list-table::
    :header-rows: 1
@@ -78,88 +86,88 @@ the hold rows. Bold figures miss their row.
      - ff_hot
    * - plate rise, 10 to 90 % (us)
      - at most 1
-     - 0.086
-     - 0.074
-     - 0.441
-     - 0.694
-     - 0.053
+     - 0.084
+     - 0.063
+     - 0.436
+     - 0.597
+     - 0.047
    * - plate fall, 90 to 10 % (us)
      - at most 1
-     - 0.221
-     - 0.477
-     - 0.546
-     - 0.428
-     - 0.186
+     - 0.214
+     - 0.444
+     - 0.554
+     - 0.341
+     - 0.188
    * - settled low level, worse plate (% of VIN)
      - at most 5
      - 0.0001
-     - 0.11
-     - 0.25
-     - 0.11
+     - 0.13
+     - 0.22
+     - 0.022
      - 0.11
    * - settled high level, worse plate (% of VIN)
      - at least 95
-     - 99.99
-     - 99.99
-     - 99.90
-     - 99.83
+     - 100.0
+     - 100.0
+     - 99.86
+     - 99.97
      - 100.0
    * - crossover current against the charging current (%)
      - at most 10
      - 0.00002
-     - 0.0001
-     - 0.00002
-     - 0.0055
-     - 0.024
+     - 0.00004
+     - 0.0000001
+     - 0.0018
+     - 0.016
    * - gate clock swing (VIN)
      - at least 1.5
      - 1.713
-     - 1.670
+     - 1.678
      - 1.684
-     - 1.548
-     - 1.610
+     - 1.587
+     - 1.634
    * - gate clock lead on its plate's fall (us)
      - at least 0
-     - 0.295
-     - 0.351
-     - 0.267
-     - **-0.270**
-     - 0.264
+     - 0.317
+     - 0.298
+     - 0.342
+     - **-0.213**
+     - 0.313
    * - gate clock lag behind its plate's rise (us)
      - at least 0
-     - 0.151
-     - 0.536
-     - 0.401
-     - 0.023
-     - **-0.009**
+     - 0.147
+     - 0.524
+     - 0.409
+     - 0.055
+     - 0.022
    * - first plate edge after a 100 us stop (us)
      - at most 1
-     - 0.220
-     - 0.465
-     - 0.578
-     - 0.715
+     - 0.208
+     - 0.498
+     - 0.573
+     - 0.563
      - 0.266
    * - first plate edge after a 1 ms stop (us)
      - at most 1
-     - 0.216
-     - 0.736
-     - 0.592
-     - 0.613
+     - 0.218
+     - 0.506
+     - 0.588
+     - 0.555
      - **889**
    * - first plate edge after a 10 ms stop (us)
      - at most 1
-     - 0.227
-     - 0.778
-     - 0.586
-     - 0.552
+     - 0.230
+     - 0.815
+     - 0.582
+     - 0.528
      - **9,889**
    * - power drawn in the second half of a 10 ms stop (nW)
      - at most 1,000 at ff_hot
-     - 177
-     - 614
-     - 55
-     - 55
-     - **93,920**
+     - 188
+     - 649
+     - 57
+     - 57
+     - **92,240**
 
 The same runs give these figures, which no row limits.
 
@@ -175,25 +183,25 @@ The same runs give these figures, which no row limits.
      - ff_hot
    * - driver latency, late phase to plate (us)
      - 
-     - 0.42
-     - 1.53
-     - 3.06
-     - 7.32
-     - 0.28
+     - 0.26
+     - 0.79
+     - 1.65
+     - 3.64
+     - 0.16
    * - running overhead over the plates' C V^2 f (uW)
      - 
-     - 2.01
-     - 1.16
-     - 1.74
-     - 1.66
-     - 12.52
+     - 2.11
+     - 2.25
+     - 1.79
+     - 1.62
+     - 11.41
    * - held pfet gate of the low plate at the end of a 10 ms stop (V)
      - 
-     - 0.387
-     - 0.393
+     - 0.379
+     - 0.381
+     - 0.497
      - 0.498
-     - 0.498
-     - 0.288
+     - 0.287
 
 In the pump the phases come from the clock path, whose least gap between the phases of one plate is much smaller
 than 0.3 us at ff_hot and much larger at the cold corners (``benches/clockgen_toggle.sp`` on the clock path
@@ -319,15 +327,19 @@ slower plate's largest charging current, 286 uA. ``nukta_pump.sim.run`` gives 3.
 and there PLATE falls to 0.02 V. The sign-off tool starts ngspice with settings of its own, among them HSPICE
 compatibility, and a driver that only half switches settles differently under the two.
 
+The extracted rows of this table and the two paragraphs above are of the first layout, before its front stages were
+sized again. The project's runner now starts with signoff's settings. The resized driver's extracted figures,
+0.015 % at sf_cold and 0.020 % at ff_hot among them, are with the other extracted rows in section Hand checks.
+
 In the pump
 -----------
 
 The chosen core driven by this schematic from ideal phases with the 0.3 us gap (Sizing of the DT-CCCP core,
-section Rerun with the driver's schematic) meets every row of the pump that its bench measures at all five
-corners. There the gate clocks reach 0.391 V (1.30 VIN) at sf_cold, against 1.55 VIN on the gate bench, whose load
-stands in for the core's boost nodes, and the driver draws 33.5 uW at ff_hot, most of it while held. The driver's
-own benches start from an operating point at VIN = 0.3 V, so its start from a rising VIN is seen only in that
-rerun, where a driver with 400 um restores in its last boost stage did not start at ss_cold.
+section Rerun with the driver's schematic) meets every row of the pump that its bench measures at tt, fs_cold,
+sf_cold and ff_hot, but does not start at ss_cold. There the last stage settles after the rise of VIN in a state in
+which neither plate swings fully. The former front stages started the pump at all five corners, so the resized ones
+set this, and it is the first open item below. The driver's own benches start from an operating point at
+VIN = 0.3 V and do not see it. At ff_hot the driver draws 31.5 uW, most of it while held.
 
 Hand checks
 -----------
@@ -338,10 +350,13 @@ of two of 0.8 C VIN over the current of each output device at the gate level tha
 2 VIN times the rail capacitance over the rail capacitance plus the series load of boost MIM and pfet gates, with
 the rail restored to VIN and kicked by VIN and the clock starting at 0.
 
-On the extracted layout the front stages of each chain stall at the three cold corners, so no plate edge is made
-there. The figures are those of ``taskset -c 4,5 signoff run signoff/pump.toml`` of 2026-12-23, except the
-crossover row, which is from ``signoff sim signoff/pump.toml driver_bbm`` of the same day (section Crossover
-bench). A dash is a run in which a measure found no edge. Bold figures miss their row.
+On the extracted layout every plate edge row is met at all five corners. The figures are those of
+``taskset -c 0-3 signoff run signoff/pump.toml`` of 2026-12-23 (1,061 s on four cores), except the crossover row.
+That run measured it in a fixed window that ended at 125 us, before the output gates' fall at sf_cold, where the
+plates follow their phases about 16 us late, so it gave no figure there. The window now starts at the first output
+gate edge after 85 us, and the row's figures are from ``signoff sim signoff/pump.toml driver_bbm --corner
+tt,fs_cold,ss_cold,sf_cold,ff_hot`` of the same day, which met the row at all five corners. Bold figures miss their
+row.
 
 .. list-table::
    :header-rows: 1
@@ -355,80 +370,94 @@ bench). A dash is a run in which a measure found no edge. Bold figures miss thei
      - ff_hot
    * - plate rise, 10 to 90 % (us)
      - at most 1
-     - 0.269
-     - **-**
-     - **-**
-     - **-**
-     - 0.081
+     - 0.092
+     - 0.113
+     - 0.549
+     - 0.995
+     - 0.048
    * - plate fall, 90 to 10 % (us)
      - at most 1
-     - **4.34**
-     - **-**
-     - **-**
-     - **-**
-     - 0.336
+     - 0.265
+     - 0.638
+     - 0.775
+     - 0.557
+     - 0.219
+   * - settled low level, worse plate (% of VIN)
+     - at most 5
+     - 0.0001
+     - 0.18
+     - **23.6**
+     - **9.17**
+     - 0.15
+   * - settled high level, worse plate (% of VIN)
+     - at least 95
+     - 99.99
+     - 99.92
+     - **94.68**
+     - 98.51
+     - 99.99
    * - crossover current against the charging current (%)
      - at most 10
-     - 1.86
-     - **-**
-     - **-**
-     - **-**
-     - **107**
-   * - latency from the late phase to the plate (us)
-     -
-     - 17.5
-     - -
-     - -
-     - -
-     - 1.90
+     - 0.00004
+     - 0.0004
+     - 0.0000005
+     - 0.015
+     - 0.020
    * - gate clock swing (VIN)
      - at least 1.5
-     - **-**
-     - **-**
-     - **-**
-     - **-**
-     - **1.007**
+     - 1.708
+     - **1.353**
+     - 1.671
+     - 1.514
+     - 1.615
    * - gate clock lead on its plate's fall (us)
      - at least 0
-     - **-**
-     - **-**
-     - **-**
-     - **-**
-     - 0.287
+     - 0.337
+     - 0.440
+     - 0.492
+     - **-0.788**
+     - 0.320
    * - gate clock lag behind its plate's rise (us)
      - at least 0
-     - **-**
-     - **-**
-     - **-**
-     - **-**
-     - **-0.454**
+     - 0.179
+     - 0.347
+     - 0.704
+     - 0.120
+     - 0.020
    * - first plate edge after a 10 ms stop (us)
      - at most 1
-     - **1.36**
-     - **-**
-     - **-**
-     - **-**
-     - **9,901**
+     - 0.276
+     - **1.10**
+     - 0.799
+     - 0.689
+     - **9,892**
    * - power drawn while stopped (nW)
      - at most 1,000 at ff_hot
-     -
-     -
-     -
-     -
-     - **92,813**
+     - 
+     - 
+     - 
+     - 
+     - **91,738**
 
-At tt the plates follow their phases 17.5 us late, so the level rows sample each plate in the wrong state. The
-cause is the capacitance of the nets between the chain's first stages (``a0`` to ``ob1`` of ``driver_chain`` and
-the boosted nodes of ``driver_boost0`` and ``driver_boost1``). Their schematic loads are tens of fF, and the
-extraction adds the following, as read from ``build/signoff/pump/netlists/driver.spice`` of the same run (chain
-``XN``, summed over every capacitor on the net).
+The level rows miss at ss_cold and sf_cold because a plate has already left its level half a microsecond before
+the middle of its edge there, by 71 mV at ss_cold. The gate clock lead at sf_cold and the hold rows at ff_hot
+are the schematic's misses, larger after extraction (section Open items). The gate clock swing at fs_cold,
+1.353 VIN against 1.678 VIN on the schematic, is new with the layout and has not been studied yet.
+
+Front stages against the extracted nets
+---------------------------------------
+
+The first layout of this driver stalled at fs_cold, ss_cold and sf_cold, and at tt its plates followed their
+phases 17.5 us late. Its front stages had been sized on the schematic, where their nets carry tens of fF, and
+extraction added 40 to 90 fF of wiring and well capacitance to each of them, as read from the extracted netlist of
+``signoff extract signoff/pump.toml driver`` of 2026-12-23 (chain ``XN``, every capacitor on the net summed).
 
 .. list-table::
    :header-rows: 1
 
    * - net
      - extracted wiring and well capacitance (fF)
-     - schematic load it adds to
+     - schematic load of the first front stages
    * - ``a0``, ``b0``
      - 43.6, 50.7
      - two 30 fF boost capacitors and two switch gates of ``driver_boost0``
@@ -448,9 +477,55 @@ extraction adds the following, as read from ``build/signoff/pump/netlists/driver
      - 36.9 to 41.2
      - its 0.30 pF boost capacitors
 
-A large part of it belongs to the wells and rings that every device needs, which the schematic does not count.
-The n-well of a pfet on a signal net (the inverters' bulks lie on each other's outputs) and its ntap ring load that
-net, and the pfets of ``driver_boost0`` put two such wells on each boosted node. Routing cannot remove these.
+Much of it belongs to the wells and rings that every device needs, which routing cannot remove. A boost stage
+shares its kicked capacitor with the node it switches onto, so a 30 fF capacitor against some 60 fF of gate and
+wiring gave no boost at all, and the first inverters then ran on rail-level gates. In the extracted run at
+sf_cold, the boosted nodes of ``driver_boost0`` followed their kick by only a third of it, and the front stage's
+outputs swung between 0.05 and 0.25 V.
+
+The front stages were sized again on the extracted netlist. Each attempt was laid out, extracted with ``signoff
+extract`` and run with the edge and gate benches through ``nukta_pump.sim.run`` at the five corners on
+2026-12-23. The attempts before the runner took over signoff's ngspice settings (section Rows) ran without them.
+
+.. list-table:: Front-stage attempts on the extracted driver
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - result
+   * - 1
+     - boost capacitors of 0.2 and 1.0 pF, inverters of 4 and 40 um, input inverters of 40 and 20 um, restores
+       of 1 um
+     - edges at tt, fs_cold and ff_hot, none at ss_cold and sf_cold, where the first inverter stalled on
+       boosted levels that decayed from period to period
+   * - 2
+     - boost capacitors of 0.8 and 1.5 pF, inverters of 10 and 60 um, input pfet of 200 um at L = 0.35 um,
+       high-node restores gated by the same side's low node
+     - edges at ss_cold and sf_cold, none at fs_cold, where the fast pfets leak the input inverters' output and
+       the restores bleed each kick back to VIN before the switch opens
+   * - 3
+     - as 2 with restores gated by the output again, input inverters of 160 and 80 um at L = 0.5 um
+     - no edge at fs_cold; at sf_cold the low node of the last stage's nfet side stopped reaching VSS, which
+       weakened the other chain's pfet gates period by period
+   * - 4
+     - restores of the front high nodes at L = 1 um, the last stage's low-node restore on the nfet side four
+       times wider, input inverters of 160 and 120 um
+     - edges at all five corners, sf_cold rise 1.11 us and gate clock bench without a third edge there
+   * - 5 (kept)
+     - as 4 with input inverters of 160 um each and a cross-coupled nfet restore on each front high node
+     - edges at all five corners, sf_cold rise 0.995 us, gate clocks at sf_cold swing 1.51 VIN
+   * - rejected
+     - as 4 with the last stage's high-node restores at L = 0.5 um, or the front restores at L = 0.5 um
+     - no better at sf_cold, a negative gate clock lag at ff_hot, or no edge at fs_cold
+
+Some twenty sizings between and around these were run as well. The input inverters are 160 um each because the nfet must switch a boost stage about as soon as the pfet kicks it
+at fs_cold. A high-node restore still on while its capacitor is kicked returns the kick to VIN, so the restores
+are long, and the cross-coupled nfet, gated by the other side's high node, refills each node at sf_cold, where the
+pfets are slowest, and is off once its own side is kicked. The last stage's nfet side restores its low node
+through a pfet to VSS gated by the other low node, which is weakest at sf_cold, so it is four times its former
+width. Each input inverter now drives 1.6 pF of boost capacitors, and each phase input carries about 1.5 pF of
+gate (160 um of each device at L = 0.5 um, by the oxide figures of ``driver.py``) and 0.38 to 0.78 pF of extracted
+wiring and well capacitance, against 0.14 pF and 0.16 to 0.55 pF before. The clock path must drive that load.
 
 Layout
 ------
@@ -497,36 +572,42 @@ The other nets get 0.4 um stripes and 0.3 um tracks, spaced 0.8 and 1.2 um. Sign
 (``parasitics`` is left at ``c``), so the resistance of the mosfet primitive's 0.32 um drain bar and 0.34 um source
 bus along the 22 um of an output piece is not in the figures above.
 
-.. list-table:: Sign-off of the layout, ``taskset -c 4,5 signoff run signoff/pump.toml`` of 2026-12-23
+.. list-table:: Sign-off of the layout, ``taskset -c 0-3 signoff run signoff/pump.toml`` of 2026-12-23
    :header-rows: 1
 
    * - item
      - result
-     - time on two cores
+     - time on four cores
    * - size
-     - 8,570.6 x 460.0 um, 3.94 mm2, of which 1.01 mm2 is MIM
+     - 8,956.1 x 460.0 um, 4.12 mm2
      -
    * - DRC, the kit's KLayout deck and Magic's full rules
      - no violation
-     - 179 s
+     - 300 s
    * - LVS
-     - 156 devices and 10 ports match
-     - 38 s
+     - 164 devices and 10 ports match
+     - 57 s
    * - extraction
-     - 59.5 pF of wiring capacitance
-     - 35 s
+     - 63.2 pF of wiring capacitance
+     - 53 s
    * - fault ``unjoined_stripe`` (one stripe of each gate clock left off its track)
      - caught by LVS
-     - 42 s
+     - 60 s
    * - ``make rules``
      - no guard-ring violation
      - 3 s for every GDS in ``build/gds/``
 
-The whole run took 17 min 14 s on cores 4 and 5, of which 992 s were the rows at five corners.
-``taskset -c 4,5 signoff extract signoff/pump.toml driver`` alone took 38 s and 288 MB.
+The whole run took 1,061 s on cores 0 to 3, of which 1,000 s were the rows at five corners. The first layout of the
+same day took 17 min 14 s on two cores. ``taskset -c 0 signoff extract signoff/pump.toml driver`` alone took 43 s.
 
 Open items
 ----------
+
+The resized front stages stop the pump from starting at ss_cold in the driven rerun, from VIN rising to 0.3 V in
+10 us with every node at 0 V. The last stage's pfet side then holds its high node below VSS and its nfet side's
+low node above it, and the state persists for the whole 6 ms run. It was found on the last run of the day and has
+had no attempt yet. A power-on start of the driver's own, on its benches as well as in the driven rerun, is the
+next step, and the driver stays open until the pump starts at every corner.
 
 The gate clock rows had three attempts. The first attempt swung 1.42 VIN at sf_cold and reached its high level
 1.67 us after its plate began to fall. The second widened the low-node restores of the last boost stage from 40 to
@@ -544,7 +625,9 @@ sf_cold and slowed the plate rise there to 1.17 us. Together with the third atte
 rows at the 0.3 us gap, with 3 ns of lag at ff_hot. A rail inverter of its own and a wider last inverter on the
 kick both broke the sf_cold edges.
 
-Two rows stay open on the second attempt. At sf_cold the gate clock's high level comes 0.27 us late at the bench's
+With the resized front stages the schematic's lag at ff_hot is 0.022 us and its lead at sf_cold -0.21 us, and on
+the extracted layout the lead at sf_cold is -0.79 us. The figures below are of the second attempt's front stages.
+Two rows stayed open on the second attempt. At sf_cold the gate clock's high level comes 0.27 us late at the bench's
 gap, because the last inverter that kicks the rail also kicks the output pfet's boost capacitors and carries about
 4.6 times the load of the inverter that turns the other plate's nfet on. In the pump the clock path's gap of 4.4 us
 at sf_cold gives a lead of 0.26 us, but a swing of only 1.29 VIN, since the rail's restore window shortens by the
@@ -568,5 +651,5 @@ through the stop, which takes a clock. The clock path's divider keeps running on
 held, so a refresh clock from it into a small charge pump that keeps the pfet gates boosted is the next attempt.
 The running overhead at ff_hot, 12.5 uW, has the same cause.
 
-The drawn driver misses the edge and gate clock rows at every corner but ff_hot, because the nets of its front
-stages carry more wiring and well capacitance than those stages can drive at 0.3 V (section Layout).
+On the extracted layout the level rows miss at ss_cold and sf_cold and the gate clock swing at fs_cold (section
+Hand checks), and none of the three has had an attempt yet.

@@ -408,10 +408,10 @@ out. The deck prints six more figures.
        run. Where it is zero there is no interval for ``droop_mv``, which then reads 0
 
 The chosen point was rerun by ``python -m nukta_pump.sizing.driven sizes/pump.toml --out build/sizing/driven
---jobs 5`` on 2026-12-23, with the committed conditions and the driver of ``doc/driver.rst``, in 218 s on five
-cores. The same command on the driver before its last change took 172 s at tt, 232 s at fs_cold, 165 s at ss_cold,
-145 s at ff_hot and 200 s at sf_cold for the two 6 ms runs of one corner on one core, so the run length was kept. Its summary is committed as ``doc/runs/driven_reruns.csv``, written by that
-command, and every figure of this section but the hand check comes from it.
+--jobs 2`` on 2026-12-23, with the committed conditions and the driver with resized front stages of Boosted driver,
+section Front stages against the extracted nets. Its summary is committed as ``doc/runs/driven_reruns.csv``,
+written by that command, and every figure of this section but the hand check comes from it. The driver before that
+change, which met every row that the deck measures at all five corners, is in the history of that file.
 
 .. list-table:: Chosen point driven by the driver's schematic
    :header-rows: 1
@@ -426,44 +426,53 @@ command, and every figure of this section but the hand check comes from it.
      - pump running (%)
    * - tt
      - 0.28
-     - 0.478 to 0.549
-     - 71.3
-     - 0.979
-     - 6,583
-     - 38.7
-     - 14.3
+     - 0.478 to 0.551
+     - 73.6
+     - 0.982
+     - 6,610
+     - 38.6
+     - 14
    * - fs_cold
      - 1.26
-     - 0.477 to 0.526
-     - 49.1
-     - 0.869
-     - 8,380
-     - 29.8
-     - 51.3
+     - 0.477 to 0.523
+     - 46.1
+     - 0.882
+     - 8,249
+     - 30.2
+     - 49
    * - ss_cold
-     - 1.53
-     - 0.472 to 0.536
-     - 64.2
-     - 0.952
-     - 7,836
-     - 32.0
-     - 43.6
+     - **stalled**
+     - **-**
+     - **-**
+     - **-**
+     - 463
+     - -
+     - -
    * - sf_cold
-     - 1.03
-     - 0.469 to 0.543
-     - 74.3
-     - 0.851
-     - 7,653
-     - 32.9
-     - 37.0
+     - 0.81
+     - 0.470 to 0.549
+     - 78.5
+     - 0.866
+     - 7,373
+     - 34.4
+     - 33
    * - ff_hot
      - 0.26
      - 0.476 to 0.538
-     - 62.5
-     - 0.849
-     - 35,016
-     - 7.3
-     - 25.7
+     - 62.0
+     - 0.869
+     - 32,982
+     - 7.7
+     - 25
+
+At ss_cold the pump does not start. The driver switches its front stages from the first periods after VIN has
+risen, but its last stage settles in a state in which the high node of the pfet side sits below VSS and the low
+node of the nfet side does not return to VSS, so neither plate swings fully and VOUT stays at 0 V for the whole
+6 ms. The same rerun at ss_cold of the former front stages with only the last stage's wider low-node restore
+(run on 2026-12-23 from a copy of the tree) started in 1.84 ms, and the resized front stages with the former
+restore stalled, so the resized front stages set it. The driver's own benches start from an operating point at
+VIN = 0.3 V and do not see it. This is a miss of the start-up row that the pump will be judged on, and it stays
+open with the driver (Boosted driver, section Open items).
 
 .. list-table:: Power split and gate clocks in the same runs
    :header-rows: 1
@@ -476,57 +485,45 @@ command, and every figure of this section but the hand check comes from it.
      - both gate clocks high, per plate edge (us)
      - droop (mV)
    * - tt
-     - 1,528
-     - 5,054
-     - 4,637
+     - 1,530
+     - 5,080
+     - 4,645
      - 0.546
-     - 0.039
-     - 70
+     - 0.032
+     - 69
    * - fs_cold
-     - 1,536
-     - 6,844
-     - 5,729
-     - 0.526
-     - 0.251
+     - 1,527
+     - 6,721
+     - 5,580
+     - 0.528
+     - 0.178
      - 75
    * - ss_cold
-     - 1,497
-     - 6,339
-     - 5,461
-     - 0.541
-     - 0.041
-     - 69
+     - 5
+     - 457
+     - 71
+     - 0.376
+     - 19.966
+     - -288
    * - sf_cold
-     - 1,523
-     - 6,130
-     - 5,394
-     - 0.391
-     - 0.004
-     - 85
+     - 1,509
+     - 5,864
+     - 5,267
+     - 0.492
+     - 0.000
+     - 0
    * - ff_hot
-     - 1,481
-     - 33,535
-     - 11,764
-     - 0.475
-     - 0.257
-     - 83
+     - 1,508
+     - 31,473
+     - 11,531
+     - 0.478
+     - 0.341
+     - 87
 
-Every binding row that the deck measures is met at all five corners: start-up, VOUT minimum and maximum, ripple
-and the open-loop margin of 0.5 V. The 43 % efficiency stretch row is missed at every corner, with 38.7 % at tt the
-best. The controller power row is not measured by this deck.
-
-Against the nominal rerun of the start-up bench, whose figures are given here as earliest / latest gate clocks,
-start-up is slower at ss_cold (1.53 against 0.90 / 0.90 ms) and sf_cold (1.03 against 0.48 / 0.50 ms), and the
-open-loop VOUT falls most at ff_hot (0.849 against 0.940 / 0.939 V). The ripple at sf_cold, 74.3 mV, stays closest
-to the 80 mV row, as before.
-
-At ff_hot the input power is 35.0 uW and the efficiency 7.3 %. The driver draws 33.5 uW of it. The pump runs for
-25.7 % of the window, so the driver's running overhead of 12.5 uW at ff_hot (Boosted driver, section Rows)
-accounts for about 3.2 uW, and the plates for 11.8 uW. The remaining 18.5 uW is drawn while the driver is held,
-about 25 uW over the held 74 % of the window. This is the held-power miss of Boosted driver, section Rows
-(93.9 uW after a 10 ms stop), over the shorter stops of regulation. The plates also carry more than twice their
-share at the other corners. A held plate that drifts towards VIN, as Boosted driver, section Open items, reports
-for a long stop, would cause that, but these runs were not examined for it.
+At the other four corners every binding row that the deck measures is met: start-up, VOUT minimum and maximum,
+ripple and the open-loop margin of 0.5 V. The 43 % efficiency stretch row is missed at every corner, with 38.6 % at
+tt the best. The controller power row is not measured by this deck. At ff_hot the driver draws 31.5 uW of the
+33.0 uW input, most of it while held, which is the held-power miss of Boosted driver, section Rows.
 
 At sf_cold the gate clocks reach only 0.391 V (1.30 VIN) in the core, against 1.548 VIN on the driver's own bench,
 whose load stands in for the boost nodes without their clamps. They are both above 0.95 of that level for 0.004 us
