@@ -78,8 +78,8 @@ def sizing(load=REFERENCE_LOAD, gate=None):
               "restore_low": 20 * scale, "restore_length": 0.35, "restore_high_length": 1.0},
     }
 
-    # front stages and the inverters after each, sized for the 40 to 150 fF of wiring and well capacitance that
-    # extraction adds to each of their nets: every boost capacitor is about five times the node it switches onto.
+    # front stages and the inverters after each, sized for the 40 to 160 fF of wiring and well capacitance that
+    # extraction adds to each of their nets: every boost capacitor is three to five times the node it switches onto.
     # The restores of the high nodes are long, because a restore still on when a fast pfet corner kicks ahead of
     # the switch bleeds the kick away. The last is twice what the plates alone need, because its inverter also
     # kicks a gate clock rail. The front stages also restore each high node through an nfet gated by the other
