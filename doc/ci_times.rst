@@ -9,37 +9,34 @@ machine of two cores as well.
 
    * - step
      - 2 cores
-     - 8 cores
+     - 6 cores
    * - system packages and tool check
      - under 1 s
      - under 1 s
-   * - ``make test``, with the venv install
-     - 254 s (341 tests and one listed miss)
-     - 131 s (263 tests)
+   * - ``make test``, with the venv install (410 tests and one listed miss)
+     - 269 s
+     - 203 s
    * - ``make all`` and ``make rules``
-     - 4 s
-     - 4 s
+     - 8 s
+     - 7 s
    * - ``signoff run signoff/primitives.toml``
-     - 41 s
-     - 32 s (DRC 23 s, faults 8 s)
-   * - ``signoff run signoff/pump.toml``, the schematic rows of the core, driver and clock path at five corners
-       and 20 mismatch samples of the clock path at tt
-     - 544 s
-     - 206 s (24 CPU minutes), before the driver's gate clock and hold rows
+     - 40 s
+     - 35 s
+   * - ``signoff run signoff/pump.toml``, the driver's layout (DRC, LVS, extraction, fault) and its rows at five
+       corners, and the schematic rows of the core and clock path
+     - 1,652 s (DRC 280 s, LVS 55 s, extraction 48 s)
+     - 625 s (DRC 288 s, LVS 58 s, extraction 55 s, rows 571 s, fault 53 s, some side by side)
    * - ``make study-ci``, three trials, each at five corners and two gate clock timings
-     - 370 s
-     - 46 s, three trials of the first attempt's bench at five corners
+     - 394 s
+     - 140 s
    * - whole run
-     - 1,213 s
-     - 419 s
+     - 2,363 s
+     - 1,010 s
 
-The 2-core column is ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME, 2026-12-23 at 06:33, at
-the commit of the driver's datasheet. The 8-core column is ``.ci/run`` on a clean clone with an empty HOME,
-2026-12-23 at 04:07, at the commit of the single simulation route, before the second sizing attempt.
-
-With the driver's layout in place, ``taskset -c 4,5 signoff run signoff/pump.toml`` took 1,034 s on 2026-12-23 in a
-worktree rather than a clean clone: DRC 179 s, LVS 38 s, extraction 35 s, the rows at five corners 992 s and the
-driver's fault 42 s, some of them side by side.
+Both columns are ``.ci/run`` on a clean clone of the commit of the driver's resized front stages with ``shared/``
+copied beside it and an empty HOME, 2026-12-23 at 18:49, run side by side under ``taskset -c 6,7`` and ``taskset -c
+0-5``. The driver's rows at five corners are the longest step, about 1,000 s of simulation on four cores in
+``taskset -c 0-3 signoff run signoff/pump.toml`` of the same day.
 
 Extraction times, for planning the pump's floorplan:
 
@@ -58,7 +55,11 @@ Extraction times, for planning the pump's floorplan:
      - 2.9 s
      - 150 MB
      - ``signoff extract signoff/timing/mim_extract.toml mim_u100_r10_c10_band`` on two cores, 2026-12-23
-   * - the driver, 1.0 mm2 of MIM in 124 units and 156 devices
+   * - the driver's first layout, 1.0 mm2 of MIM in 124 units and 156 devices
      - 38 s
      - 288 MB
      - ``taskset -c 4,5 signoff extract signoff/pump.toml driver``, 2026-12-23
+   * - the driver with resized front stages, 164 devices
+     - 46.5 s
+     -
+     - ``taskset -c 0 signoff extract signoff/pump.toml driver`` in a copy of the tree, 2026-12-23

@@ -598,7 +598,7 @@ bus along the 22 um of an output piece is not in the figures above.
      - 3 s for every GDS in ``build/gds/``
 
 The whole run took 1,061 s on cores 0 to 3, of which 1,000 s were the rows at five corners. The first layout of the
-same day took 17 min 14 s on two cores. ``taskset -c 0 signoff extract signoff/pump.toml driver`` alone took 43 s.
+same day took 17 min 14 s on two cores. ``taskset -c 0 signoff extract signoff/pump.toml driver`` alone took 46.5 s in a copy of the tree.
 
 Open items
 ----------
