@@ -1,0 +1,58 @@
+monitor decision delay: VSENSE held 10 mV under the rising trip, then stepped in 10 ns to 10 mV over it
+.param under=0.6 over=0.6 t_approach=6m t_hold=1u edge=10n
+
+Xdut vsense vref pump_off 0 monitor
+
+Vref vref 0 0.25
+Vsense vsense 0 pwl(0 0 {t_approach} {under} {t_approach + t_hold} {under} {t_approach + t_hold + edge} {over})
+
+* the clock path's plain PUMP_OFF gate as the load, sized as [clockgen.plain] in sizes/pump.toml
+Vinc vinc 0 {vdd}
+Xload_nfet load pump_off 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 m=1
+Xload_pfet load pump_off vinc vinc sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 m=40
+
+.control
+set noaskquit
+
+* step timing, kept in the const plot so that both runs can read it
+let t_approach = 1m
+let t_hold = 300u
+let edge = 10n
+let t_step = t_approach + t_hold
+let t_end = t_step + 100u
+
+* search on the parameters' own ramp, 0 to 0.6 V at 0.1 V/ms; the last upward crossing is searched from two
+* samples ahead, because ngspice misreads a crossing in the first interval after td
+tran 1u 6m 0 1u
+let n = length(time)
+let margin = v(pump_off) - v(vsense) / 2
+let above = margin gt 0
+let rising = above[2,n-1] gt above[1,n-2]
+let t_before = vecmax(rising * time[0,n-3])
+if vecmax(rising) = 0
+  let t_before = 2 * vecmax(time)
+end
+meas tran t_rise when margin=0 rise=1 td=$&t_before
+meas tran rise_v find v(vsense) at=$&t_rise
+print rise_v
+
+* step from the low state: the comparator is bistable inside its hysteresis, so VSENSE comes up from 0 and holds
+* 10 mV under the trip before it steps
+let level_under = rise_v - 10m
+let level_over = rise_v + 10m
+alterparam under = $&level_under
+alterparam over = $&level_over
+alterparam t_approach = $&t_approach
+alterparam t_hold = $&t_hold
+alterparam edge = $&edge
+reset
+tran 1u $&t_end 0 0.1u
+
+* from the middle of the step to PUMP_OFF at half of VSENSE
+let margin = v(pump_off) - v(vsense) / 2
+let t_search = t_step - 10u
+meas tran t_cross when margin=0 rise=1 td=$&t_search
+let t_us = 1e6 * (t_cross - t_step - edge / 2)
+print t_us
+.endc
+.end
