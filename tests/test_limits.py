@@ -102,3 +102,13 @@ def test_the_project_reads_its_own_configuration():
     rows = {row.name: row for row in limits.rows("pump")}
     assert rows["open_loop"].low == 0.5 and rows["ripple"].high == 80
     assert rows["clockgen_float"].corners == ("fs_cold", "ff_hot")
+
+
+def test_the_monitor_reads_its_own_configuration():
+    rows = {row.name: row for row in limits.rows("monitor")}
+    assert (rows["hysteresis_mismatch"].low, rows["hysteresis_mismatch"].high) == (10, 40)
+    assert rows["hysteresis_mismatch"].samples == 20
+    assert rows["quiet_startup"].high == 30 and rows["high_level"].high == 50
+    assert [row.name for row in limits.bench_rows("trip", "monitor")] == [
+        "trip_rise", "trip_fall", "hysteresis", "monitor_power", "quiet_startup", "high_level"]
+    assert [row.name for row in limits.bench_rows("delay", "monitor")] == ["decision_delay"]
