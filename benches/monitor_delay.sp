@@ -32,6 +32,11 @@ let t_before = vecmax(rising * time[0,n-3])
 if vecmax(rising) = 0
   let t_before = 2 * vecmax(time)
 end
+
+* a PUMP_OFF that is not high at the top of the ramp has no rising trip, whatever glitched on the way up
+if margin[n-1] le 0
+  let t_before = 2 * vecmax(time)
+end
 meas tran t_rise when margin=0 rise=1 td=$&t_before
 meas tran rise_v find v(vsense) at=$&t_rise
 print rise_v

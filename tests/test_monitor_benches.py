@@ -214,3 +214,9 @@ def test_both_benches_run_at_every_corner(tmp_path, corner):
     assert figures["rise_v"] == pytest.approx(0.52 + RAMP_LAG, abs=0.05e-3)
     assert figures["high_gap_mv"] == pytest.approx(10, abs=0.01)
     assert bench(tmp_path / "delay", "delay", corner=CORNERS[corner])["t_us"] == pytest.approx(1, abs=0.02)
+
+
+@pytest.mark.parametrize("name", ["trip", "delay"])
+def test_a_power_up_glitch_is_no_trip(tmp_path, name):
+    with pytest.raises(sim.RunError):
+        bench(tmp_path, name, CASES / "monitor_glitch.sp")
