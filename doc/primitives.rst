@@ -386,6 +386,16 @@ those of B below on the G2 bus. Each end's dummies share one poly head tied to t
 dummy is a shorted device with gate, drain and source on S, and LVS drops it. D1, S and D2 are met2 bars across the
 row. The schematic holds the two devices only.
 
+The split form (``wells="split"``) serves a pair whose inputs are its bulks, such as the monitor's comparator, where
+each device needs a well of its own. Device A stands in one row on the left and B in another on the right, each row
+with the same dummies at both ends and in its own ring, B1 for A and B2 for B. In the nfet form the two rings are
+p-tap rings of two isolated p-wells in one ``dnw_wrap`` tied to DNW, and in the pfet form they are n-tap rings of two
+n-wells 1.5 um apart. The gates of A meet above their row and those of B below theirs, with each row's dummy heads
+on the other side, so the two rows have one outline. The D1 bar of A, the source bars and the D2 bar of B lie at
+three different heights, and the source bars are joined on met2 across both rings. The schematic holds the two
+devices, each on the bulk of its own well, and the DNW pin joins no device. Its name ends in ``_split_d`` and the
+dummy count, for example ``dfnfet_w4_l1_f4_split_d2``.
+
 .. list-table:: Parameters
    :header-rows: 1
 
@@ -397,13 +407,16 @@ row. The schematic holds the two devices only.
      -
    * - ``fingers``
      - fingers of each device
-     - a multiple of 2 (``interdigitated``) or 4 (``centroid``)
+     - a multiple of 2 (``interdigitated`` or split) or 4 (``centroid``)
    * - ``pattern``
-     - ``interdigitated`` or ``centroid``
+     - ``interdigitated`` or ``centroid``, none in the split form
      - default ``centroid``
    * - ``dummies``
-     - dummy fingers at each end
+     - dummy fingers at each end of each row
      - at least 1, default 2
+   * - ``wells``
+     - ``shared`` (one row and one ring) or ``split`` (a row and a well for each device)
+     - default ``shared``
 
 .. list-table:: Ports
    :header-rows: 1
@@ -422,7 +435,13 @@ row. The schematic holds the two devices only.
      - common source and the dummies
    * - B
      - met1
-     - guard ring, the bulk of both devices
+     - guard ring, the bulk of both devices (shared form)
+   * - B1, B2
+     - met1
+     - rings of A and B, the bulk of each device (split form)
+   * - DNW
+     - met1
+     - n-tap ring of the deep n-well (split nfet form)
 
 .. list-table:: Signed-off cells
    :header-rows: 1
@@ -436,6 +455,9 @@ row. The schematic holds the two devices only.
    * - ``df_pair_pfet_interdigitated``
      - pfet, W = 1, L = 0.5, 4 fingers each, interdigitated, 1 dummy per end
      - 41.36
+
+The tests read back split pairs of both forms at several sizes and require two bulk wells, each holding the gates
+of one device and its dummies inside a closed tap ring of its own, and a source bar that reaches into both wells.
 
 ``benches/pair_offset.sp`` biases ``df_pair`` as a differential stage at 10 nA per side, with a 20 nA tail, both
 drains held at the corner's supply and the gates at a 0.4 V common mode, which keeps the tail node above ground at

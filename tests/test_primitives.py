@@ -1,4 +1,7 @@
 import random
+import subprocess
+import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -12,6 +15,8 @@ from nukta_pump.tech import RULES
 
 DNWELL, NWELL, DIFF, POLY = (64, 18), (64, 20), (65, 20), (66, 20)
 MET1, VIA, MET2, MET2_LABEL = (68, 20), (68, 44), (69, 20), (69, 5)
+TAP, NSDM, PSDM = (65, 44), (93, 44), (94, 20)
+DECK = Path(__file__).resolve().parents[1] / "rules" / "guard_ring.py"
 
 
 # parameter limits, each just inside and just past
@@ -290,3 +295,131 @@ def test_split_halves_are_one_drawing_turned_over(tmp_path):
     for layer in ((70, 20), (71, 20)):
         shapes = region(layout, cell, layer)
         assert (shapes.transformed(turn) ^ shapes).is_empty()
+
+
+# split df_pair
+
+from nukta_pump.primitives.df_pair import df_pair  # noqa: E402
+
+SPLIT = "dfnfet_w4_l1_f4_split_d2"
+
+
+def written(layout, cell, path):
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    layout.write(str(path), options)
+    return path
+
+
+def split_gds(tmp_path, kind, w, l, fingers, dummies):
+    layout = new_layout()
+    component = df_pair(kind, w, l, fingers, dummies=dummies, wells="split", layout=layout)
+    return written(layout, component.cell, tmp_path / f"{component.name}.gds")
+
+
+def ring_deck(path):
+    return subprocess.run([sys.executable, str(DECK), str(path)], capture_output=True, text=True)
+
+
+def tap_rings(path, kind):
+    """Each bulk well with the tap ring of its own kind inside it, read from a GDS file."""
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cells()[0]
+    implant = PSDM if kind == "nfet" else NSDM
+    taps = region(layout, cell, TAP) & region(layout, cell, implant)
+    wells, _ = wells_of(path)
+    return [(taps & db.Region(well), inside) for well, inside in wells]
+
+
+@pytest.mark.parametrize("kind, w, l, fingers, dummies", [
+    ("nfet", 4, 1, 4, 2), ("nfet", 0.42, 0.15, 2, 1), ("pfet", 1, 0.5, 2, 1), ("pfet", 4, 0.35, 6, 2),
+])
+def test_each_split_device_has_its_own_well(kind, w, l, fingers, dummies, tmp_path):
+    gds = split_gds(tmp_path, kind, w, l, fingers, dummies)
+    assert separate_wells(gds, fingers + 2 * dummies) is None
+
+
+@pytest.mark.parametrize("kind, w, l", [("nfet", 4, 1), ("pfet", 1, 0.5)])
+def test_each_split_device_has_its_own_ring(kind, w, l, tmp_path):
+    gds = split_gds(tmp_path, kind, w, l, 4, 2)
+    rings = tap_rings(gds, kind)
+    assert len(rings) == 2
+    for taps, gates in rings:
+        assert taps.count() == 1
+        assert taps.holes().count() == 1
+        assert gates.not_inside(taps.holes()).is_empty()
+
+
+def test_the_split_nfet_pair_passes_the_guard_ring_deck(tmp_path):
+    layout, component = build(SPLIT)
+    result = ring_deck(written(layout, component.cell, tmp_path / f"{SPLIT}.gds"))
+    assert (result.returncode, result.stdout) == (0, "guard_ring: 0 violations\n")
+
+
+def test_a_missing_ring_of_the_split_pair_is_caught(tmp_path):
+    layout, component = build(SPLIT)
+    cell = component.cell
+    cell.flatten(True)
+    wells = region(layout, cell, DNWELL) - region(layout, cell, NWELL)
+    left = min(wells.each(), key=lambda polygon: polygon.bbox().left)
+    index = layout.find_layer(*TAP)
+    taps = db.Region(cell.shapes(index)) - db.Region(left)
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(taps)
+    result = ring_deck(written(layout, cell, tmp_path / f"{SPLIT}.gds"))
+    assert result.returncode == 1
+    assert [line.split()[0] for line in result.stdout.splitlines()[:-1]] == ["pwell.ring"]
+
+
+@pytest.mark.parametrize("kind, pins", [
+    ("nfet", "D1 D2 G1 G2 S B1 B2 DNW"), ("pfet", "D1 D2 G1 G2 S B1 B2"),
+])
+def test_split_pair_subcircuit(kind, pins):
+    lines = df_pair(kind, 1, 0.5, 2, wells="split").spice.splitlines()
+    model = f"sky130_fd_pr__{kind}_01v8_lvt"
+    assert lines[0] == f".subckt df{kind}_w1_l0p5_f2_split_d2 {pins}"
+    assert lines[1:3] == [f"XM1 D1 G1 S B1 {model} W=1 L=0.5 m=2", f"XM2 D2 G2 S B2 {model} W=1 L=0.5 m=2"]
+
+
+def test_shared_pair_names_are_kept():
+    assert df_pair("nfet", 2, 2, 4).name == "dfnfet_w2_l2_f4_cen_d2"
+    assert df_pair("pfet", 1, 0.5, 4, "interdigitated", 1).name == "dfpfet_w1_l0p5_f4_int_d1"
+    assert df_pair("nfet", 2, 2, 4).pins == ["D1", "D2", "G1", "G2", "S", "B"]
+
+
+def test_split_ports_are_labelled_on_metal():
+    layout, component = build(SPLIT)
+    texts = set()
+    for layer in (68, 69):
+        index = layout.find_layer(layer, 5)
+        texts |= {shape.text.string for shape in component.cell.shapes(index).each() if shape.is_text()}
+    assert texts == {"D1", "D2", "G1", "G2", "S", "B1", "B2", "DNW"}
+
+
+def test_split_sources_are_one_bar_across_both_wells(tmp_path):
+    gds = split_gds(tmp_path, "nfet", 4, 1, 4, 2)
+    _, _, bar = source_vias(gds)
+    wells, _ = wells_of(gds)
+    assert bar.count() == 1
+    assert all(not (bar & db.Region(well)).is_empty() for well, _ in wells)
+
+
+@pytest.mark.parametrize("kwargs", [{"fingers": 2}, {"dummies": 1}])
+def test_split_pair_at_its_smallest(kwargs):
+    arguments = {"fingers": 4, "dummies": 2} | kwargs
+    assert df_pair("nfet", 1, 0.5, wells="split", **arguments).bbox.width() > 0
+
+
+@pytest.mark.parametrize("args, kwargs, words", [
+    (("nfet", 1, 0.5, 3), {"wells": "split"}, "even number of fingers"),
+    (("nfet", 1, 0.5, 4), {"wells": "split", "dummies": 0}, "at least one dummy"),
+    (("nfet", 1, 0.5, 4, "centroid"), {"wells": "split"}, "takes no pattern"),
+    (("nfet", 1, 0.5, 4), {"wells": "triple"}, "wells 'triple'"),
+    (("nfet", 0.4, 0.5, 4), {"wells": "split"}, "W = 0.42 um"),
+    (("nokit", 1, 0.5, 4), {"wells": "split"}, "device kind"),
+    (("nfet", 1, 0.5, 6, "centroid"), {}, "multiple of 4"),
+])
+def test_pair_refuses_bad_parameters(args, kwargs, words):
+    with pytest.raises(LayoutError, match=words):
+        df_pair(*args, **kwargs)
