@@ -455,6 +455,9 @@ dummy count, for example ``dfnfet_w4_l1_f4_split_d2``.
    * - ``df_pair_pfet_interdigitated``
      - pfet, W = 1, L = 0.5, 4 fingers each, interdigitated, 1 dummy per end
      - 41.36
+   * - ``dfnfet_w4_l1_f4_split_d2``
+     - nfet, W = 4, L = 1, 4 fingers each, split wells, 2 dummies per end of each row
+     - 307.55
 
 The tests read back split pairs of both forms at several sizes and require two bulk wells, each holding the gates
 of one device and its dummies inside a closed tap ring of its own, and a source bar that reaches into both wells.
