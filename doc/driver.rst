@@ -543,7 +543,8 @@ its instances.
    * - nfet with its bulk on VSS
      - ``mosfet`` in a ptap ``guard_ring`` on VSS
    * - nfet with any other bulk
-     - ``mosfet`` in a ptap ``guard_ring`` on its bulk, in a ``dnw_wrap`` of its own whose deep n-well is tied to VIN
+     - ``mosfet`` in a ptap ``guard_ring`` on its bulk, in a ``dnw_wrap`` of its own whose deep n-well is tied to the
+       block's deep n-well net (VIN here)
    * - pfet
      - ``mosfet`` in an ntap ``guard_ring`` on its bulk, in an n-well of its own
    * - instance of a subcircuit named ``mim_uU_rR_cC``
@@ -551,8 +552,11 @@ its instances.
    * - instance of another subcircuit
      - the cell drawn for that subcircuit
 
-The deep n-wells are tied to VIN because no isolated p-well of the driver holds a bulk above VIN, while a boosted
-node would float a well up to 2 VIN. The substrate is tied only through the ptap rings on VSS. A device whose
+A block names its supplies and its deep n-well net in the call, ``assembly.build(text, top, supplies=("VIN",
+"VSS"), deep_well="VIN")``, which ``nukta_pump/build.py`` makes from its ``DRAWN`` table, and these are also the
+defaults. A block supplied from VSENSE passes ``supplies=("VSENSE", "VSS"), deep_well="VSENSE"``. A subcircuit that
+holds a deep n-well must have the deep n-well net as a pin. The driver's deep n-wells are tied to VIN because no
+isolated p-well of the driver holds a bulk above VIN, while a boosted node would float a well up to 2 VIN. The substrate is tied only through the ptap rings on VSS. A device whose
 fingers would span more than 24 um is drawn as parallel pieces, each in its own ring, so that no diffusion lies
 further from a tap than LU.2 and LU.3 allow. LVS merges the pieces again. The output pfets are drawn as five pieces
 of 35 fingers and the output nfets as two of 25.
@@ -567,7 +571,7 @@ two short columns does not climb over the tallest one. Stripes never cross strip
 The ports of a cell are the right-hand ends of their tracks, labelled on met2, and the level above treats them as
 the terminals of the instance. No met3 and no met4 other than a MIM's own are drawn over it.
 
-VIN, VSS and every net on 1,000 um or more of device width get 2 um stripes and 3 um tracks with arrays of vias.
+The supplies (VIN and VSS here) and every net on 1,000 um or more of device width get 2 um stripes and 3 um tracks with arrays of vias.
 The other nets get 0.4 um stripes and 0.3 um tracks, spaced 0.8 and 1.2 um. Signoff extracts capacitance only
 (``parasitics`` is left at ``c``), so the resistance of the mosfet primitive's 0.32 um drain bar and 0.34 um source
 bus along the 22 um of an output piece is not in the figures above.

@@ -19,8 +19,12 @@ BLOCKS = {
     "clockgen": clockgen.netlist,
 }
 
-# blocks whose layout is drawn from their netlist
-DRAWN = {"driver"}
+# blocks drawn from their netlist, with their wide supplies and their deep n-well's net
+DRAWN = {
+    # the driver's p-wells hold bulks between about -VIN and VIN, while a deep n-well on a boosted node would float
+    # up to 2 VIN, so its deep n-wells are tied to VIN
+    "driver": {"supplies": ("VIN", "VSS"), "deep_well": "VIN"},
+}
 
 
 def write(name, folder):
@@ -42,7 +46,7 @@ def write_block(name, folder, sizes):
     spice.write_text(f"* {name}, written by nukta_pump.build from {sizes_file.DEFAULT.name}\n" + text)
     if name not in DRAWN:
         return [spice]
-    layout, block = assembly.build(text, name)
+    layout, block = assembly.build(text, name, **DRAWN[name])
     gds = folder / "gds" / f"{name}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()

@@ -4,9 +4,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from nukta_pump import build
 from nukta_pump import sizes as sizes_file
 from nukta_pump.blocks import assembly, driver
-from nukta_pump.primitives.base import LayoutError
+from nukta_pump.primitives.base import LayoutError, new_layout
 from nukta_pump.primitives.mosfet import COLUMN
 
 CASES = Path(__file__).parent / "cases"
@@ -199,3 +200,54 @@ def test_a_port_track_runs_to_the_edge_over_every_column():
     stripes = [("IN", db.Box(9000, 100, 9400, 600))]
     tracks = assembly.channel(["IN"], stripes, skyline, 32000, ["IN"], {"IN": 300})
     assert (tracks["IN"].right, tracks["IN"].bottom) == (32000, 50000 + assembly.CHANNEL_GAP)
+
+
+# supplies and deep n-well of the block
+
+ON_VSENSE = {"supplies": ("VSENSE", "VSS"), "deep_well": "VSENSE"}
+SMALL_ON_VSENSE = SMALL.replace("VIN", "VSENSE")
+
+
+def test_the_driver_is_drawn_as_before_with_its_rails_named(drawn):
+    text, layout, _ = drawn
+    named, _ = assembly.build(text, "driver", **build.DRAWN["driver"])
+    assert db.LayoutDiff().compare(layout, named, db.LayoutDiff.SmartCellMapping)
+
+
+def test_a_block_on_vsense_is_drawn():
+    layout, block = assembly.build(SMALL_ON_VSENSE, "block", **ON_VSENSE)
+    assert list(block.ports) == ["IN", "INB", "OUT", "OUTB", "VSENSE", "VSS"]
+    assert block.wide == {"VSENSE", "VSS"}
+    assert layout_totals(layout, block.cell) == schematic_totals(SMALL_ON_VSENSE, "block")
+
+
+def test_a_deep_well_is_tied_to_the_block_deep_well_net():
+    circuit = assembly.parse(SMALL_ON_VSENSE)["pair"]
+    nfet = next(part for part in circuit.elements if isinstance(part, assembly.Device) and part.kind == "nfet")
+    drawn = assembly.device_element(new_layout(), nfet, circuit, assembly.Rails(**ON_VSENSE))
+    assert [terminal.net for terminal in drawn.terminals] == ["OA", "A", "VSS", "OB", "VSENSE"]
+
+
+def test_a_moving_bulk_without_the_deep_well_pin_is_refused():
+    text = ".subckt one OA A VIN VSS\nXN OA A VSS OA sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 m=1\n.ends one\n"
+    with pytest.raises(LayoutError, match="XN needs a deep n-well on VSENSE"):
+        assembly.build(text, "one", **ON_VSENSE)
+    assembly.build(text.replace("VIN", "VSENSE"), "one", **ON_VSENSE)
+
+
+def test_the_driver_rails_refuse_a_block_on_vsense():
+    with pytest.raises(LayoutError, match="deep n-well on VIN"):
+        assembly.build(SMALL_ON_VSENSE, "block")
+
+
+@pytest.mark.parametrize("supplies, deep_well, words", [
+    ("VSENSE", "VSENSE", "supply nets as a list"),
+    ((), "VSENSE", "supply nets as a list"),
+    (("VSENSE", "VSS"), "VSS", "deep n-well on VSS"),
+    (("VSENSE", "VSS"), "V SENSE", "not a net name"),
+    (("VSENSE", "VSS"), None, "not a net name"),
+    (("VSENSE", ""), "VSENSE", "not a net name"),
+])
+def test_bad_rails_are_refused(supplies, deep_well, words):
+    with pytest.raises(LayoutError, match=words):
+        assembly.build(SMALL_ON_VSENSE, "block", supplies=supplies, deep_well=deep_well)

@@ -23,11 +23,8 @@ from ..tech import DEVICES, RULES
 
 KINDS = {device["model"]: kind for kind, device in DEVICES.items()}
 MIM_NAME = re.compile(r"mim_u(\d+(?:p\d+)?)_r(\d+)_c(\d+)")
-SUPPLIES = ("VIN", "VSS")
-
-# the isolated p-wells hold bulks that swing between about -VIN and VIN and never above it, while a deep n-well
-# on a boosted node would float up to 2 VIN, so every deep n-well is tied to VIN
-DEEP_WELL_NET = "VIN"
+NET_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+GROUND = "VSS"                # the substrate, which a plain nfet's ring ties to
 
 # a net that reaches this much device width (um) gets wide metal
 WIDE_DEVICE = 1000.0
@@ -78,6 +75,14 @@ class Circuit:
     pins: list
     elements: list
     mim: tuple = None
+
+
+@dataclasses.dataclass(frozen=True)
+class Rails:
+    """The nets that get wide metal in every subcircuit, and the net that every deep n-well is tied to."""
+
+    supplies: tuple
+    deep_well: str
 
 
 @dataclasses.dataclass(eq=False)
@@ -186,9 +191,9 @@ def element(circuit, words, fail):
                                    int(fingers)))
 
 
-def wide_nets(circuit, blocks):
+def wide_nets(circuit, blocks, rails):
     """Supplies, nets on a device of WIDE_DEVICE um or more, and nets on ports that are wide inside their cell."""
-    wide = set(SUPPLIES)
+    wide = set(rails.supplies)
     for part in circuit.elements:
         if isinstance(part, Device) and part.w * part.fingers >= WIDE_DEVICE:
             wide.update(part.nets.values())
@@ -208,24 +213,28 @@ def pieces(device):
             for i in range(count)]
 
 
-def device_element(layout, device, circuit):
+def needs_deep_well(circuit, part, rails):
+    if rails.deep_well not in circuit.pins:
+        raise LayoutError(f"{circuit.name}: {part} needs a deep n-well on {rails.deep_well}, "
+                          f"which is not a pin of the subcircuit")
+
+
+def device_element(layout, device, circuit, rails):
     """The ringed device with its terminals D, G, S, the ring, and for a deep n-well its ntap ring."""
     inner = mosfet(device.kind, device.w, device.l, device.fingers, layout=layout)
     bulk = device.nets["B"]
     if device.kind == "pfet":
         component, kind = guard_ring(inner, "ntap", "B"), "well"
-    elif bulk == "VSS":
+    elif bulk == GROUND:
         component, kind = guard_ring(inner, "ptap", "B"), "plain"
     else:
-        if DEEP_WELL_NET not in circuit.pins:
-            raise LayoutError(f"{circuit.name}: {device.name} needs a deep n-well on {DEEP_WELL_NET}, "
-                              f"which is not a pin of the subcircuit")
+        needs_deep_well(circuit, device.name, rails)
         component, kind = dnw_wrap([guard_ring(inner, "ptap", "B")], "DNW"), "deep"
     ports = component.ports
     terminals = [Terminal(device.nets["D"], "met2", ports["D"].box), Terminal(device.nets["G"], "met1", ports["G"].box),
                  Terminal(device.nets["S"], "met1", ports["S"].box), Terminal(bulk, "met1", ports["ring_bottom"].box)]
     if "dnw_bottom" in ports:
-        terminals.append(Terminal(DEEP_WELL_NET, "met1", ports["dnw_bottom"].box))
+        terminals.append(Terminal(rails.deep_well, "met1", ports["dnw_bottom"].box))
     return Element(component.cell, terminals, kind)
 
 
@@ -407,21 +416,21 @@ def channel(nets, stripes, skyline, edge, pins, widths):
     return tracks
 
 
-def draw(circuits, name, layout, blocks):
+def draw(circuits, name, layout, blocks, rails):
     """Draws the subcircuit `name` after every subcircuit it uses; returns its Block."""
     if name in blocks:
         return blocks[name]
     circuit = circuits[name]
     for part in circuit.elements:
         if isinstance(part, Instance) and not circuits[part.reference].mim:
-            draw(circuits, part.reference, layout, blocks)
-    wide = wide_nets(circuit, blocks)
+            draw(circuits, part.reference, layout, blocks, rails)
+    wide = wide_nets(circuit, blocks, rails)
     cell = layout.create_cell(name)
 
     elements = []
     for part in circuit.elements:
         if isinstance(part, Device):
-            elements += [device_element(layout, piece, circuit) for piece in pieces(part)]
+            elements += [device_element(layout, piece, circuit, rails) for piece in pieces(part)]
         elif circuits[part.reference].mim:
             elements.append(mim_element(layout, circuits[part.reference], part.nets))
         else:
@@ -448,10 +457,22 @@ def draw(circuits, name, layout, blocks):
     return blocks[name]
 
 
-def build(text, top):
-    """A new layout holding the cell `top` drawn from the SPICE text, and its Block."""
+def build(text, top, supplies=("VIN", GROUND), deep_well="VIN"):
+    """A new layout holding the cell `top` drawn from the SPICE text, and its Block.
+
+    The `supplies` get wide metal in every subcircuit, and every deep n-well is tied to `deep_well`, which must be a
+    pin of each subcircuit that holds one.
+    """
+    if not isinstance(supplies, (list, tuple)) or not supplies:
+        raise LayoutError(f"a block needs its supply nets as a list, not {supplies!r}")
+    supplies = tuple(supplies)
+    for net in (*supplies, deep_well):
+        if not isinstance(net, str) or not NET_NAME.fullmatch(net):
+            raise LayoutError(f"{net!r} is not a net name")
+    if deep_well == GROUND:
+        raise LayoutError(f"a deep n-well on {GROUND} would leave the p-wells in it no isolation from the substrate")
     circuits = parse(text)
     if top not in circuits:
         raise LayoutError(f"the netlist has no subcircuit {top}")
     layout = new_layout()
-    return layout, draw(circuits, top, layout, {})
+    return layout, draw(circuits, top, layout, {}, Rails(supplies, deep_well))
