@@ -549,6 +549,9 @@ its instances.
      - ``mosfet`` in an ntap ``guard_ring`` on its bulk, in an n-well of its own
    * - instance of a subcircuit named ``mim_uU_rR_cC``
      - ``mim_array`` of R rows and C columns of U um units, with a band of two via3 rows, top plate on the first net
+   * - instance of a subcircuit named like a split ``df_pair`` (``dfnfet_w4_l1_f4_split_d2``)
+     - that ``df_pair``, with a terminal for each pin; the subcircuit must be the text that ``df_pair`` writes, and
+       the DNW pin of the nfet form must be on the block's deep n-well net
    * - instance of another subcircuit
      - the cell drawn for that subcircuit
 

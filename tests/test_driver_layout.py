@@ -251,3 +251,64 @@ def test_the_driver_rails_refuse_a_block_on_vsense():
 def test_bad_rails_are_refused(supplies, deep_well, words):
     with pytest.raises(LayoutError, match=words):
         assembly.build(SMALL_ON_VSENSE, "block", supplies=supplies, deep_well=deep_well)
+
+
+# split df_pair instances
+
+MONITOR = (CASES / "monitor_cell.spice").read_text()
+PAIR = "dfnfet_w4_l1_f4_split_d2"
+
+
+def test_a_split_pair_instance_is_drawn_as_one_pair():
+    layout, block = assembly.build(MONITOR, "sense", **ON_VSENSE)
+    names = [layout.cell(instance.cell_index).name for instance in block.cell.each_inst()]
+    assert names.count(PAIR) == 1
+    assert not layout.has_cell("nfet_w4_l1_f4")
+    assert region(layout, block.cell, (64, 18)).count() == 2
+    gates, _ = schematic_totals(MONITOR, "sense")
+    drawn, _ = layout_totals(layout, block.cell)
+    assert drawn[("nfet", 1000, "fingers")] == gates[("nfet", 1000, "fingers")] + 2 * 2 * 2
+
+
+def test_the_pair_has_a_terminal_on_each_net_and_its_deep_well_on_the_block_net():
+    circuits = assembly.parse(MONITOR)
+    circuit = circuits["sense"]
+    pair = circuit.elements[0]
+    drawn = assembly.pair_element(new_layout(), pair, circuits[PAIR], circuit, assembly.Rails(**ON_VSENSE))
+    assert [terminal.net for terminal in drawn.terminals] == pair.nets
+    assert pair.nets[-1] == "VSENSE"
+
+
+def test_a_pair_without_the_deep_well_pin_is_refused():
+    text = MONITOR.replace("XK BIAS BIAS VSS BIAS", "XK BIAS BIAS VSS VSS").replace("OUT VSENSE VSS\n", "OUT VSS\n")
+    with pytest.raises(LayoutError, match="XIN needs a deep n-well on VSENSE"):
+        assembly.build(text, "sense", **ON_VSENSE)
+
+
+def test_a_pair_with_its_deep_well_elsewhere_is_refused():
+    text = MONITOR.replace("VDIV VREF VSENSE dfnfet", "VDIV VREF VDIV dfnfet")
+    with pytest.raises(LayoutError, match="XIN ties its deep n-well to VDIV, not to VSENSE"):
+        assembly.build(text, "sense", **ON_VSENSE)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("S B1 sky130_fd_pr__nfet_01v8_lvt W=4", "S B1 sky130_fd_pr__nfet_01v8_lvt W=3", "not the subcircuit that df_pair"),
+    ("d2 D1 D2 G1 G2 S B1 B2 DNW", "d2 D2 D1 G1 G2 S B1 B2 DNW", "not the subcircuit that df_pair"),
+    ("XM2 D2 G2 S B2", "XM2 D2 G2 S B1", "not the subcircuit that df_pair"),
+    ("_f4_split", "_f3_split", "even number of fingers"),
+    ("split_d2", "split_d0", "at least one dummy"),
+])
+def test_a_garbled_split_pair_fails(old, new, words):
+    assert old in MONITOR
+    with pytest.raises(LayoutError, match=words):
+        assembly.build(MONITOR.replace(old, new), "sense", **ON_VSENSE)
+
+
+@pytest.mark.parametrize("text, words", [
+    (MONITOR[:MONITOR.index(".ends")], f"{PAIR} has no .ends"),
+    (MONITOR[:MONITOR.index(".subckt sense")], "no subcircuit sense"),
+    ("", "no subcircuit sense"),
+])
+def test_a_truncated_or_empty_monitor_netlist_fails(text, words):
+    with pytest.raises(LayoutError, match=words):
+        assembly.build(text, "sense", **ON_VSENSE)

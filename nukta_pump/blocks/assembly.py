@@ -14,6 +14,7 @@ import klayout.db as db
 
 from ..primitives.base import LayoutError, box, cut_array, label, new_layout
 from ..primitives.bd_pair import bus_vias
+from ..primitives.df_pair import check_pair, df_pair, split_spice
 from ..primitives.dnw_wrap import dnw_wrap
 from ..primitives.guard_ring import guard_ring
 from ..primitives.mim_array import MODEL as MIM_MODEL
@@ -23,8 +24,13 @@ from ..tech import DEVICES, RULES
 
 KINDS = {device["model"]: kind for kind, device in DEVICES.items()}
 MIM_NAME = re.compile(r"mim_u(\d+(?:p\d+)?)_r(\d+)_c(\d+)")
+PAIR_NAME = re.compile(r"df(nfet|pfet)_w(\d+(?:p\d+)?)_l(\d+(?:p\d+)?)_f(\d+)_split_d(\d+)")
 NET_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 GROUND = "VSS"                # the substrate, which a plain nfet's ring ties to
+
+# where each terminal of a split df_pair leaves it, chosen so that no two jogs share a height inside the pair
+PAIR_TERMINALS = {"D1": "D1", "D2": "D2", "G1": "G1", "G2": "G2", "S": "S", "B1": "ring1_top", "B2": "ring2_bottom",
+                  "DNW": "dnw_bottom"}
 
 # a net that reaches this much device width (um) gets wide metal
 WIDE_DEVICE = 1000.0
@@ -75,6 +81,7 @@ class Circuit:
     pins: list
     elements: list
     mim: tuple = None
+    pair: tuple = None
 
 
 @dataclasses.dataclass(frozen=True)
@@ -121,6 +128,24 @@ class Block:
 
 def parse(text):
     """The subcircuits of a SPICE text by name; refuses any line that a layout cannot be drawn from."""
+    circuits = read(text)
+    for circuit in circuits.values():
+        found = PAIR_NAME.fullmatch(circuit.name)
+        if found:
+            circuit.pair = split_pair_of(circuit, found)
+    for circuit in circuits.values():
+        for part in circuit.elements:
+            if isinstance(part, Instance):
+                if part.reference not in circuits:
+                    raise LayoutError(f"{circuit.name}: {part.name} instantiates {part.reference}, which is not defined")
+                if len(part.nets) != len(circuits[part.reference].pins):
+                    raise LayoutError(f"{circuit.name}: {part.name} has {len(part.nets)} nets for the "
+                                      f"{len(circuits[part.reference].pins)} pins of {part.reference}")
+    return circuits
+
+
+def read(text):
+    """The subcircuits line by line, before their instances are checked against each other."""
     circuits, current = {}, None
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -152,14 +177,6 @@ def parse(text):
             current.elements.append(Instance(words[0], words[1:-1], words[-1]))
     if current is not None:
         raise LayoutError(f"subcircuit {current.name} has no .ends")
-    for circuit in circuits.values():
-        for part in circuit.elements:
-            if isinstance(part, Instance):
-                if part.reference not in circuits:
-                    raise LayoutError(f"{circuit.name}: {part.name} instantiates {part.reference}, which is not defined")
-                if len(part.nets) != len(circuits[part.reference].pins):
-                    raise LayoutError(f"{circuit.name}: {part.name} has {len(part.nets)} nets for the "
-                                      f"{len(circuits[part.reference].pins)} pins of {part.reference}")
     return circuits
 
 
@@ -189,6 +206,19 @@ def element(circuit, words, fail):
         fail("a fet needs drain, gate, source and bulk")
     circuit.elements.append(Device(words[0], KINDS[model], dict(zip("DGSB", nets)), params["w"], params["l"],
                                    int(fingers)))
+
+
+def split_pair_of(circuit, found):
+    """The parameters of a subcircuit named like a split df_pair, which must be the text that df_pair writes."""
+    def size(text):
+        return float(text.replace("p", "."))
+
+    kind, w, l, fingers, dummies = found[1], size(found[2]), size(found[3]), int(found[4]), int(found[5])
+    check_pair(kind, w, l, fingers, None, dummies, "split")
+    written = read(split_spice(kind, w, l, fingers, circuit.name))[circuit.name]
+    if (circuit.pins, circuit.elements) != (written.pins, written.elements):
+        raise LayoutError(f"{circuit.name} is named like a split df_pair but is not the subcircuit that df_pair writes")
+    return kind, w, l, fingers, dummies
 
 
 def wide_nets(circuit, blocks, rails):
@@ -236,6 +266,24 @@ def device_element(layout, device, circuit, rails):
     if "dnw_bottom" in ports:
         terminals.append(Terminal(rails.deep_well, "met1", ports["dnw_bottom"].box))
     return Element(component.cell, terminals, kind)
+
+
+def pair_element(layout, instance, pair, circuit, rails):
+    """The split df_pair with a terminal for each of its pins; its deep n-well must be on the block's."""
+    kind, w, l, fingers, dummies = pair.pair
+    nets = dict(zip(pair.pins, instance.nets))
+    if kind == "nfet":
+        needs_deep_well(circuit, instance.name, rails)
+        if nets["DNW"] != rails.deep_well:
+            raise LayoutError(f"{circuit.name}: {instance.name} ties its deep n-well to {nets['DNW']}, "
+                              f"not to {rails.deep_well}")
+    component = df_pair(kind, w, l, fingers, dummies=dummies, wells="split", layout=layout)
+    if component.name != pair.name:
+        raise LayoutError(f"df_pair drew {component.name} for {pair.name}")
+    ports = component.ports
+    terminals = [Terminal(nets[pin], ports[PAIR_TERMINALS[pin]].layer, ports[PAIR_TERMINALS[pin]].box)
+                 for pin in pair.pins]
+    return Element(component.cell, terminals, "deep" if kind == "nfet" else "well")
 
 
 def mim_element(layout, circuit, nets):
@@ -422,7 +470,7 @@ def draw(circuits, name, layout, blocks, rails):
         return blocks[name]
     circuit = circuits[name]
     for part in circuit.elements:
-        if isinstance(part, Instance) and not circuits[part.reference].mim:
+        if isinstance(part, Instance) and not circuits[part.reference].mim and not circuits[part.reference].pair:
             draw(circuits, part.reference, layout, blocks, rails)
     wide = wide_nets(circuit, blocks, rails)
     cell = layout.create_cell(name)
@@ -433,6 +481,8 @@ def draw(circuits, name, layout, blocks, rails):
             elements += [device_element(layout, piece, circuit, rails) for piece in pieces(part)]
         elif circuits[part.reference].mim:
             elements.append(mim_element(layout, circuits[part.reference], part.nets))
+        elif circuits[part.reference].pair:
+            elements.append(pair_element(layout, part, circuits[part.reference], circuit, rails))
         else:
             elements.append(instance_element(blocks[part.reference], part.nets))
     if not elements:
