@@ -391,8 +391,10 @@ each device needs a well of its own. Device A stands in one row on the left and 
 with the same dummies at both ends and in its own ring, B1 for A and B2 for B. In the nfet form the two rings are
 p-tap rings of two isolated p-wells in one ``dnw_wrap`` tied to DNW, and in the pfet form they are n-tap rings of two
 n-wells 1.5 um apart. The gates of A meet above their row and those of B below theirs, with each row's dummy heads
-on the other side, so the two rows have one outline. The D1 bar of A, the source bars and the D2 bar of B lie at
-three different heights, and the source bars are joined on met2 across both rings. The schematic holds the two
+on the other side, so the two rows have one outline. Each gate bus stands far enough from the bars for a met2 jog
+of one via2's height along it, which is how a block drawn from its netlist leaves a gate, so a narrow row is a little
+taller than its shared form. The D1 bar of A, the source bars and the D2 bar of B lie at three different heights,
+and the source bars are joined on met2 across both rings. The schematic holds the two
 devices, each on the bulk of its own well, and the DNW pin joins no device. Its name ends in ``_split_d`` and the
 dummy count, for example ``dfnfet_w4_l1_f4_split_d2``.
 

@@ -8,7 +8,9 @@ from nukta_pump import build
 from nukta_pump import sizes as sizes_file
 from nukta_pump.blocks import assembly, driver
 from nukta_pump.primitives.base import LayoutError, new_layout
+from nukta_pump.primitives.df_pair import JOG, df_pair
 from nukta_pump.primitives.mosfet import COLUMN
+from nukta_pump.tech import RULES
 
 CASES = Path(__file__).parent / "cases"
 SMALL = (CASES / "assembly_cell.spice").read_text()
@@ -312,3 +314,14 @@ def test_a_garbled_split_pair_fails(old, new, words):
 def test_a_truncated_or_empty_monitor_netlist_fails(text, words):
     with pytest.raises(LayoutError, match=words):
         assembly.build(text, "sense", **ON_VSENSE)
+
+
+@pytest.mark.parametrize("kind, w, l", [("nfet", 0.42, 0.15), ("nfet", 1, 1), ("pfet", 1, 0.5), ("pfet", 4, 0.35)])
+def test_the_jogs_of_a_narrow_split_pair_keep_met2_spacing(kind, w, l):
+    text = df_pair(kind, w, l, 2, dummies=1, wells="split").spice
+    nets = "A B C D S VSENSE VDIV" + (" VSENSE" if kind == "nfet" else "")
+    tail = "XT S C VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 m=1"
+    text += f".subckt top A B C D S VDIV VSENSE VSS\nXP {nets} {text.split()[1]}\n{tail}\n.ends top\n"
+    layout, block = assembly.build(text, "top", **ON_VSENSE)
+    assert region(layout, block.cell, MET2).space_check(RULES["met2.2"]).is_empty()
+    assert JOG == assembly.BAND

@@ -31,6 +31,10 @@ DRAIN = {"A": "D1", "B": "D2"}
 GATE = {"A": "G1", "B": "G2"}
 WELL_GAP = 1500               # between the two n-wells of the split pfet form, over nwell.2a
 
+# the split form keeps each gate bus far enough from the bars for a met2 jog of one via2's height along it, which is
+# how a block drawn from its netlist leaves a gate; a narrow row would otherwise bring that jog within met2.2
+JOG = RULES["via2.1a"] + 2 * RULES["via2.4a"]
+
 # Magic keeps a poly contact 235 nm from p-diffusion (licon.9 with psdm.5a), further than licon.14 asks
 TO_DIFF = {"nfet": RULES["licon.14"], "pfet": 235}
 
@@ -99,7 +103,7 @@ def order(units, dummies):
     return gates, nets + ["S"] * dummies
 
 
-def draw_row(layout, name, kind, w, l, gates, nets, sides):
+def draw_row(layout, name, kind, w, l, gates, nets, sides, jog=0):
     """One diffusion row of the given fingers and columns, with the heads of each device "above" or "under" it.
 
     Returns the cell and its ports: a met2 bar for each drain and the source, a met1 bus for each gate.
@@ -147,6 +151,9 @@ def draw_row(layout, name, kind, w, l, gates, nets, sides):
     # gate contact rows above and below
     above = max(metal_top + TO_BUS, width + TO_DIFF[kind], strip_top + RULES["li.3"])
     under = min(metal_bottom - TO_BUS, -TO_DIFF[kind], strip_bottom - RULES["li.3"]) - CONTACT
+    if jog:
+        above = max(above, bars_bottom + span + RULES["met2.2"] + jog // 2 - CONTACT // 2)
+        under = min(under, bars_bottom - RULES["met2.2"] - jog // 2 - CONTACT // 2)
     rows_y = {"above": above, "under": under}
     heads = {device: rows_y[side] for device, side in sides.items()}
 
@@ -231,7 +238,7 @@ def split_pair(kind, w, l, fingers, dummies, name, layout):
     ringed = []
     for device, sides in (("A", {"A": "above", "X": "under"}), ("B", {"B": "under", "X": "above"})):
         gates, nets = order(device * (fingers // 2), dummies)
-        cell, ports = draw_row(layout, f"{name}_row_{device.lower()}", kind, w, l, gates, nets, sides)
+        cell, ports = draw_row(layout, f"{name}_row_{device.lower()}", kind, w, l, gates, nets, sides, JOG)
         row = Component(layout, cell, ports, cell.name, [DRAIN[device], GATE[device], "S", "B"],
                         row_spice(kind, w, l, fingers, cell.name, device))
         ringed.append(guard_ring(row, tap, "B"))
