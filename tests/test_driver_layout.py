@@ -4,10 +4,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from nukta_pump import build
 from nukta_pump import sizes as sizes_file
 from nukta_pump.blocks import assembly, driver
-from nukta_pump.primitives.base import LayoutError
+from nukta_pump.primitives.base import LayoutError, new_layout
+from nukta_pump.primitives.df_pair import JOG, df_pair
 from nukta_pump.primitives.mosfet import COLUMN
+from nukta_pump.tech import RULES
 
 CASES = Path(__file__).parent / "cases"
 SMALL = (CASES / "assembly_cell.spice").read_text()
@@ -199,3 +202,126 @@ def test_a_port_track_runs_to_the_edge_over_every_column():
     stripes = [("IN", db.Box(9000, 100, 9400, 600))]
     tracks = assembly.channel(["IN"], stripes, skyline, 32000, ["IN"], {"IN": 300})
     assert (tracks["IN"].right, tracks["IN"].bottom) == (32000, 50000 + assembly.CHANNEL_GAP)
+
+
+# supplies and deep n-well of the block
+
+ON_VSENSE = {"supplies": ("VSENSE", "VSS"), "deep_well": "VSENSE"}
+SMALL_ON_VSENSE = SMALL.replace("VIN", "VSENSE")
+
+
+def test_the_driver_is_drawn_as_before_with_its_rails_named(drawn):
+    text, layout, _ = drawn
+    named, _ = assembly.build(text, "driver", **build.DRAWN["driver"])
+    assert db.LayoutDiff().compare(layout, named, db.LayoutDiff.SmartCellMapping)
+
+
+def test_a_block_on_vsense_is_drawn():
+    layout, block = assembly.build(SMALL_ON_VSENSE, "block", **ON_VSENSE)
+    assert list(block.ports) == ["IN", "INB", "OUT", "OUTB", "VSENSE", "VSS"]
+    assert block.wide == {"VSENSE", "VSS"}
+    assert layout_totals(layout, block.cell) == schematic_totals(SMALL_ON_VSENSE, "block")
+
+
+def test_a_deep_well_is_tied_to_the_block_deep_well_net():
+    circuit = assembly.parse(SMALL_ON_VSENSE)["pair"]
+    nfet = next(part for part in circuit.elements if isinstance(part, assembly.Device) and part.kind == "nfet")
+    drawn = assembly.device_element(new_layout(), nfet, circuit, assembly.Rails(**ON_VSENSE))
+    assert [terminal.net for terminal in drawn.terminals] == ["OA", "A", "VSS", "OB", "VSENSE"]
+
+
+def test_a_moving_bulk_without_the_deep_well_pin_is_refused():
+    text = ".subckt one OA A VIN VSS\nXN OA A VSS OA sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 m=1\n.ends one\n"
+    with pytest.raises(LayoutError, match="XN needs a deep n-well on VSENSE"):
+        assembly.build(text, "one", **ON_VSENSE)
+    assembly.build(text.replace("VIN", "VSENSE"), "one", **ON_VSENSE)
+
+
+def test_the_driver_rails_refuse_a_block_on_vsense():
+    with pytest.raises(LayoutError, match="deep n-well on VIN"):
+        assembly.build(SMALL_ON_VSENSE, "block")
+
+
+@pytest.mark.parametrize("supplies, deep_well, words", [
+    ("VSENSE", "VSENSE", "supply nets as a list"),
+    ((), "VSENSE", "supply nets as a list"),
+    (("VSENSE", "VSS"), "VSS", "deep n-well on VSS"),
+    (("VSENSE", "VSS"), "V SENSE", "not a net name"),
+    (("VSENSE", "VSS"), None, "not a net name"),
+    (("VSENSE", ""), "VSENSE", "not a net name"),
+])
+def test_bad_rails_are_refused(supplies, deep_well, words):
+    with pytest.raises(LayoutError, match=words):
+        assembly.build(SMALL_ON_VSENSE, "block", supplies=supplies, deep_well=deep_well)
+
+
+# split df_pair instances
+
+MONITOR = (CASES / "monitor_cell.spice").read_text()
+PAIR = "dfnfet_w4_l1_f4_split_d2"
+
+
+def test_a_split_pair_instance_is_drawn_as_one_pair():
+    layout, block = assembly.build(MONITOR, "sense", **ON_VSENSE)
+    names = [layout.cell(instance.cell_index).name for instance in block.cell.each_inst()]
+    assert names.count(PAIR) == 1
+    assert not layout.has_cell("nfet_w4_l1_f4")
+    assert region(layout, block.cell, (64, 18)).count() == 2
+    gates, _ = schematic_totals(MONITOR, "sense")
+    drawn, _ = layout_totals(layout, block.cell)
+    assert drawn[("nfet", 1000, "fingers")] == gates[("nfet", 1000, "fingers")] + 2 * 2 * 2
+
+
+def test_the_pair_has_a_terminal_on_each_net_and_its_deep_well_on_the_block_net():
+    circuits = assembly.parse(MONITOR)
+    circuit = circuits["sense"]
+    pair = circuit.elements[0]
+    drawn = assembly.pair_element(new_layout(), pair, circuits[PAIR], circuit, assembly.Rails(**ON_VSENSE))
+    assert [terminal.net for terminal in drawn.terminals] == pair.nets
+    assert pair.nets[-1] == "VSENSE"
+
+
+def test_a_pair_without_the_deep_well_pin_is_refused():
+    text = MONITOR.replace("XK BIAS BIAS VSS BIAS", "XK BIAS BIAS VSS VSS").replace("OUT VSENSE VSS\n", "OUT VSS\n")
+    with pytest.raises(LayoutError, match="XIN needs a deep n-well on VSENSE"):
+        assembly.build(text, "sense", **ON_VSENSE)
+
+
+def test_a_pair_with_its_deep_well_elsewhere_is_refused():
+    text = MONITOR.replace("VDIV VREF VSENSE dfnfet", "VDIV VREF VDIV dfnfet")
+    with pytest.raises(LayoutError, match="XIN ties its deep n-well to VDIV, not to VSENSE"):
+        assembly.build(text, "sense", **ON_VSENSE)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("S B1 sky130_fd_pr__nfet_01v8_lvt W=4", "S B1 sky130_fd_pr__nfet_01v8_lvt W=3", "not the subcircuit that df_pair"),
+    ("d2 D1 D2 G1 G2 S B1 B2 DNW", "d2 D2 D1 G1 G2 S B1 B2 DNW", "not the subcircuit that df_pair"),
+    ("XM2 D2 G2 S B2", "XM2 D2 G2 S B1", "not the subcircuit that df_pair"),
+    ("_f4_split", "_f3_split", "even number of fingers"),
+    ("split_d2", "split_d0", "at least one dummy"),
+])
+def test_a_garbled_split_pair_fails(old, new, words):
+    assert old in MONITOR
+    with pytest.raises(LayoutError, match=words):
+        assembly.build(MONITOR.replace(old, new), "sense", **ON_VSENSE)
+
+
+@pytest.mark.parametrize("text, words", [
+    (MONITOR[:MONITOR.index(".ends")], f"{PAIR} has no .ends"),
+    (MONITOR[:MONITOR.index(".subckt sense")], "no subcircuit sense"),
+    ("", "no subcircuit sense"),
+])
+def test_a_truncated_or_empty_monitor_netlist_fails(text, words):
+    with pytest.raises(LayoutError, match=words):
+        assembly.build(text, "sense", **ON_VSENSE)
+
+
+@pytest.mark.parametrize("kind, w, l", [("nfet", 0.42, 0.15), ("nfet", 1, 1), ("pfet", 1, 0.5), ("pfet", 4, 0.35)])
+def test_the_jogs_of_a_narrow_split_pair_keep_met2_spacing(kind, w, l):
+    text = df_pair(kind, w, l, 2, dummies=1, wells="split").spice
+    nets = "A B C D S VSENSE VDIV" + (" VSENSE" if kind == "nfet" else "")
+    tail = "XT S C VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 m=1"
+    text += f".subckt top A B C D S VDIV VSENSE VSS\nXP {nets} {text.split()[1]}\n{tail}\n.ends top\n"
+    layout, block = assembly.build(text, "top", **ON_VSENSE)
+    assert region(layout, block.cell, MET2).space_check(RULES["met2.2"]).is_empty()
+    assert JOG == assembly.BAND

@@ -14,6 +14,7 @@ import klayout.db as db
 
 from ..primitives.base import LayoutError, box, cut_array, label, new_layout
 from ..primitives.bd_pair import bus_vias
+from ..primitives.df_pair import check_pair, df_pair, split_spice
 from ..primitives.dnw_wrap import dnw_wrap
 from ..primitives.guard_ring import guard_ring
 from ..primitives.mim_array import MODEL as MIM_MODEL
@@ -23,11 +24,13 @@ from ..tech import DEVICES, RULES
 
 KINDS = {device["model"]: kind for kind, device in DEVICES.items()}
 MIM_NAME = re.compile(r"mim_u(\d+(?:p\d+)?)_r(\d+)_c(\d+)")
-SUPPLIES = ("VIN", "VSS")
+PAIR_NAME = re.compile(r"df(nfet|pfet)_w(\d+(?:p\d+)?)_l(\d+(?:p\d+)?)_f(\d+)_split_d(\d+)")
+NET_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+GROUND = "VSS"                # the substrate, which a plain nfet's ring ties to
 
-# the isolated p-wells hold bulks that swing between about -VIN and VIN and never above it, while a deep n-well
-# on a boosted node would float up to 2 VIN, so every deep n-well is tied to VIN
-DEEP_WELL_NET = "VIN"
+# where each terminal of a split df_pair leaves it, chosen so that no two jogs share a height inside the pair
+PAIR_TERMINALS = {"D1": "D1", "D2": "D2", "G1": "G1", "G2": "G2", "S": "S", "B1": "ring1_top", "B2": "ring2_bottom",
+                  "DNW": "dnw_bottom"}
 
 # a net that reaches this much device width (um) gets wide metal
 WIDE_DEVICE = 1000.0
@@ -78,6 +81,15 @@ class Circuit:
     pins: list
     elements: list
     mim: tuple = None
+    pair: tuple = None
+
+
+@dataclasses.dataclass(frozen=True)
+class Rails:
+    """The nets that get wide metal in every subcircuit, and the net that every deep n-well is tied to."""
+
+    supplies: tuple
+    deep_well: str
 
 
 @dataclasses.dataclass(eq=False)
@@ -116,6 +128,24 @@ class Block:
 
 def parse(text):
     """The subcircuits of a SPICE text by name; refuses any line that a layout cannot be drawn from."""
+    circuits = read(text)
+    for circuit in circuits.values():
+        found = PAIR_NAME.fullmatch(circuit.name)
+        if found:
+            circuit.pair = split_pair_of(circuit, found)
+    for circuit in circuits.values():
+        for part in circuit.elements:
+            if isinstance(part, Instance):
+                if part.reference not in circuits:
+                    raise LayoutError(f"{circuit.name}: {part.name} instantiates {part.reference}, which is not defined")
+                if len(part.nets) != len(circuits[part.reference].pins):
+                    raise LayoutError(f"{circuit.name}: {part.name} has {len(part.nets)} nets for the "
+                                      f"{len(circuits[part.reference].pins)} pins of {part.reference}")
+    return circuits
+
+
+def read(text):
+    """The subcircuits line by line, before their instances are checked against each other."""
     circuits, current = {}, None
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -147,14 +177,6 @@ def parse(text):
             current.elements.append(Instance(words[0], words[1:-1], words[-1]))
     if current is not None:
         raise LayoutError(f"subcircuit {current.name} has no .ends")
-    for circuit in circuits.values():
-        for part in circuit.elements:
-            if isinstance(part, Instance):
-                if part.reference not in circuits:
-                    raise LayoutError(f"{circuit.name}: {part.name} instantiates {part.reference}, which is not defined")
-                if len(part.nets) != len(circuits[part.reference].pins):
-                    raise LayoutError(f"{circuit.name}: {part.name} has {len(part.nets)} nets for the "
-                                      f"{len(circuits[part.reference].pins)} pins of {part.reference}")
     return circuits
 
 
@@ -186,9 +208,22 @@ def element(circuit, words, fail):
                                    int(fingers)))
 
 
-def wide_nets(circuit, blocks):
+def split_pair_of(circuit, found):
+    """The parameters of a subcircuit named like a split df_pair, which must be the text that df_pair writes."""
+    def size(text):
+        return float(text.replace("p", "."))
+
+    kind, w, l, fingers, dummies = found[1], size(found[2]), size(found[3]), int(found[4]), int(found[5])
+    check_pair(kind, w, l, fingers, None, dummies, "split")
+    written = read(split_spice(kind, w, l, fingers, circuit.name))[circuit.name]
+    if (circuit.pins, circuit.elements) != (written.pins, written.elements):
+        raise LayoutError(f"{circuit.name} is named like a split df_pair but is not the subcircuit that df_pair writes")
+    return kind, w, l, fingers, dummies
+
+
+def wide_nets(circuit, blocks, rails):
     """Supplies, nets on a device of WIDE_DEVICE um or more, and nets on ports that are wide inside their cell."""
-    wide = set(SUPPLIES)
+    wide = set(rails.supplies)
     for part in circuit.elements:
         if isinstance(part, Device) and part.w * part.fingers >= WIDE_DEVICE:
             wide.update(part.nets.values())
@@ -208,25 +243,47 @@ def pieces(device):
             for i in range(count)]
 
 
-def device_element(layout, device, circuit):
+def needs_deep_well(circuit, part, rails):
+    if rails.deep_well not in circuit.pins:
+        raise LayoutError(f"{circuit.name}: {part} needs a deep n-well on {rails.deep_well}, "
+                          f"which is not a pin of the subcircuit")
+
+
+def device_element(layout, device, circuit, rails):
     """The ringed device with its terminals D, G, S, the ring, and for a deep n-well its ntap ring."""
     inner = mosfet(device.kind, device.w, device.l, device.fingers, layout=layout)
     bulk = device.nets["B"]
     if device.kind == "pfet":
         component, kind = guard_ring(inner, "ntap", "B"), "well"
-    elif bulk == "VSS":
+    elif bulk == GROUND:
         component, kind = guard_ring(inner, "ptap", "B"), "plain"
     else:
-        if DEEP_WELL_NET not in circuit.pins:
-            raise LayoutError(f"{circuit.name}: {device.name} needs a deep n-well on {DEEP_WELL_NET}, "
-                              f"which is not a pin of the subcircuit")
+        needs_deep_well(circuit, device.name, rails)
         component, kind = dnw_wrap([guard_ring(inner, "ptap", "B")], "DNW"), "deep"
     ports = component.ports
     terminals = [Terminal(device.nets["D"], "met2", ports["D"].box), Terminal(device.nets["G"], "met1", ports["G"].box),
                  Terminal(device.nets["S"], "met1", ports["S"].box), Terminal(bulk, "met1", ports["ring_bottom"].box)]
     if "dnw_bottom" in ports:
-        terminals.append(Terminal(DEEP_WELL_NET, "met1", ports["dnw_bottom"].box))
+        terminals.append(Terminal(rails.deep_well, "met1", ports["dnw_bottom"].box))
     return Element(component.cell, terminals, kind)
+
+
+def pair_element(layout, instance, pair, circuit, rails):
+    """The split df_pair with a terminal for each of its pins; its deep n-well must be on the block's."""
+    kind, w, l, fingers, dummies = pair.pair
+    nets = dict(zip(pair.pins, instance.nets))
+    if kind == "nfet":
+        needs_deep_well(circuit, instance.name, rails)
+        if nets["DNW"] != rails.deep_well:
+            raise LayoutError(f"{circuit.name}: {instance.name} ties its deep n-well to {nets['DNW']}, "
+                              f"not to {rails.deep_well}")
+    component = df_pair(kind, w, l, fingers, dummies=dummies, wells="split", layout=layout)
+    if component.name != pair.name:
+        raise LayoutError(f"df_pair drew {component.name} for {pair.name}")
+    ports = component.ports
+    terminals = [Terminal(nets[pin], ports[PAIR_TERMINALS[pin]].layer, ports[PAIR_TERMINALS[pin]].box)
+                 for pin in pair.pins]
+    return Element(component.cell, terminals, "deep" if kind == "nfet" else "well")
 
 
 def mim_element(layout, circuit, nets):
@@ -407,23 +464,25 @@ def channel(nets, stripes, skyline, edge, pins, widths):
     return tracks
 
 
-def draw(circuits, name, layout, blocks):
+def draw(circuits, name, layout, blocks, rails):
     """Draws the subcircuit `name` after every subcircuit it uses; returns its Block."""
     if name in blocks:
         return blocks[name]
     circuit = circuits[name]
     for part in circuit.elements:
-        if isinstance(part, Instance) and not circuits[part.reference].mim:
-            draw(circuits, part.reference, layout, blocks)
-    wide = wide_nets(circuit, blocks)
+        if isinstance(part, Instance) and not circuits[part.reference].mim and not circuits[part.reference].pair:
+            draw(circuits, part.reference, layout, blocks, rails)
+    wide = wide_nets(circuit, blocks, rails)
     cell = layout.create_cell(name)
 
     elements = []
     for part in circuit.elements:
         if isinstance(part, Device):
-            elements += [device_element(layout, piece, circuit) for piece in pieces(part)]
+            elements += [device_element(layout, piece, circuit, rails) for piece in pieces(part)]
         elif circuits[part.reference].mim:
             elements.append(mim_element(layout, circuits[part.reference], part.nets))
+        elif circuits[part.reference].pair:
+            elements.append(pair_element(layout, part, circuits[part.reference], circuit, rails))
         else:
             elements.append(instance_element(blocks[part.reference], part.nets))
     if not elements:
@@ -448,10 +507,22 @@ def draw(circuits, name, layout, blocks):
     return blocks[name]
 
 
-def build(text, top):
-    """A new layout holding the cell `top` drawn from the SPICE text, and its Block."""
+def build(text, top, supplies=("VIN", GROUND), deep_well="VIN"):
+    """A new layout holding the cell `top` drawn from the SPICE text, and its Block.
+
+    The `supplies` get wide metal in every subcircuit, and every deep n-well is tied to `deep_well`, which must be a
+    pin of each subcircuit that holds one.
+    """
+    if not isinstance(supplies, (list, tuple)) or not supplies:
+        raise LayoutError(f"a block needs its supply nets as a list, not {supplies!r}")
+    supplies = tuple(supplies)
+    for net in (*supplies, deep_well):
+        if not isinstance(net, str) or not NET_NAME.fullmatch(net):
+            raise LayoutError(f"{net!r} is not a net name")
+    if deep_well == GROUND:
+        raise LayoutError(f"a deep n-well on {GROUND} would leave the p-wells in it no isolation from the substrate")
     circuits = parse(text)
     if top not in circuits:
         raise LayoutError(f"the netlist has no subcircuit {top}")
     layout = new_layout()
-    return layout, draw(circuits, top, layout, {})
+    return layout, draw(circuits, top, layout, {}, Rails(supplies, deep_well))
