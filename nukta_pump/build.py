@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import sizes as sizes_file
-from .blocks import assembly, clockgen, core, driver, output, stage
+from .blocks import assembly, clockgen, core, driver, monitor, output, stage
 from .library import CELLS, build
 
 # block cell: writer of its netlist from the sizes
@@ -17,6 +17,7 @@ BLOCKS = {
     "output_cap": output.netlist,
     "driver": driver.netlist,
     "clockgen": clockgen.netlist,
+    "monitor": monitor.netlist,
 }
 
 # blocks drawn from their netlist, with their wide supplies and their deep n-well's net
@@ -24,6 +25,9 @@ DRAWN = {
     # the driver's p-wells hold bulks between about -VIN and VIN, while a deep n-well on a boosted node would float
     # up to 2 VIN, so its deep n-wells are tied to VIN
     "driver": {"supplies": ("VIN", "VSS"), "deep_well": "VIN"},
+
+    # the monitor's highest node is its own supply
+    "monitor": {"supplies": ("VSENSE", "VSS"), "deep_well": "VSENSE", "ratio": 3},
 }
 
 

@@ -125,5 +125,7 @@ def run(netlist, bench, corner, folder, expected, params=None, seed=1, mismatch=
                           env={**os.environ, "OMP_NUM_THREADS": "1"})
     (folder / "run.out").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise RunError(f"ngspice exited with {done.returncode}; see {folder / 'run.out'}")
+        first = ERROR.search(done.stdout + done.stderr)
+        said = f" after {first.group(0).strip()!r}" if first else ""
+        raise RunError(f"ngspice exited with {done.returncode}{said}; see {folder / 'run.out'}")
     return parse(done.stdout + done.stderr, expected)

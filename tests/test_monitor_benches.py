@@ -220,3 +220,8 @@ def test_both_benches_run_at_every_corner(tmp_path, corner):
 def test_a_power_up_glitch_is_no_trip(tmp_path, name):
     with pytest.raises(sim.RunError):
         bench(tmp_path, name, CASES / "monitor_glitch.sp")
+
+
+def test_a_trip_on_the_approach_gives_no_delay(tmp_path):
+    with pytest.raises(sim.RunError, match="t_cross"):
+        delay(tmp_path, CASES / "monitor_approach.sp")

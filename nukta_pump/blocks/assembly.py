@@ -372,17 +372,30 @@ def width_of(columns, wide):
     return x
 
 
-def columns_for(order, wide):
-    """The stacking, among heights of one to four times the tallest element, that gives the smallest area."""
+def stacked(order, count):
     tallest = max(element.outline.height() for element in order)
+    return stack(order, count * tallest + (count - 1) * 2 * REACH["cell"])
+
+
+def columns_for(order, wide, count=None):
+    """The stacking, among heights of one to four times the tallest element, that gives the smallest area.
+
+    `count` picks one height instead.
+    """
+    if count is not None:
+        return stacked(order, count)
     best = None
     for count in range(1, 5):
-        columns = stack(order, count * tallest + (count - 1) * 2 * REACH["cell"])
+        columns = stacked(order, count)
         height = max(sum(part.outline.height() for part in column) for column in columns)
         area = width_of(columns, wide) * height
         if best is None or area < best[0]:
             best = (area, columns)
     return best[1]
+
+
+# column heights that a block drawn to an outline ratio tries, as multiples of its tallest element
+COUNTS = 12
 
 
 # wiring
@@ -464,8 +477,11 @@ def channel(nets, stripes, skyline, edge, pins, widths):
     return tracks
 
 
-def draw(circuits, name, layout, blocks, rails):
-    """Draws the subcircuit `name` after every subcircuit it uses; returns its Block."""
+def draw(circuits, name, layout, blocks, rails, count=None):
+    """Draws the subcircuit `name` after every subcircuit it uses; returns its Block.
+
+    `count` sets the height of the columns of this subcircuit alone, as a multiple of its tallest element.
+    """
     if name in blocks:
         return blocks[name]
     circuit = circuits[name]
@@ -487,7 +503,7 @@ def draw(circuits, name, layout, blocks, rails):
             elements.append(instance_element(blocks[part.reference], part.nets))
     if not elements:
         raise LayoutError(f"{name} holds nothing to draw")
-    stripes, skyline, edge = place(cell, columns_for(arrange(elements, wide, circuit.pins), wide), wide)
+    stripes, skyline, edge = place(cell, columns_for(arrange(elements, wide, circuit.pins), wide, count), wide)
 
     # tracks, and the stripes up to their own
     nets = list(dict.fromkeys([*(net for net, _ in stripes), *circuit.pins]))
@@ -507,11 +523,12 @@ def draw(circuits, name, layout, blocks, rails):
     return blocks[name]
 
 
-def build(text, top, supplies=("VIN", GROUND), deep_well="VIN"):
+def build(text, top, supplies=("VIN", GROUND), deep_well="VIN", ratio=None):
     """A new layout holding the cell `top` drawn from the SPICE text, and its Block.
 
     The `supplies` get wide metal in every subcircuit, and every deep n-well is tied to `deep_well`, which must be a
-    pin of each subcircuit that holds one.
+    pin of each subcircuit that holds one. With a `ratio`, the top cell is drawn at the column height of least
+    area among those whose outline is at most that many times as long as it is wide.
     """
     if not isinstance(supplies, (list, tuple)) or not supplies:
         raise LayoutError(f"a block needs its supply nets as a list, not {supplies!r}")
@@ -524,5 +541,18 @@ def build(text, top, supplies=("VIN", GROUND), deep_well="VIN"):
     circuits = parse(text)
     if top not in circuits:
         raise LayoutError(f"the netlist has no subcircuit {top}")
-    layout = new_layout()
-    return layout, draw(circuits, top, layout, {}, Rails(supplies, deep_well))
+    if ratio is None:
+        layout = new_layout()
+        return layout, draw(circuits, top, layout, {}, Rails(supplies, deep_well))
+    best = None
+    for count in range(1, COUNTS + 1):
+        layout = new_layout()
+        block = draw(circuits, top, layout, {}, Rails(supplies, deep_well), count)
+        outline = block.cell.bbox()
+        long_side, short_side = max(outline.width(), outline.height()), min(outline.width(), outline.height())
+        if long_side <= ratio * short_side and (best is None or outline.area() < best[2].cell.bbox().area()):
+            best = (count, layout, block)
+    if best is None:
+        raise LayoutError(f"{top}: no column height up to {COUNTS} times the tallest element gives an outline within "
+                          f"{ratio} to 1")
+    return best[1], best[2]

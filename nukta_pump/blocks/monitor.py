@@ -1,7 +1,23 @@
-"""Supply monitor: VSENSE/2 against VREF in a comparator with hysteresis, supplied from VSENSE, driving PUMP_OFF."""
+"""Supply monitor: VSENSE/2 against VREF in a bulk-driven comparator with hysteresis, supplied from VSENSE.
+
+A divider of two gate-tied-bulk nfet diodes makes VDIV, and VDIV and VREF sit on the bulks of the input pair. A
+replica branch, a pfet diode over an nfet diode on VREF's bulk, sets the gate of the pair (node B), and the loads
+and the pair are copies of that branch, so the drains follow B at every corner and the loads sit between triode and
+starvation. nfets with their gates on VSENSE, under the replica and under the pair, cap the current at ff_hot. The
+load of the VREF side mirrors it into the VDIV side less one sixteenth, and while the output is low a switched copy
+adds one eighth, so the hysteresis is set by the ratio of fingers. A second stage compares the VDIV side's drain
+against a copy of the replica current. Below about 0.3 V of VSENSE a detector holds that stage and the mirror low, so
+PUMP_OFF stays low while the supply comes up.
+"""
 
 from .. import limits, sim
+from ..netlist import Subcircuits
+from ..primitives.df_pair import check_pair, pair_name, split_spice
+from ..primitives.mosfet import check
+from ..tech import DEVICES
 
+NFET, PFET = DEVICES["nfet"]["model"], DEVICES["pfet"]["model"]
+DUMMIES = 2
 PORTS = ["VSENSE", "VREF", "PUMP_OFF", "VSS"]
 
 # benches and the figures each prints
@@ -15,3 +31,69 @@ BENCHES = {
 def misses(bench, figures, corner):
     """The rows of signoff/monitor.toml on the bench that the figures miss at `corner`, as text; none for a pass."""
     return limits.misses(limits.bench_rows(bench, "monitor"), figures, corner)
+
+
+# instance, kind, drain, gate, source, bulk, sizes table, fingers key of the table
+DEVICES_OF = [
+    # divider
+    ("XDT", "nfet", "VSENSE", "VSENSE", "VDIV", "VSENSE", "divider", "fingers"),
+    ("XDB", "nfet", "VDIV", "VDIV", "VSS", "VDIV", "divider", "fingers"),
+
+    # replica and limiters
+    ("XPB", "pfet", "B", "B", "VSENSE", "VSENSE", "load", "fingers"),
+    ("XNB", "nfet", "B", "B", "TB", "VREF", "replica", "fingers"),
+    ("XNBL", "nfet", "TB", "VSENSE", "VSS", "VSS", "limiter", "replica"),
+    ("XNT", "nfet", "TAIL", "VSENSE", "VSS", "VSS", "limiter", "fingers"),
+
+    # loads and hysteresis
+    ("XPL", "pfet", "D1", "D1", "VSENSE", "VSENSE", "load", "fingers"),
+    ("XPM", "pfet", "D2", "D1", "VSENSE", "VSENSE", "load", "mirror"),
+    ("XPH", "pfet", "D2", "D1", "HYST", "VSENSE", "load", "hysteresis"),
+    ("XPS", "pfet", "HYST", "OUT", "VSENSE", "VSENSE", "switch", "fingers"),
+
+    # second stage
+    ("XPO", "pfet", "OUT", "D2", "VSENSE", "VSENSE", "second_pfet", "fingers"),
+    ("XNO", "nfet", "OUT", "B", "TB", "VREF", "second_nfet", "fingers"),
+
+    # low-supply detector
+    ("XPR", "pfet", "RESET", "VSENSE", "VSENSE", "VSENSE", "detector_pfet", "fingers"),
+    ("XNR", "nfet", "RESET", "VSENSE", "VSS", "VSS", "detector_nfet", "fingers"),
+    ("XNC", "nfet", "OUT", "RESET", "VSS", "VSS", "clear", "fingers"),
+    ("XND", "nfet", "D1", "RESET", "VSS", "VSS", "clear", "fingers"),
+
+    # output
+    ("XIN", "nfet", "OUTB", "OUT", "VSS", "VSS", "inverter_nfet", "fingers"),
+    ("XIP", "pfet", "OUTB", "OUT", "VSENSE", "VSENSE", "inverter_pfet", "fingers"),
+    ("XON", "nfet", "PUMP_OFF", "OUTB", "VSS", "VSS", "driver_nfet", "fingers"),
+    ("XOP", "pfet", "PUMP_OFF", "OUTB", "VSENSE", "VSENSE", "driver_pfet", "fingers"),
+]
+
+
+def device_line(name, kind, drain, gate, source, bulk, size, fingers):
+    check(kind, size["w"], size["l"], fingers)
+    model = NFET if kind == "nfet" else PFET
+    return f"{name} {drain} {gate} {source} {bulk} {model} W={size['w']:g} L={size['l']:g} m={fingers}"
+
+
+def input_pair(circuits, size):
+    """The split df_pair of the inputs, each device in its own p-well; returns its name."""
+    check_pair("nfet", size["w"], size["l"], size["fingers"], None, DUMMIES, "split")
+    name = pair_name("nfet", size["w"], size["l"], size["fingers"], None, DUMMIES, "split")
+    return circuits.add(split_spice("nfet", size["w"], size["l"], size["fingers"], name))
+
+
+def monitor_spice(sizes, pair):
+    """VREF on the bulk of the D1 side and VDIV on the D2 side, gates on B and sources on the tail."""
+    lines = [f".subckt monitor {' '.join(PORTS)}",
+             f"XPAIR D1 D2 B B TAIL VREF VDIV VSENSE {pair}"]
+    for name, kind, drain, gate, source, bulk, table, key in DEVICES_OF:
+        size = sizes[table]
+        lines.append(device_line(name, kind, drain, gate, source, bulk, size, size[key]))
+    return "\n".join(lines + [".ends monitor", ""])
+
+
+def netlist(sizes):
+    circuits = Subcircuits()
+    pair = input_pair(circuits, sizes["monitor"]["input"])
+    circuits.add(monitor_spice(sizes["monitor"], pair))
+    return circuits.text()
