@@ -1,10 +1,10 @@
 monitor trips: VSENSE from 0 up to 0.6 V and back to 0.4 V at 0.1 V/ms, with VREF at 0.25 V
-.param rate=100 top=0.6 bottom=0.4
+.param rate=100 top=0.6 bottom=0.4 vref=0.25
 .param t_top={top / rate} t_end={t_top + (top - bottom) / rate}
 
 Xdut vsense vref pump_off 0 monitor
 
-Vref vref 0 0.25
+Vref vref 0 {vref}
 Vsense vsense 0 pwl(0 0 {t_top} {top} {t_end} {bottom})
 
 * the clock path's plain PUMP_OFF gate as the load, sized as [clockgen.plain] in sizes/pump.toml

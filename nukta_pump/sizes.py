@@ -10,6 +10,8 @@ DEFAULT = Path(__file__).resolve().parent.parent / "sizes" / "pump.toml"
 DEVICE = ["w", "l", "fingers"]
 CLOCKGEN_CELLS = ["inverter", "nand2", "nand3", "plain", "phase_nand2", "phase_inverter", "pfet_nand2", "nfet_nand2",
                   "nfet_inverter", "feedback_inverter"]
+MONITOR_TABLES = ["divider", "input", "replica", "switch", "second_pfet", "second_nfet", "detector_pfet",
+                  "detector_nfet", "clear", "inverter_nfet", "inverter_pfet", "driver_nfet", "driver_pfet"]
 REQUIRED = {
     "core": ["branches"],
     "core.nfet": DEVICE,
@@ -21,6 +23,9 @@ REQUIRED = {
     "output.mim": ["unit", "units"],
     "output.pfet": DEVICE,
     **{f"clockgen.{cell}.{kind}": DEVICE for cell in CLOCKGEN_CELLS for kind in ("nfet", "pfet")},
+    **{f"monitor.{table}": DEVICE for table in MONITOR_TABLES},
+    "monitor.limiter": DEVICE + ["replica"],
+    "monitor.load": DEVICE + ["mirror", "hysteresis"],
 }
 
 

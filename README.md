@@ -28,22 +28,28 @@ This sets up the same environment and runs the tests:
 The sign-off runs from the project's root once `build/` exists, one configuration at a time:
 
     signoff run signoff/primitives.toml
+    signoff run signoff/monitor.toml
     signoff run signoff/pump.toml
 
 Its verdict is the last line. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists
-what is not built or not met yet, with the reason. `signoff/primitives.toml` signs off the primitive cells.
+what is not built or not met yet, with the reason. `signoff/primitives.toml` signs off the primitive cells, and `signoff/monitor.toml` the supply monitor, whose
+layout is drawn from its netlist and whose rows run on the netlist that signoff extracts from it.
 `signoff/pump.toml` holds the pump's locked rows and the project's own rows for the core, the driver and the clock
 path, which are judged on their schematics until their layouts exist. The driver has its layout, so its rows
 run on the netlist that signoff extracts from it. The code reads every limit from these
 configurations and the locked files that they include. `make rules` runs the project's guard-ring rule deck
 (`rules/guard_ring.py`) over every GDS in `build/gds/`.
 
+The crossings of the corner ranges that the specification leaves out are run once per block, outside CI, with its
+shortest bench; `python -m nukta_pump.crossings monitor --out build/crossings --csv doc/runs/crossings_monitor.csv`
+writes the table that `doc/crossings.rst` gives.
+
 Every bench run, in the code and in the tests, goes through `nukta_pump.sim`: one deck at one corner, in a folder of
 its own, on one ngspice thread, with parameters, seed and mismatch as arguments.
 
 ## Sizing
 
-The sizes of the core, its output capacitor and the clock path live in `sizes/pump.toml`, which the schematics and
+The sizes of the core, its output capacitor, the clock path and the supply monitor live in `sizes/pump.toml`, which the schematics and
 the layouts read. A sizes file given to the study or the sweep needs to hold only what differs from it. The study
 that chooses the core's sizes runs outside CI, with a fixed seed and trial count and one ngspice thread a run. Each
 trial runs the start-up bench at every corner with the gate clock edges at their earliest and at their latest:
@@ -65,9 +71,9 @@ sweeps one size about a base point. `make study-ci` runs three trials, as CI doe
 |---|---|
 | `nukta_pump/` | `tech.py` (sky130A layers and rule values), `sim.py` (the simulation route), `limits.py` (the rows of the configurations), `netlist.py` (subcircuits collected once each), `sizes.py`, `library.py` (the signed-off cells), `build.py` (writes `build/`) |
 | `nukta_pump/primitives/` | one module per primitive, each drawing a cell and writing its own subcircuit |
-| `nukta_pump/blocks/` | stage, core, output capacitor, driver and clock path, each with `netlist(sizes)`, and `assembly.py`, which draws a block's layout from its netlist (the driver's so far) |
+| `nukta_pump/blocks/` | stage, core, output capacitor, driver, clock path and supply monitor, each with `netlist(sizes)`, and `assembly.py`, which draws a block's layout from its netlist (the driver's and the monitor's so far) |
 | `nukta_pump/sizing/` | the Optuna study and the one-size sweep |
-| `sizes/` | `pump.toml`, the chosen sizes that the schematics and layouts read |
+| `sizes/` | `pump.toml`, the chosen sizes that the schematics and layouts read, the monitor's among them |
 | `benches/` | ngspice testbenches, one deck per measurement, each printing named figures |
 | `signoff/` | configurations, the copies of the locked limits, and `pending` |
 | `rules/` | the guard-ring rule deck |
