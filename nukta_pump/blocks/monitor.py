@@ -4,10 +4,14 @@ A divider of two gate-tied-bulk nfet diodes makes VDIV, and VDIV and VREF sit on
 replica branch, a pfet diode over an nfet diode on VREF's bulk, sets the gate of the pair (node B), and the loads
 and the pair are copies of that branch, so the drains follow B at every corner and the loads sit between triode and
 starvation. nfets with their gates on VSENSE, under the replica and under the pair, cap the current at ff_hot. The
-load of the VREF side mirrors it into the VDIV side less one sixteenth, and while the output is low a switched copy
-adds one eighth, so the hysteresis is set by the ratio of fingers. A second stage compares the VDIV side's drain
-against a copy of the replica current. Below about 0.3 V of VSENSE a detector holds that stage and the mirror low, so
-PUMP_OFF stays low while the supply comes up.
+load of the VREF side mirrors it into the VDIV side at fifteen sixteenths of its width, and while the output is low a
+switched finger of the load adds one eighth, so the hysteresis is set by the ratio of widths. A second stage compares
+the VDIV side's drain against the replica: its pfet is a copy of the load and its nfet the same copy of the replica
+nfet, each at the L of the device it copies, so the stage balances where D2 meets D1 at every corner. Copies keep
+their original's width per finger as well, or at least its model bin, because the kit's bins differ in threshold by
+more than the hysteresis. The limiter under the replica carries the second stage as well and is scaled to match.
+Below about 0.3 V of VSENSE a detector holds that stage and the mirror low, so PUMP_OFF stays low while the supply
+comes up.
 """
 
 from .. import limits, sim
@@ -47,8 +51,8 @@ DEVICES_OF = [
 
     # loads and hysteresis
     ("XPL", "pfet", "D1", "D1", "VSENSE", "VSENSE", "load", "fingers"),
-    ("XPM", "pfet", "D2", "D1", "VSENSE", "VSENSE", "load", "mirror"),
-    ("XPH", "pfet", "D2", "D1", "HYST", "VSENSE", "load", "hysteresis"),
+    ("XPM", "pfet", "D2", "D1", "VSENSE", "VSENSE", "mirror", "fingers"),
+    ("XPH", "pfet", "D2", "D1", "HYST", "VSENSE", "hysteresis", "fingers"),
     ("XPS", "pfet", "HYST", "OUT", "VSENSE", "VSENSE", "switch", "fingers"),
 
     # second stage
@@ -82,6 +86,17 @@ def input_pair(circuits, size):
     return circuits.add(split_spice("nfet", size["w"], size["l"], size["fingers"], name))
 
 
+# copies and the device whose L each must keep
+COPIES = {"mirror": "load", "hysteresis": "load", "second_pfet": "load", "second_nfet": "replica"}
+
+
+def check_copies(sizes):
+    for table, original in COPIES.items():
+        if sizes[table]["l"] != sizes[original]["l"]:
+            raise ValueError(f"[monitor.{table}] has L = {sizes[table]['l']} um, not the {sizes[original]['l']} um "
+                             f"of [monitor.{original}] that it copies")
+
+
 def monitor_spice(sizes, pair):
     """VREF on the bulk of the D1 side and VDIV on the D2 side, gates on B and sources on the tail."""
     lines = [f".subckt monitor {' '.join(PORTS)}",
@@ -93,6 +108,7 @@ def monitor_spice(sizes, pair):
 
 
 def netlist(sizes):
+    check_copies(sizes["monitor"])
     circuits = Subcircuits()
     pair = input_pair(circuits, sizes["monitor"]["input"])
     circuits.add(monitor_spice(sizes["monitor"], pair))
