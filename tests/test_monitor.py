@@ -47,11 +47,20 @@ def test_the_divider_is_two_equal_gate_tied_bulk_diodes(chosen):
     assert top[5:] == bottom[5:]
 
 
+def width(size):
+    return size["w"] * size["fingers"]
+
+
 def test_the_hysteresis_lies_evenly_about_the_mirror(chosen):
-    load = chosen["monitor"]["load"]
-    assert load["mirror"] + load["hysteresis"] / 2 == load["fingers"]
-    found = devices(monitor.netlist(chosen))
-    assert found["XPM"][6:8] == found["XPL"][6:8] == found["XPH"][6:8]
+    tables = chosen["monitor"]
+    assert width(tables["mirror"]) + width(tables["hysteresis"]) / 2 == pytest.approx(width(tables["load"]))
+
+
+@pytest.mark.parametrize("table", list(monitor.COPIES))
+def test_a_copy_at_another_length_is_refused(chosen, table):
+    moved = sizes.merged(chosen, {"monitor": {table: {"l": chosen["monitor"][table]["l"] + 0.5}}})
+    with pytest.raises(SizesError, match=f"monitor.{table}"):
+        monitor.netlist(moved)
 
 
 @pytest.mark.parametrize("copy, of", [("XPO", "XPL"), ("XNO", "XNB")])

@@ -18,6 +18,7 @@ from .. import limits, sim
 from ..netlist import Subcircuits
 from ..primitives.df_pair import check_pair, pair_name, split_spice
 from ..primitives.mosfet import check
+from ..sizes import SizesError
 from ..tech import DEVICES
 
 NFET, PFET = DEVICES["nfet"]["model"], DEVICES["pfet"]["model"]
@@ -93,7 +94,7 @@ COPIES = {"mirror": "load", "hysteresis": "load", "second_pfet": "load", "second
 def check_copies(sizes):
     for table, original in COPIES.items():
         if sizes[table]["l"] != sizes[original]["l"]:
-            raise ValueError(f"[monitor.{table}] has L = {sizes[table]['l']} um, not the {sizes[original]['l']} um "
+            raise SizesError(f"[monitor.{table}] has L = {sizes[table]['l']} um, not the {sizes[original]['l']} um "
                              f"of [monitor.{original}] that it copies")
 
 
