@@ -119,3 +119,11 @@ def test_the_power_matches_the_supply_current_at_the_operating_point(chosen, tmp
     ramp = sim.run(text, deck, TT, tmp_path / "ramp", figures)
     held = sim.run(text, CASES / "monitor_op.sp", TT, tmp_path / "op", ["p_low_nw", "p_high_nw"])
     assert ramp["power_nw"] == pytest.approx(max(held.values()), rel=0.1)
+
+
+def test_the_lower_diode_carries_its_current_at_half_the_supply(chosen, tmp_path):
+    held = sim.run(monitor.netlist(chosen), CASES / "monitor_op.sp", TT, tmp_path / "op", ["divider_pa"])
+    divider = chosen["monitor"]["divider"]
+    alone = sim.run("", monitor.DIVIDER_BENCH, TT, tmp_path / "alone", ["nfet_tied_pa"],
+                    {"w": divider["w"], "l": divider["l"]})
+    assert held["divider_pa"] == pytest.approx(alone["nfet_tied_pa"] * divider["fingers"], rel=0.05)

@@ -14,7 +14,12 @@ Below about 0.3 V of VSENSE a detector holds that stage and the mirror low, so P
 comes up.
 """
 
+import argparse
+import sys
+from pathlib import Path
+
 from .. import limits, sim
+from .. import sizes as sizes_file
 from ..netlist import Subcircuits
 from ..primitives.df_pair import check_pair, pair_name, split_spice
 from ..primitives.mosfet import check
@@ -114,3 +119,37 @@ def netlist(sizes):
     pair = input_pair(circuits, sizes["monitor"]["input"])
     circuits.add(monitor_spice(sizes["monitor"], pair))
     return circuits.text()
+
+
+# divider characterisation, outside CI
+DIVIDER_BENCH = sim.ROOT / "benches" / "monitor_divider.sp"
+DIVIDER_FIGURES = ["nfet_plain_pa", "nfet_tied_pa", "pfet_plain_pa", "pfet_tied_pa"]
+
+
+def divider_table(sizes, folder):
+    """Current of each diode form at the divider's size and 0.25 V at every corner of the monitor, as CSV text."""
+    corners = sim.corners(sim.ROOT / "signoff" / "monitor.limits.toml")
+    size = {"w": sizes["monitor"]["divider"]["w"], "l": sizes["monitor"]["divider"]["l"]}
+    lines = ["corner," + ",".join(DIVIDER_FIGURES)]
+    for name, corner in corners.items():
+        found = sim.run("", DIVIDER_BENCH, corner, Path(folder) / name, DIVIDER_FIGURES, size)
+        lines.append(name + "," + ",".join(f"{found[figure]:.4g}" for figure in DIVIDER_FIGURES))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterises the divider's diode forms at the monitor's corners.")
+    parser.add_argument("--out", type=Path, required=True, help="run folder")
+    parser.add_argument("--csv", type=Path, help="also write the table here")
+    args = parser.parse_args(argv)
+    try:
+        table = divider_table(sizes_file.load(), args.out)
+    except (sim.RunError, SizesError) as error:
+        sys.exit(str(error))
+    if args.csv:
+        args.csv.write_text(f"# written by python -m nukta_pump.blocks.monitor\n{table}")
+    print(table, end="")
+
+
+if __name__ == "__main__":
+    main()

@@ -10,6 +10,8 @@ Vhigh vhigh 0 0.5
 op
 let p_low_nw = -1e9 * v(vlow) * i(vlow)
 let p_high_nw = -1e9 * v(vhigh) * i(vhigh)
-print v(pump_low) v(pump_high) p_low_nw p_high_nw
+let divider_pa = 1e12 * @m.xlow.xdb.msky130_fd_pr__nfet_01v8_lvt[id]
+let divider_top_pa = 1e12 * @m.xlow.xdt.msky130_fd_pr__nfet_01v8_lvt[id]
+print v(pump_low) v(pump_high) p_low_nw p_high_nw divider_pa divider_top_pa v(xlow.vdiv)
 .endc
 .end
