@@ -55,6 +55,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("block", choices=sorted(BLOCKS))
     parser.add_argument("--sizes", type=Path, default=sizes_file.DEFAULT)
+    parser.add_argument("--netlist", type=Path, help="a netlist to run instead of the schematic, such as the "
+                                                     "one that `signoff extract` writes")
     parser.add_argument("--out", type=Path, required=True, help="run folder")
     parser.add_argument("--csv", type=Path, required=True)
     parser.add_argument("--jobs", type=int, default=2)
@@ -62,11 +64,13 @@ def main(argv=None):
 
     writer_of, bench, (deck, figures), config = BLOCKS[args.block]
     try:
-        netlist = writer_of(sizes_file.load(args.sizes))
+        netlist = args.netlist.read_text() if args.netlist else writer_of(sizes_file.load(args.sizes))
         rows = limits.bench_rows(bench, config)
         vdd = next(iter(sim.corners(limits.ROOT / "signoff" / f"{config}.limits.toml").values()))["vdd"]
     except (sizes_file.SizesError, limits.LimitsError, sim.RunError) as error:
         sys.exit(str(error))
+    except OSError as error:
+        sys.exit(f"cannot read {error.filename}: {error.strerror}")
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda crossing: run_one(netlist, deck, figures, crossing, vdd, args.out), CROSSINGS))
 

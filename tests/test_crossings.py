@@ -50,3 +50,9 @@ def test_the_table_holds_every_crossing_of_a_stand_in(tmp_path, monkeypatch):
         rows = list(csv.DictReader(stream))
     assert [row["crossing"] for row in rows] == [crossing["name"] for crossing in crossings.CROSSINGS]
     assert all(float(row["rise_v"]) == pytest.approx(0.52, abs=1e-3) and row["missed"] == "" for row in rows)
+
+
+def test_a_missing_netlist_stops_the_run(tmp_path):
+    with pytest.raises(SystemExit, match="absent.spice"):
+        crossings.main(["monitor", "--netlist", str(tmp_path / "absent.spice"), "--out", str(tmp_path),
+                        "--csv", str(tmp_path / "x.csv")])

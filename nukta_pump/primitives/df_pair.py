@@ -65,22 +65,22 @@ def pair_name(kind, w, l, fingers, pattern, dummies, wells="shared"):
     return f"df{name_of(kind, w, l, fingers)}_{(pattern or 'centroid')[:3]}_d{dummies}"
 
 
+def pair_spice(kind, w, l, fingers, name, pins, bulks):
+    model = DEVICES[kind]["model"]
+    return (f".subckt {name} {' '.join(pins)}\n"
+            f"XM1 D1 G1 S {bulks[0]} {model} W={w:g} L={l:g} m={fingers}\n"
+            f"XM2 D2 G2 S {bulks[1]} {model} W={w:g} L={l:g} m={fingers}\n"
+            f".ends {name}\n")
+
+
 def spice(kind, w, l, fingers, name):
     """The two devices, with the fingers of each side as the multiplier; the shorted dummies are left out."""
-    model = DEVICES[kind]["model"]
-    return (f".subckt {name} {' '.join(PINS)}\n"
-            f"XM1 D1 G1 S B {model} W={w:g} L={l:g} m={fingers}\n"
-            f"XM2 D2 G2 S B {model} W={w:g} L={l:g} m={fingers}\n"
-            f".ends {name}\n")
+    return pair_spice(kind, w, l, fingers, name, PINS, ["B", "B"])
 
 
 def split_spice(kind, w, l, fingers, name):
     """The two devices, each on the bulk of its own well; the deep n-well pin of the nfet form joins no device."""
-    model = DEVICES[kind]["model"]
-    return (f".subckt {name} {' '.join(SPLIT_PINS[kind])}\n"
-            f"XM1 D1 G1 S B1 {model} W={w:g} L={l:g} m={fingers}\n"
-            f"XM2 D2 G2 S B2 {model} W={w:g} L={l:g} m={fingers}\n"
-            f".ends {name}\n")
+    return pair_spice(kind, w, l, fingers, name, SPLIT_PINS[kind], ["B1", "B2"])
 
 
 def row_spice(kind, w, l, fingers, name, device):
