@@ -76,6 +76,7 @@ def main(argv=None):
 
     args.csv.parent.mkdir(parents=True, exist_ok=True)
     with open(args.csv, "w", newline="") as stream:
+        stream.write(f"# written by python -m nukta_pump.crossings {args.block}\n")
         out = csv.writer(stream)
         out.writerow(["crossing", "process", "temp", "res", "cap", *figures, "missed"])
         for crossing, (found, failure) in zip(CROSSINGS, results):

@@ -47,6 +47,7 @@ def test_the_table_holds_every_crossing_of_a_stand_in(tmp_path, monkeypatch):
     table = tmp_path / "crossings.csv"
     crossings.main(["monitor", "--out", str(tmp_path / "runs"), "--csv", str(table)])
     with open(table) as stream:
+        assert stream.readline().startswith("# written by python -m nukta_pump.crossings monitor")
         rows = list(csv.DictReader(stream))
     assert [row["crossing"] for row in rows] == [crossing["name"] for crossing in crossings.CROSSINGS]
     assert all(float(row["rise_v"]) == pytest.approx(0.52, abs=1e-3) and row["missed"] == "" for row in rows)
