@@ -27,7 +27,7 @@ DRAWN = {
     "driver": {"supplies": ("VIN", "VSS"), "deep_well": "VIN"},
 
     # the monitor's highest node is its own supply
-    "monitor": {"supplies": ("VSENSE", "VSS"), "deep_well": "VSENSE", "ratio": 3},
+    "monitor": {"supplies": ("VSENSE", "VSS"), "deep_well": "VSENSE", "ratio": 3, "weights": monitor.WEIGHTS},
 }
 
 

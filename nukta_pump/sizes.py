@@ -10,7 +10,7 @@ DEFAULT = Path(__file__).resolve().parent.parent / "sizes" / "pump.toml"
 DEVICE = ["w", "l", "fingers"]
 CLOCKGEN_CELLS = ["inverter", "nand2", "nand3", "plain", "phase_nand2", "phase_inverter", "pfet_nand2", "nfet_nand2",
                   "nfet_inverter", "feedback_inverter"]
-MONITOR_TABLES = ["divider", "input", "replica", "load", "mirror", "hysteresis", "switch", "second_pfet", "second_nfet", "detector_pfet",
+MONITOR_TABLES = ["divider", "divider_pfet", "input", "replica", "load", "mirror", "hysteresis", "switch", "second_pfet", "second_nfet", "detector_pfet",
                   "detector_nfet", "clear", "inverter_nfet", "inverter_pfet", "driver_nfet", "driver_pfet"]
 REQUIRED = {
     "core": ["branches"],
@@ -25,6 +25,7 @@ REQUIRED = {
     **{f"clockgen.{cell}.{kind}": DEVICE for cell in CLOCKGEN_CELLS for kind in ("nfet", "pfet")},
     **{f"monitor.{table}": DEVICE for table in MONITOR_TABLES},
     "monitor.limiter": DEVICE + ["replica"],
+    "monitor.load": DEVICE + ["replica"],
 }
 
 

@@ -301,8 +301,9 @@ def instance_element(block, nets):
 
 # placement
 
-def span(order, wide, pins):
-    """Summed length of the narrow nets along a plain row of the elements in this order; a port runs to the end."""
+def span(order, wide, pins, weights=None):
+    """Summed length of the narrow nets along a plain row of the elements in this order, each times its weight
+    (one unless given); a port runs to the end."""
     ends, x = {}, 0
     for element in order:
         right = x + element.outline.width()
@@ -311,12 +312,13 @@ def span(order, wide, pins):
                 low, high = ends.get(terminal.net, (x, right))
                 ends[terminal.net] = (min(low, x), max(high, right))
         x = right
-    return sum((x if net in pins else high) - low for net, (low, high) in ends.items())
+    weights = weights or {}
+    return sum(weights.get(net, 1) * ((x if net in pins else high) - low) for net, (low, high) in ends.items())
 
 
-def arrange(elements, wide, pins):
+def arrange(elements, wide, pins, weights=None):
     """The elements reordered by moves and swaps while one shortens the narrow nets, so boosted nodes stay short."""
-    order, best = list(elements), span(elements, wide, pins)
+    order, best = list(elements), span(elements, wide, pins, weights)
     improved = True
     while improved:
         improved = False
@@ -327,7 +329,7 @@ def arrange(elements, wide, pins):
                 swapped = list(order)
                 swapped[i], swapped[j] = order[j], order[i]
                 for trial in (moved, swapped):
-                    cost = span(trial, wide, pins)
+                    cost = span(trial, wide, pins, weights)
                     if cost < best:
                         order, best, improved = trial, cost, True
     return order
@@ -477,10 +479,11 @@ def channel(nets, stripes, skyline, edge, pins, widths):
     return tracks
 
 
-def draw(circuits, name, layout, blocks, rails, count=None):
+def draw(circuits, name, layout, blocks, rails, count=None, weights=None):
     """Draws the subcircuit `name` after every subcircuit it uses; returns its Block.
 
-    `count` sets the height of the columns of this subcircuit alone, as a multiple of its tallest element.
+    `count` sets the height of the columns of this subcircuit alone, as a multiple of its tallest element, and
+    `weights` how much more each named net of it counts than others when its elements are ordered.
     """
     if name in blocks:
         return blocks[name]
@@ -503,7 +506,7 @@ def draw(circuits, name, layout, blocks, rails, count=None):
             elements.append(instance_element(blocks[part.reference], part.nets))
     if not elements:
         raise LayoutError(f"{name} holds nothing to draw")
-    stripes, skyline, edge = place(cell, columns_for(arrange(elements, wide, circuit.pins), wide, count), wide)
+    stripes, skyline, edge = place(cell, columns_for(arrange(elements, wide, circuit.pins, weights), wide, count), wide)
 
     # tracks, and the stripes up to their own
     nets = list(dict.fromkeys([*(net for net, _ in stripes), *circuit.pins]))
@@ -523,12 +526,13 @@ def draw(circuits, name, layout, blocks, rails, count=None):
     return blocks[name]
 
 
-def build(text, top, supplies=("VIN", GROUND), deep_well="VIN", ratio=None):
+def build(text, top, supplies=("VIN", GROUND), deep_well="VIN", ratio=None, weights=None):
     """A new layout holding the cell `top` drawn from the SPICE text, and its Block.
 
     The `supplies` get wide metal in every subcircuit, and every deep n-well is tied to `deep_well`, which must be a
     pin of each subcircuit that holds one. With a `ratio`, the top cell is drawn at the column height of least
-    area among those whose outline is at most that many times as long as it is wide.
+    area among those whose outline is at most that many times as long as it is wide. The `weights` of nets of the
+    top cell make the ordering of its elements keep those nets shorter.
     """
     if not isinstance(supplies, (list, tuple)) or not supplies:
         raise LayoutError(f"a block needs its supply nets as a list, not {supplies!r}")
@@ -543,11 +547,11 @@ def build(text, top, supplies=("VIN", GROUND), deep_well="VIN", ratio=None):
         raise LayoutError(f"the netlist has no subcircuit {top}")
     if ratio is None:
         layout = new_layout()
-        return layout, draw(circuits, top, layout, {}, Rails(supplies, deep_well))
+        return layout, draw(circuits, top, layout, {}, Rails(supplies, deep_well), weights=weights)
     best = None
     for count in range(1, COUNTS + 1):
         layout = new_layout()
-        block = draw(circuits, top, layout, {}, Rails(supplies, deep_well), count)
+        block = draw(circuits, top, layout, {}, Rails(supplies, deep_well), count, weights)
         outline = block.cell.bbox()
         long_side, short_side = max(outline.width(), outline.height()), min(outline.width(), outline.height())
         if long_side <= ratio * short_side and (best is None or outline.area() < best[2].cell.bbox().area()):

@@ -1,16 +1,18 @@
 """Supply monitor: VSENSE/2 against VREF in a bulk-driven comparator with hysteresis, supplied from VSENSE.
 
-A divider of two gate-tied-bulk nfet diodes makes VDIV, and VDIV and VREF sit on the bulks of the input pair. A
-replica branch, a pfet diode over an nfet diode on VREF's bulk, sets the gate of the pair (node B), and the loads
-and the pair are copies of that branch, so the drains follow B at every corner and the loads sit between triode and
-starvation. nfets with their gates on VSENSE, under the replica and under the pair, cap the current at ff_hot. The
-load of the VREF side mirrors it into the VDIV side at fifteen sixteenths of its width, and while the output is low a
-switched finger of the load adds one eighth, so the hysteresis is set by the ratio of widths. A second stage compares
-the VDIV side's drain against the replica: its pfet is a copy of the load and its nfet the same copy of the replica
-nfet, each at the L of the device it copies, so the stage balances where D2 meets D1 at every corner. Copies keep
-their original's width per finger as well, or at least its model bin, because the kit's bins differ in threshold by
-more than the hysteresis. The limiter under the replica carries the second stage as well and is scaled to match.
-Below about 0.3 V of VSENSE a detector holds that stage and the mirror low, so PUMP_OFF stays low while the supply
+Two gate-tied-bulk nfet diodes make VDIV, with two gate-tied-bulk pfet diodes beside them, and VDIV and VREF sit on
+the bulks of the input pair. The pfets carry the divider at fs_cold, where the nfets carry under a nA and VDIV would
+lag a step of the supply by microseconds. A replica branch, a pfet diode over an nfet diode on VREF's bulk at a
+quarter of the width of one side, sets the gate of the pair (node B), and the loads and the pair are copies of that
+branch, so the drains follow B at every corner and the loads sit between triode and starvation. nfets with their gates on VSENSE,
+under the replica and under the pair, cap the current at ff_hot. The load of the VREF side mirrors it into the VDIV
+side at fifteen sixteenths of its width, and while the output is low a switched pair of fingers of the load adds one
+eighth, so the hysteresis is set by the ratio of widths. A second stage compares the VDIV side's drain against the
+replica: its pfet is a copy of the load and its nfet the same copy of the replica nfet, each at the L of the device
+it copies, so the stage balances where D2 meets D1 at every corner. Copies keep their original's width per finger as
+well, or at least its model bin, because the kit's bins differ in threshold by more than the hysteresis. The limiter
+under the replica carries the second stage as well and is scaled to match. Below about 0.27 V of VSENSE at tt, and
+0.4 V at fs_cold and ff_hot, a detector holds that stage and the mirror low, so PUMP_OFF stays low while the supply
 comes up.
 """
 
@@ -38,14 +40,19 @@ def misses(bench, figures, corner):
     return limits.misses(limits.bench_rows(bench, "monitor"), figures, corner)
 
 
+# nets whose capacitance sets the decision delay, kept short in the layout
+WEIGHTS = {"D2": 4, "OUT": 4}
+
 # instance, kind, drain, gate, source, bulk, sizes table, fingers key of the table
 DEVICES_OF = [
-    # divider
+    # dividers
     ("XDT", "nfet", "VSENSE", "VSENSE", "VDIV", "VSENSE", "divider", "fingers"),
     ("XDB", "nfet", "VDIV", "VDIV", "VSS", "VDIV", "divider", "fingers"),
+    ("XDPT", "pfet", "VDIV", "VDIV", "VSENSE", "VDIV", "divider_pfet", "fingers"),
+    ("XDPB", "pfet", "VSS", "VSS", "VDIV", "VSS", "divider_pfet", "fingers"),
 
     # replica and limiters
-    ("XPB", "pfet", "B", "B", "VSENSE", "VSENSE", "load", "fingers"),
+    ("XPB", "pfet", "B", "B", "VSENSE", "VSENSE", "load", "replica"),
     ("XNB", "nfet", "B", "B", "TB", "VREF", "replica", "fingers"),
     ("XNBL", "nfet", "TB", "VSENSE", "VSS", "VSS", "limiter", "replica"),
     ("XNT", "nfet", "TAIL", "VSENSE", "VSS", "VSS", "limiter", "fingers"),
