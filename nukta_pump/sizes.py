@@ -25,6 +25,7 @@ REQUIRED = {
     **{f"clockgen.{cell}.{kind}": DEVICE for cell in CLOCKGEN_CELLS for kind in ("nfet", "pfet")},
     **{f"monitor.{table}": DEVICE for table in MONITOR_TABLES},
     "monitor.limiter": DEVICE + ["replica"],
+    "monitor.compensation": ["unit"],
     "monitor.load": DEVICE + ["replica"],
 }
 

@@ -63,10 +63,17 @@ def test_a_copy_at_another_length_is_refused(chosen, table):
         monitor.netlist(moved)
 
 
-@pytest.mark.parametrize("copy, of", [("XPO", "XPL"), ("XNO", "XNB")])
-def test_the_second_stage_copies_have_the_length_they_copy(chosen, copy, of):
+@pytest.mark.parametrize("copy, of", [("XPO", "XPL"), ("XPA", "XPL"), ("XPM", "XPL"), ("XPH", "XPL"), ("XNO", "XNA")])
+def test_every_copy_has_the_finger_it_copies(chosen, copy, of):
     found = devices(monitor.netlist(chosen))
-    assert found[copy][7] == found[of][7]
+    assert found[copy][6:8] == found[of][6:8]
+
+
+def test_the_second_stage_compares_both_drains_alike(chosen):
+    found = devices(monitor.netlist(chosen))
+    assert found["XPA"][1:5] == ["SENSE", "D1", "VSENSE", "VSENSE"]
+    assert found["XPO"][1:5] == ["OUT", "D2", "VSENSE", "VSENSE"]
+    assert found["XPA"][-1] == found["XPO"][-1] and found["XNA"][-1] == found["XNO"][-1]
 
 
 def test_a_missing_size_table_is_refused(chosen):

@@ -1,19 +1,19 @@
 """Supply monitor: VSENSE/2 against VREF in a bulk-driven comparator with hysteresis, supplied from VSENSE.
 
 Two gate-tied-bulk nfet diodes make VDIV, with two gate-tied-bulk pfet diodes beside them, and VDIV and VREF sit on
-the bulks of the input pair. The pfets carry the divider at fs_cold, where the nfets carry under a nA and VDIV would
-lag a step of the supply by microseconds. A replica branch, a pfet diode over an nfet diode on VREF's bulk at a
-quarter of the width of one side, sets the gate of the pair (node B), and the loads and the pair are copies of that
-branch, so the drains follow B at every corner and the loads sit between triode and starvation. nfets with their gates on VSENSE,
-under the replica and under the pair, cap the current at ff_hot. The load of the VREF side mirrors it into the VDIV
-side at fifteen sixteenths of its width, and while the output is low a switched pair of fingers of the load adds one
-eighth, so the hysteresis is set by the ratio of widths. A second stage compares the VDIV side's drain against the
-replica: its pfet is a copy of the load and its nfet the same copy of the replica nfet, each at the L of the device
-it copies, so the stage balances where D2 meets D1 at every corner. Copies keep their original's width per finger as
-well, or at least its model bin, because the kit's bins differ in threshold by more than the hysteresis. The limiter
-under the replica carries the second stage as well and is scaled to match. Below about 0.27 V of VSENSE at tt, and
-0.4 V at fs_cold and ff_hot, a detector holds that stage and the mirror low, so PUMP_OFF stays low while the supply
-comes up.
+the bulks of the input pair. The pfets carry the divider at fs_cold, where the nfets carry under a nA, and a MIM
+from VSENSE to VDIV evens the divider's capacitance so that VDIV follows a step of the supply at once. A replica
+branch, a pfet diode over an nfet diode on VREF's bulk, sets the gate of the pair (node B), and the loads and the
+pair are copies of that branch, so the drains follow B at every corner and the loads sit between triode and
+starvation. nfets with their gates on VSENSE, under the replica and under the pair, cap the current at ff_hot.
+
+Every ratio is a count of equal fingers, because the kit's model bins differ in threshold by more than the
+hysteresis. The load of the VREF side mirrors its current into the VDIV side with one finger fewer, and while the
+output is low two switched fingers add their current, so the trips lie one finger's share either side of the
+balance. A second stage compares D2 against D1 through a copy of each side's load, the D1 copy into an nfet mirror,
+so it balances where D2 meets D1 at every corner and its low level sits on VSS. Below about 0.3 V of VSENSE at tt,
+and 0.4 V at fs_cold and ff_hot, a detector holds that stage and the mirror low, so PUMP_OFF stays low while the
+supply comes up.
 """
 
 import argparse
@@ -27,6 +27,7 @@ from ..primitives.df_pair import check_pair, pair_name, split_spice
 from ..primitives.mosfet import check
 from ..sizes import SizesError
 from ..tech import DEVICES
+from . import stage
 
 NFET, PFET = DEVICES["nfet"]["model"], DEVICES["pfet"]["model"]
 DUMMIES = 2
@@ -69,8 +70,10 @@ DEVICES_OF = [
     ("XPS", "pfet", "HYST", "OUT", "VSENSE", "VSENSE", "switch", "fingers"),
 
     # second stage
+    ("XPA", "pfet", "SENSE", "D1", "VSENSE", "VSENSE", "second_pfet", "fingers"),
+    ("XNA", "nfet", "SENSE", "SENSE", "VSS", "VSS", "second_nfet", "fingers"),
     ("XPO", "pfet", "OUT", "D2", "VSENSE", "VSENSE", "second_pfet", "fingers"),
-    ("XNO", "nfet", "OUT", "B", "TB", "VREF", "second_nfet", "fingers"),
+    ("XNO", "nfet", "OUT", "SENSE", "VSS", "VSS", "second_nfet", "fingers"),
 
     # low-supply detector
     ("XPR", "pfet", "RESET", "VSENSE", "VSENSE", "VSENSE", "detector_pfet", "fingers"),
@@ -100,7 +103,7 @@ def input_pair(circuits, size):
 
 
 # copies and the device whose L each must keep
-COPIES = {"mirror": "load", "hysteresis": "load", "second_pfet": "load", "second_nfet": "replica"}
+COPIES = {"mirror": "load", "hysteresis": "load", "second_pfet": "load"}
 
 
 def check_copies(sizes):
@@ -110,10 +113,11 @@ def check_copies(sizes):
                              f"of [monitor.{original}] that it copies")
 
 
-def monitor_spice(sizes, pair):
+def monitor_spice(sizes, pair, compensation):
     """VREF on the bulk of the D1 side and VDIV on the D2 side, gates on B and sources on the tail."""
     lines = [f".subckt monitor {' '.join(PORTS)}",
-             f"XPAIR D1 D2 B B TAIL VREF VDIV VSENSE {pair}"]
+             f"XPAIR D1 D2 B B TAIL VREF VDIV VSENSE {pair}",
+             f"XCC VSENSE VDIV {compensation}"]
     for name, kind, drain, gate, source, bulk, table, key in DEVICES_OF:
         size = sizes[table]
         lines.append(device_line(name, kind, drain, gate, source, bulk, size, size[key]))
@@ -124,7 +128,8 @@ def netlist(sizes):
     check_copies(sizes["monitor"])
     circuits = Subcircuits()
     pair = input_pair(circuits, sizes["monitor"]["input"])
-    circuits.add(monitor_spice(sizes["monitor"], pair))
+    compensation = stage.mim(circuits, sizes["monitor"]["compensation"]["unit"], 1)
+    circuits.add(monitor_spice(sizes["monitor"], pair, compensation))
     return circuits.text()
 
 
