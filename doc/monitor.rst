@@ -9,20 +9,24 @@ is unpowered at start-up and PUMP_OFF is then low, which lets the clock run. Its
 that netlist by ``nukta_pump/blocks/assembly.py`` (section Layout).
 
 A divider of two equal nfet diodes, each with its gate, drain and bulk tied together in a p-well of its own, holds
-VDIV at half of VSENSE. VDIV and VREF sit on the bulks of the input pair, an nfet pair with each device in its own
-p-well (``df_pair`` in its split form), whose gates share node B and whose sources share a tail. A replica branch, a
-pfet diode over an nfet diode with its bulk on VREF, sets B, and the loads and the pair are copies of that branch, so
-the drains D1 and D2 follow B at every corner and the pfet loads sit between triode and starvation. nfets with their
-gates on VSENSE and L = 20 um, under the replica and under the pair, limit the current at ff_hot. The load of the
-VREF side (D1) mirrors its current into the VDIV side (D2) at fifteen sixteenths of its width, and while the output
-is low a switched finger of the load adds one eighth, so the trips lie one sixteenth either side of the balance and
-the hysteresis is set by the ratio of widths rather than by the match of a cross-coupled pair. A second stage
-compares D2 against a quarter of the replica current: its pfet is a copy of the load and its nfet the same copy of
-the replica nfet, each at the L of the device it copies, so the stage balances where D2 meets D1. Copies keep their
-original's width per finger, because the kit's model bins differ in threshold by more than the hysteresis. Two
-inverters drive PUMP_OFF, the last with a 60 um nfet against an 8 um by 2 um pfet, so that PUMP_OFF leans low
-while the supply is low. Below about 0.3 V of VSENSE a detector (a leaking pfet against a long nfet) holds the second
-stage and the mirror low.
+VDIV at half of VSENSE, and two gate-tied-bulk pfet diodes beside them carry it at fs_cold. A MIM of 7.5 um by 7.5
+um from VSENSE to VDIV evens the divider's capacitance, so that VDIV follows a step of the supply at once. VDIV and
+VREF sit on the bulks of the input pair, an nfet pair with each device in its own p-well (``df_pair`` in its split
+form), whose gates share node B and whose sources share a tail. A replica branch, a pfet diode over an nfet diode
+with its bulk on VREF, sets B, and the loads and the pair are copies of that branch, so the drains D1 and D2 follow B
+at every corner and the pfet loads sit between triode and starvation. nfets with their gates on VSENSE and L = 20
+um, under the replica and under the pair, limit the current at ff_hot.
+
+Every ratio is a count of equal fingers, because the kit's model bins differ in threshold by more than the
+hysteresis: a mirror at fifteen sixteenths of its load's width per finger put the trips 22 mV above the middle of
+the window. The load of the VREF side (D1, eighteen fingers) mirrors its current into the VDIV side (D2) through
+seventeen, and while the output is low two switched fingers add theirs, so the trips lie one eighteenth either side
+of the balance and the hysteresis is set by the finger count rather than by the match of a cross-coupled pair. A
+second stage compares D2 against D1 through a copy of each side's load, four fingers each, the D1 copy into an nfet
+mirror on VSS, so it balances where D2 meets D1 at every corner and its low level sits on VSS. Two inverters drive
+PUMP_OFF, the last with a 60 um nfet against an 8 um by 6 um pfet, so that PUMP_OFF leans low while the supply is
+low. Below about 0.3 V of VSENSE at tt, and 0.4 V at fs_cold and ff_hot, a detector (a leaking pfet against a long
+nfet) holds the second stage and the mirror low.
 
 Divider
 -------
@@ -70,8 +74,8 @@ forms.
      - 172,100
      - 61.6
 
-The chosen stack draws 53 nA at ff_hot, 27 nW of the 300 nW budget, and still carries 0.76 nA at fs_cold, where
-its diodes present about 30 MOhm each to VDIV.
+The nfet stack draws 53 nA at ff_hot, 27 nW of the 300 nW budget, and carries 0.76 nA at fs_cold, where its
+diodes present about 30 MOhm each to VDIV, so the pfet diodes of W = 1 um beside it carry VDIV there.
 
 Ports
 -----
@@ -116,8 +120,9 @@ Rows
 ----
 
 The first six rows are the specification's, the rest the project's own in ``signoff/monitor.toml``. The figures are
-from ``signoff run signoff/monitor.toml`` of 2026-12-23 on the extracted monitor, mismatch rows over samples 1 to 20
-at tt. Bold figures miss their row, and every miss stands in ``signoff/pending``.
+from ``signoff run signoff/monitor.toml`` of 2026-12-24 on the extracted monitor, mismatch rows over samples
+1 to 20 at tt, and the delays at tt, fs_cold and ff_hot from the same run's logs, since the row gives no value while
+ss_cold has none. Bold figures miss their row, and every miss stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -131,53 +136,53 @@ at tt. Bold figures miss their row, and every miss stands in ``signoff/pending``
      - ff_hot
    * - rising trip (V)
      - at most 0.55
-     - 0.538
-     - 0.540
-     - **0.560**
-     - **0.557**
-     - 0.536
+     - 0.515
+     - 0.516
+     - 0.433
+     - 0.427
+     - 0.518
    * - falling trip (V)
      - at least 0.45
-     - 0.506
-     - 0.507
-     - 0.480
-     - 0.472
-     - 0.515
+     - 0.482
+     - 0.484
+     - **0.445**
+     - **0.438**
+     - 0.503
    * - hysteresis (mV)
      - 10 to 40
-     - 32.0
-     - 32.7
-     - **79.8**
-     - **85.1**
-     - 21.3
+     - 33.0
+     - 32.4
+     - **-12.3**
+     - **-11.1**
+     - 14.7
    * - power at VSENSE = 0.5 V (nW)
      - at most 300
-     - 56.2
-     - 20.3
-     - 2.3
-     - 4.0
-     - 265.6
+     - 62.0
+     - 23.0
+     - 2.6
+     - 4.3
+     - 260.2
    * - decision delay (us)
      - at most 5
-     - **8.37**
-     - **15.8**
+     - **8.25**
+     - **11.8**
      - **no edge**
      - **no edge**
-     - 2.29
+     - 3.21
    * - PUMP_OFF before the falling trip on the way up (mV)
      - at most 30
-     - 3.4
-     - **30.7**
-     - **480**
-     - **472**
-     - 11.7
+     - 3.0
+     - 24.6
+     - **445**
+     - **335**
+     - 4.9
    * - VSENSE less PUMP_OFF while high (mV)
      - at most 50
-     - 0.37
-     - 1.10
-     - 0.03
-     - 0.05
-     - 1.67
+     - 0.07
+     - 0.01
+     - 4.3
+     - **167**
+     - 0.29
 
 .. list-table:: Mismatch at tt, 20 samples
    :header-rows: 1
@@ -188,28 +193,28 @@ at tt. Bold figures miss their row, and every miss stands in ``signoff/pending``
      - greatest
    * - rising trip (V)
      - at most 0.55
-     - 0.521
-     - **0.5504** (sample 17)
+     - 0.495
+     - 0.528
    * - falling trip (V)
      - at least 0.45
-     - 0.488
-     - 0.521
+     - 0.460
+     - 0.496
    * - hysteresis (mV, design review case 13)
      - 10 to 40
-     - 27.4
-     - 34.0
+     - 30.1
+     - 36.4
 
 The fault ``stuck_hysteresis_switch`` of ``signoff/monitor.toml`` ties the gate of the hysteresis switch to VSENSE.
-In ``signoff run signoff/monitor.toml --only faults`` of 2026-12-23 it took the hysteresis over mismatch to 5.9 to
-7.9 mV, which the row catches. That residue is the comparator's lag on the 0.1 V/ms ramp.
+In the same run it took the hysteresis over mismatch to 5.4 to 7.3 mV, which the row catches. That residue is the
+comparator's lag on the 0.1 V/ms ramp.
 
 Checks against a second simulation
 ----------------------------------
 
 ``tests/test_monitor.py`` runs the schematic at tt. Raising VREF from 0.25 to 0.26 V moves both trips by 20 mV
-within 3 mV, twice the step, as the divide-by-two asks. The trip bench's power figure agrees within 10 % with the
-supply current of an operating point at VSENSE = 0.5 V in either state (17.3 and 17.9 nW against 17.9 nW on the
-ramp, at the first sizes of this block). The lower diode of the divider carries within 5 % of the current that the
+within 3 mV, twice the step, as the divide-by-two asks (19.9 mV each at the committed sizes). The trip bench's power
+figure, 62.2 nW, agrees within 10 % with the supply current of an operating point at VSENSE = 0.5 V, 58.3 nW in
+either state. The lower diode of the divider carries 8.80 nA in the monitor, within 5 % of the 8.83 nA that the
 characterisation deck gives one diode of its size at 0.25 V.
 
 Crossings
@@ -221,24 +226,27 @@ Layout
 ------
 
 ``python -m nukta_pump.build`` draws the monitor from its netlist with ``assembly.build(text, "monitor", ("VSENSE",
-"VSS"), "VSENSE", ratio=3)``: every nfet whose bulk moves sits in a p-well of its own inside a deep n-well tied to
-VSENSE, its highest node, every pfet in an n-well of its own, and the input pair is drawn as a split ``df_pair``.
-Among column heights of one to twelve times the tallest element, the drawing of least area whose outline is at most
-three times as long as it is wide is kept. In the signoff run above the monitor passed DRC in the kit's KLayout deck
-and in Magic's full rules and LVS, measured 382 by 149 um (56,859 um2, ratio 2.57) and carried 112 fF of wiring on
-D2 and 125 fF on OUT.
+"VSS"), "VSENSE", ratio=3, weights=WEIGHTS)``: every nfet whose bulk moves sits in a p-well of its own inside a deep
+n-well tied to VSENSE, its highest node, every pfet in an n-well of its own, and the input pair is drawn as a split
+``df_pair``. Among column heights of one to twelve times the tallest element, the drawing of least area whose
+outline is at most three times as long as it is wide is kept, and D2 and OUT weigh four times in the ordering, since
+their capacitance sets the delay. In the signoff run above the monitor passed DRC in the kit's KLayout deck and in
+Magic's full rules and LVS, and measured 390 by 151 um (58,710 um2, ratio 2.59). ``signoff extract`` of the same
+layout gives 106 fF of wiring on D2, 115 fF on OUT and 79 fF on SENSE.
 
 Open items
 ----------
 
 - ss_cold and sf_cold. A pfet_01v8_lvt carries picoamperes below about 0.45 V of Vsg at -20 C there, so every pfet
-  of the comparator but the output's is starved. The comparator then lags the 0.1 V/ms ramp by tens of mV both ways,
-  has no edge within 100 us of the delay step, and, while VSENSE is still low, VREF forward-biases the input and
-  replica wells and lifts B, D1 and OUT, which the picoampere currents do not pull back before the trip.
-- Delay at tt and fs_cold. D2 slews on the small error current of a 10 mV step while the limiters hold the current
-  at tt and fs_cold to about a tenth of its ff_hot value, where the power row is close.
-- The rising trip sits about 22 mV above the middle of the window at tt, so one mismatch sample in 20 lands 0.4 mV
-  over 0.55 V.
+  of the comparator but the output's is starved. While VSENSE is still low, VREF forward-biases the input and
+  replica wells and lifts B, D1 and OUT, which the picoampere currents do not pull back, so PUMP_OFF rises near
+  0.43 V on the way up and stays high until the falling trip. In a pump this would stop the clock at about 0.43 V
+  until the output had drooped, so start-up at these corners waits on the monitor. The delay step gets no edge
+  within 100 us, and at sf_cold the output pfet holds PUMP_OFF 167 mV under VSENSE.
+- Delay at tt and fs_cold. After the step D2 reaches D1 in about 3 us, and OUT then slews on the second stage's
+  small error current for another 5 us before the hysteresis switch turns and the decision regenerates. A second
+  stage of twice the current gave 8.9 us, a weaker switch 10.1 us, and more current at tt is held back by the
+  limiters, whose current at ff_hot, 260 of 300 nW, is about eleven times that at fs_cold.
 
 Attempts
 --------
@@ -271,5 +279,15 @@ Attempts
    * - 7
      - loads of eight 6.4 um fingers at L = 2 um, hysteresis set by width, second stage at a quarter of the replica,
        L = 20 um limiters
-     - the figures of section Rows; copies in another model bin than their original had put 20 to 40 mV of offset
-       into the comparator
+     - tt delay 8.37 us, fs_cold 15.8 us; one tt mismatch sample 0.4 mV over 0.55 V; copies in another model bin
+       than their original had put 20 to 40 mV of offset into the comparator
+   * - 8
+     - pfet diodes beside the divider, replica at a quarter of a side, pair at L = 1.5 um, sixteen-finger loads,
+       longer detector nfet and output pfet, D2 and OUT weighted in the layout
+     - tt delay 5.68 us, fs_cold 7.85 us, fs_cold start-up 23.5 mV; rising trip over mismatch up to 0.556 V, the
+       mirror at fifteen sixteenths of its load's width being in effect near one
+   * - 9
+     - second stage against D1 through a load copy and an nfet mirror on VSS, ratios by finger count, eighteen-finger
+       loads, compensation MIM on the divider
+     - the figures of section Rows: every row met at tt, fs_cold and ff_hot but the delay, every mismatch row met;
+       sixteen-finger loads gave 41.1 mV of hysteresis in one sample, twenty 11.1 mV at ff_hot
