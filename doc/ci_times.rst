@@ -13,30 +13,33 @@ machine of two cores as well.
    * - system packages and tool check
      - under 1 s
      - under 1 s
-   * - ``make test``, with the venv install (410 tests and one listed miss)
-     - 269 s
-     - 203 s
-   * - ``make all`` and ``make rules``
-     - 8 s
-     - 7 s
+   * - ``make test``, with the venv install (536 tests and one listed miss)
+     - 316 s
+     - 252 s
+   * - ``make all`` and ``make rules``, the monitor drawn at twelve column heights
+     - 18 s
+     - 14 s
+   * - ``signoff run signoff/monitor.toml``, the monitor's layout (DRC, LVS, extraction, fault) and its rows at five
+       corners and 20 mismatch samples
+     - 145 s (rows 101 s, fault 44 s)
+     - 65 s (rows 36 s, fault 28 s)
    * - ``signoff run signoff/primitives.toml``
-     - 40 s
-     - 35 s
+     - 47 s
+     - 47 s
    * - ``signoff run signoff/pump.toml``, the driver's layout (DRC, LVS, extraction, fault) and its rows at five
        corners, and the schematic rows of the core and clock path
-     - 1,652 s (DRC 280 s, LVS 55 s, extraction 48 s)
-     - 625 s (DRC 288 s, LVS 58 s, extraction 55 s, rows 571 s, fault 53 s, some side by side)
+     - 1,753 s (DRC 297 s, LVS 60 s, extraction 54 s, rows 1,686 s, fault 65 s)
+     - 668 s (DRC 301 s, LVS 60 s, extraction 57 s, rows 608 s, fault 59 s, some side by side)
    * - ``make study-ci``, three trials, each at five corners and two gate clock timings
-     - 394 s
-     - 140 s
+     - 355 s
+     - 144 s
    * - whole run
-     - 2,363 s
-     - 1,010 s
+     - 2,635 s
+     - 1,191 s
 
-Both columns are ``.ci/run`` on a clean clone of the commit of the driver's resized front stages with ``shared/``
-copied beside it and an empty HOME, 2026-12-23 at 18:49, run side by side under ``taskset -c 6,7`` and ``taskset -c
-0-5``. The driver's rows at five corners are the longest step, about 1,000 s of simulation on four cores in
-``taskset -c 0-3 signoff run signoff/pump.toml`` of the same day.
+Both columns are ``.ci/run`` on a clean clone of the commit of the monitor's crossings report with ``shared/``
+copied beside it and an empty HOME, 2026-12-24 from 01:47, run side by side under ``taskset -c 6,7`` and ``taskset
+-c 0-5``.
 
 Extraction times, for planning the pump's floorplan:
 

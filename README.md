@@ -78,7 +78,7 @@ sweeps one size about a base point. `make study-ci` runs three trials, as CI doe
 | `signoff/` | configurations, the copies of the locked limits, and `pending` |
 | `rules/` | the guard-ring rule deck |
 | `tests/` | pytest; own inputs in `tests/cases/`, fault patches in `tests/faults/`; files taken from elsewhere would go in `tests/fixtures/`, and there are none yet |
-| `doc/` | datasheets, the sizing report, the design review table and the CI time table; `doc/runs/` holds the committed summaries of the runs that the documents cite |
+| `doc/` | datasheets (the driver and the supply monitor), the sizing report, the crossings report, the design review table and the CI time table; `doc/runs/` holds the committed summaries of the runs that the documents cite |
 
 `.ci/run` is the continuous-integration script. It installs what it needs, runs `make test`, builds, runs
 `signoff run` on every configuration in `signoff/`, runs the three-trial study and prints `signoff/pending`.
