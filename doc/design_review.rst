@@ -169,11 +169,11 @@ the name given until the block's layout meets it.
        second sizing attempt runs its bench comparator with 40 mV of hysteresis. Its chosen output capacitor,
        8.65 nF at the cold corners, holds the ripple within 80 mV at every corner (79.3 mV at sf_cold at worst),
        since the packets that the bench measures are smaller than the 350 pC of the estimate. The monitor sets its
-       hysteresis by a switched eighth of a load's width, so a mismatch moves both trips together rather than the
+       hysteresis by two switched fingers of a load, so a mismatch moves both trips together rather than the
        distance between them.
-     - The row ``hysteresis_mismatch`` of ``signoff/monitor.toml`` on the extracted monitor, 20 samples at tt: 27.4 to
-       34.0 mV in ``signoff run signoff/monitor.toml`` of 2026-12-23 (``doc/monitor.rst``). The fault
-       ``stuck_hysteresis_switch`` takes it to 5.9 to 7.9 mV, which the row catches.
+     - The row ``hysteresis_mismatch`` of ``signoff/monitor.toml`` on the extracted monitor, 20 samples at tt: 30.1 to
+       36.4 mV in ``signoff run signoff/monitor.toml`` of 2026-12-24 (``doc/monitor.rst``). The fault
+       ``stuck_hysteresis_switch`` takes it to 5.4 to 7.3 mV, which the row catches.
 
 Gate-boost review
 -----------------

@@ -25,8 +25,8 @@ of the balance and the hysteresis is set by the finger count rather than by the 
 second stage compares D2 against D1 through a copy of each side's load, four fingers each, the D1 copy into an nfet
 mirror on VSS, so it balances where D2 meets D1 at every corner and its low level sits on VSS. Two inverters drive
 PUMP_OFF, the last with a 60 um nfet against an 8 um by 6 um pfet, so that PUMP_OFF leans low while the supply is
-low. Below about 0.3 V of VSENSE at tt, and 0.4 V at fs_cold and ff_hot, a detector (a leaking pfet against a long
-nfet) holds the second stage and the mirror low.
+low. While VSENSE is low, a detector (a leaking pfet against a long nfet) holds the second stage and the mirror
+low.
 
 Divider
 -------
@@ -40,7 +40,7 @@ while the input well draws about 1 nA from VDIV at tt. The gate-tied-bulk nfet c
 forms.
 
 .. list-table:: Current of one diode at W = 4 um, L = 4 um and 0.25 V (pA), ``python -m nukta_pump.blocks.monitor
-   --out build/divider --csv doc/runs/monitor_divider.csv`` of 2026-12-23
+   --out build/divider --csv doc/runs/monitor_divider.csv`` of 2026-12-24
    :header-rows: 1
 
    * - form
@@ -250,6 +250,10 @@ Open items
 
 Attempts
 --------
+
+Attempts 1 to 6 ran the schematic at the five corners through ``nukta_pump.sim`` with scripts kept outside the tree,
+on 2026-12-23 and 2026-12-24; attempts 7 to 9 are ``signoff run signoff/monitor.toml`` on the extracted layout of
+the day.
 
 .. list-table::
    :header-rows: 1

@@ -11,9 +11,8 @@ Every ratio is a count of equal fingers, because the kit's model bins differ in 
 hysteresis. The load of the VREF side mirrors its current into the VDIV side with one finger fewer, and while the
 output is low two switched fingers add their current, so the trips lie one finger's share either side of the
 balance. A second stage compares D2 against D1 through a copy of each side's load, the D1 copy into an nfet mirror,
-so it balances where D2 meets D1 at every corner and its low level sits on VSS. Below about 0.3 V of VSENSE at tt,
-and 0.4 V at fs_cold and ff_hot, a detector holds that stage and the mirror low, so PUMP_OFF stays low while the
-supply comes up.
+so it balances where D2 meets D1 at every corner and its low level sits on VSS. While VSENSE is low a detector
+holds that stage and the mirror low, so PUMP_OFF stays low while the supply comes up.
 """
 
 import argparse
