@@ -10,7 +10,8 @@ Vclk clk_ext 0 pulse(0 {vdd} 10u 20n 20n {tclk / 2 - 20n} {tclk})
 * PUMP_OFF swings 0 to 0.5 V in the monitor's domain
 Voff pump_off 0 pwl(0 0 {t_stop} 0 {t_stop + 100n} 0.5 {t_release} 0.5 {t_release + 100n} 0)
 
-* the driver's first gates on a supply of their own, so that I(VINC) is the clock path's, and wiring
+* one minimal gate-tied-bulk inverter and 5 fF per phase, far lighter than the driver's input, with the
+* inverters on a supply of their own so that I(VINC) is the clock path's
 Vload vload 0 {vdd}
 Xckp ckp ckp_load vload 0 gtb_inv
 Xckn ckn ckn_load vload 0 gtb_inv

@@ -8,7 +8,8 @@ Vinc vinc 0 pwl(0 0 1u 0 2u {vdd})
 Vclk clk_ext 0 pulse(0 {vdd} 10u 20n 20n {tclk / 2 - 20n} {tclk})
 Voff pump_off 0 0
 
-* the driver's first gates on a supply of their own, so that I(VINC) is the clock path's, and wiring
+* one minimal gate-tied-bulk inverter and 5 fF per phase, far lighter than the driver's input, with the
+* inverters on a supply of their own so that I(VINC) is the clock path's
 Vload vload 0 {vdd}
 Xckp ckp ckp_load vload 0 gtb_inv
 Xckn ckn ckn_load vload 0 gtb_inv

@@ -1,9 +1,9 @@
 Crossings
 =========
 
-The specification holds five corners. The crossings of its ranges that it leaves out are run once per block with the
-block's shortest bench, outside CI, and judged against the same rows. ``nukta_pump/crossings.py`` runs them and
-writes one table per block into ``doc/runs/``.
+The specification holds five corners. The crossings of its ranges that it leaves out are to be run once per block
+with the block's shortest bench, outside CI, and judged against the same rows. ``nukta_pump/crossings.py`` runs them
+and writes one table per block into ``doc/runs/``. The crossings have been run for the supply monitor only.
 
 Supply monitor
 --------------
@@ -78,3 +78,17 @@ PUMP_OFF's high level stays within 5 mV of VSENSE at every crossing. The misses 
 - tt at -20 C. The start-up hazard of ss_cold and sf_cold (``doc/monitor.rst``, Open items) appears here too, and the
   hysteresis is 1.9 mV over its limit.
 - ss at -20 C with high passives behaves as ss_cold.
+
+Boosted driver and clock path
+-----------------------------
+
+Neither block has been run through ``nukta_pump/crossings.py``, and no table is kept for either. The misses below
+were found at some crossings by runs whose decks are not kept in the tree, on the extracted driver with the loads of
+its datasheet, and on the clock path schematic in its toggle bench with the extracted driver as its load. They are
+listed here and not mended:
+
+- fs at 85 C. The driver makes no plate edge, even from an operating point at VIN = 0.3 V. With the driver's input
+  as its load the clock path does not divide.
+- tt at -20 C. The driver does not start from a rising VIN.
+- ss at -20 C with low resistance and high capacitance. The driver does not start from a rising VIN, and with the
+  driver's input as its load the clock path does not divide.

@@ -203,10 +203,12 @@ The same runs give these figures, which no row limits.
      - 0.498
      - 0.287
 
-In the pump the phases come from the clock path, whose least gap between the phases of one plate is much smaller
+In the pump the phases come from the clock path. With one minimal gate-tied-bulk inverter and 5 fF on each phase,
+far lighter than this driver's input, the clock path's least gap between the phases of one plate is much smaller
 than 0.3 us at ff_hot and much larger at the cold corners (``benches/clockgen_toggle.sp`` on the clock path
 schematic, 2026-12-23). The gate bench was run again at each corner with that gap (``--corner CORNER --set
-gap=GAP``), which shows where the gate clock rows stand in the pump.
+gap=GAP``). With the driver's input as its load the clock path does not run at fs_cold, ss_cold or sf_cold, so the
+table does not show the pump there.
 
 .. list-table::
    :header-rows: 1
@@ -218,7 +220,7 @@ gap=GAP``), which shows where the gate clock rows stand in the pump.
      - ss_cold
      - sf_cold
      - ff_hot
-   * - clock path's least phase gap (us)
+   * - clock path's least phase gap with the light load (us)
      - 
      - 0.14
      - 0.70
@@ -339,7 +341,9 @@ section Rerun with the driver's schematic) meets every row of the pump that its 
 sf_cold and ff_hot, but does not start at ss_cold. There the last stage settles after the rise of VIN in a state in
 which neither plate swings fully. The former front stages started the pump at all five corners, so the resized ones
 set this, and it is the first open item below. The driver's own benches start from an operating point at
-VIN = 0.3 V and do not see it. At ff_hot the driver draws 31.5 uW, most of it while held.
+VIN = 0.3 V and do not see it. On its own the extracted driver does not start from a rising VIN at more corners
+than ss_cold, and with the clock path's phases the blocks connected as the pump do not start in the cold (section
+Open items). At ff_hot the driver draws 31.5 uW, most of it while held.
 
 Hand checks
 -----------
@@ -613,8 +617,12 @@ Open items
 The resized front stages stop the pump from starting at ss_cold in the driven rerun, from VIN rising to 0.3 V in
 10 us with every node at 0 V. The last stage's pfet side then holds its high node below VSS and its nfet side's
 low node above it, and the state persists for the whole 6 ms run. It was found on the last run of the day and has
-had no attempt yet. A power-on start of the driver's own, on its benches as well as in the driven rerun, is the
-next step, and the driver stays open until the pump starts at every corner.
+had no attempt yet. On its own, from VIN rising in 10 us with every node at 0 V, the extracted driver does not
+reach full plate swing at ss_cold, sf_cold, typical transistors at -20 C, or fs at 85 C. The blocks connected as
+the pump, from VIN and VINC rising with every node at 0 V, do not start at ss_cold, sf_cold or typical transistors
+at -20 C, and do not regulate at fs_cold, because the clock path does not move this driver's inputs there and the
+driver does not start from a rising VIN. A power-on start of the driver's own, on its benches as well as in the
+driven rerun, is the next step, and the driver stays open until the pump starts at every corner.
 
 The gate clock rows had three attempts. The first attempt swung 1.42 VIN at sf_cold and reached its high level
 1.67 us after its plate began to fall. The second widened the low-node restores of the last boost stage from 40 to
@@ -636,11 +644,11 @@ With the resized front stages the schematic's lag at ff_hot is 0.022 us and its 
 the extracted layout the lead at sf_cold is -0.79 us. The figures below are of the second attempt's front stages.
 Two rows stayed open on the second attempt. At sf_cold the gate clock's high level comes 0.27 us late at the bench's
 gap, because the last inverter that kicks the rail also kicks the output pfet's boost capacitors and carries about
-4.6 times the load of the inverter that turns the other plate's nfet on. In the pump the clock path's gap of 4.4 us
-at sf_cold gives a lead of 0.26 us, but a swing of only 1.29 VIN, since the rail's restore window shortens by the
-gap. At ff_hot the gate clock reaches 90 % of its fall 9 ns before the plate reaches 90 % of its rise, where both
-edges take about 60 ns, and the clock path's 24 ns gap there makes the lead -0.02 us as well. A wider gap at ff_hot
-from the clock path, or an interlock late in the chain, is the next step.
+4.6 times the load of the inverter that turns the other plate's nfet on. The clock path's gap with the light load
+of section Rows, 4.4 us at sf_cold, gives a lead of 0.26 us but a swing of only 1.29 VIN, since the rail's restore
+window shortens by the gap. At ff_hot the gate clock reaches 90 % of its fall 9 ns before the plate reaches 90 % of
+its rise, where both edges take about 60 ns, and the clock path's 24 ns gap there with the light load makes the lead
+-0.02 us as well. A wider gap at ff_hot from the clock path, or an interlock late in the chain, is the next step.
 
 The hold rows had three attempts, and are out of reach for this driver. While the pump is stopped every boosted
 gate decays towards a rail, and at ff_hot a pfet_01v8_lvt with its gate at its source leaks 48 to 119 nA/um

@@ -70,15 +70,16 @@ drawn charge.
      - the largest fall of a boost node below its clean high level while both gate clocks are high, over GA and
        GB of the first and last stage of one branch in the open-loop run
 
-The conditions at each corner are measured on the driver schematic at the plate load of ``sizes/pump.toml`` and on
-the clock path schematic, by ``python -m nukta_pump.sizing.conditions``, which writes
-``nukta_pump/sizing/conditions.toml``. A linear edge spends 0.8 of its length between 10 and 90 %. The gate clocks
-take the slower plate edge. The committed file was written on 2026-12-23 at the chosen point's plate load of
-6.72 nF, by the driver that makes the gate clocks (``doc/driver.rst``), whose gate clocks the bench still makes
-ideal. It was written again on the same day after the driver's last boost stage got wider restores and its
-benches began to find each edge instead of reading fixed times. The reruns of the next sections ran on the file
-before that change, whose figures differ from these by at most 0.26 us of plate rise (ss_cold) and 0.36 us of
-latency (sf_cold).
+The conditions at each corner are measured on the driver schematic at the plate load of ``sizes/pump.toml`` and on the
+clock path schematic, by ``python -m nukta_pump.sizing.conditions``, which writes
+``nukta_pump/sizing/conditions.toml``. The clock path's restart is taken by ``benches/clockgen_gate.sp`` with one
+minimal gate-tied-bulk inverter and 5 fF on each phase, far lighter than the driver's input, with which the clock path
+does not divide at fs_cold, ss_cold or sf_cold. A linear edge spends 0.8 of its length between 10 and 90 %. The gate
+clocks take the slower plate edge. The committed file was written on 2026-12-23 at the chosen point's plate load of
+6.72 nF, by the driver that makes the gate clocks (``doc/driver.rst``), whose gate clocks the bench still makes ideal.
+It was written again on the same day after the driver's last boost stage got wider restores and its benches began to
+find each edge instead of reading fixed times. The reruns of the next sections ran on the file before that change,
+whose figures differ from these by at most 0.26 us of plate rise (ss_cold) and 0.36 us of latency (sf_cold).
 
 .. list-table:: Conditions at the chosen point's plate load
    :header-rows: 1
@@ -87,7 +88,7 @@ latency (sf_cold).
      - plate rise, 10 to 90 % (us)
      - plate fall, 10 to 90 % (us)
      - driver latency (us)
-     - clock path restart (us)
+     - clock path restart with the light load (us)
    * - tt
      - 0.086
      - 0.221

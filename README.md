@@ -40,9 +40,9 @@ run on the netlist that signoff extracts from it. The code reads every limit fro
 configurations and the locked files that they include. `make rules` runs the project's guard-ring rule deck
 (`rules/guard_ring.py`) over every GDS in `build/gds/`.
 
-The crossings of the corner ranges that the specification leaves out are run once per block, outside CI, with its
-shortest bench; `python -m nukta_pump.crossings monitor --out build/crossings --csv doc/runs/crossings_monitor.csv`
-writes the table that `doc/crossings.rst` gives.
+The crossings of the corner ranges that the specification leaves out are to be run outside CI, once per block with its
+shortest bench, and have been run for the supply monitor only. `python -m nukta_pump.crossings monitor --out
+build/crossings --csv doc/runs/crossings_monitor.csv` writes the table that `doc/crossings.rst` gives.
 
 Every bench run, in the code and in the tests, goes through `nukta_pump.sim`: one deck at one corner, in a folder of
 its own, on one ngspice thread, with parameters, seed and mismatch as arguments.
