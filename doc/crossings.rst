@@ -83,12 +83,12 @@ Boosted driver and clock path
 -----------------------------
 
 Neither block has been run through ``nukta_pump/crossings.py``, and no table is kept for either. The misses below
-were found at some crossings by runs whose decks are not kept in the tree, on the extracted driver with the loads of
-its datasheet, and on the clock path schematic in its toggle bench with the extracted driver as its load. They are
-listed here and not mended:
+were found at three crossings on 2026-12-24, with the driver's power-on deck, also started from an operating point
+at fs and 85 C, and with the clock path's toggle bench with the extracted driver as its load (Boosted driver, sections
+Rows and Open items). Their decks are not kept in the tree. The misses are listed here and not mended:
 
-- fs at 85 C. The driver makes no plate edge, even from an operating point at VIN = 0.3 V. With the driver's input
-  as its load the clock path does not divide.
-- tt at -20 C. The driver does not start from a rising VIN.
-- ss at -20 C with low resistance and high capacitance. The driver does not start from a rising VIN, and with the
-  driver's input as its load the clock path does not divide.
+- fs at 85 C. The driver makes no plate edge and holds both plates at VIN, from an operating point at VIN = 0.3 V
+  and from a rising VIN. With the driver's input as its load the clock path does not divide.
+- tt at -20 C. From a rising VIN the driver's plates swing but its gate clocks miss edges.
+- ss at -20 C with low resistance and high capacitance. The driver does not reach full plate swing from a rising
+  VIN. With the driver's input as its load the clock path divides, but CKP, CKBP and CKBN do not swing fully.

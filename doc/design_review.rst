@@ -44,8 +44,8 @@ First review
        to the schematic until its layout exists. In ``signoff run signoff/pump.toml`` of 2026-12-23 its swing row
        held at every corner (91.5 % of VINC at sf_cold at worst) and its power was 165 nW at ff_hot, with one
        minimal gate-tied-bulk inverter and 5 fF on each phase. With the driver's input as its load the clock path
-       does not divide at fs_cold, ss_cold or sf_cold. The driver's first stages are gate-tied-bulk cells too
-       (``driver_dtmos``).
+       does not divide at fs_cold or sf_cold, and at ss_cold CKP, CKBP and CKBN do not swing fully (Boosted
+       driver, section Rows). The driver's first stages are gate-tied-bulk cells too (``driver_dtmos``).
    * - 3
      - The last stage can lock at fs_cold.
      - One branch with 1,500 um pfets stalled at 0.15 V for 6 ms, because the output pfets pin each high node to
@@ -79,8 +79,8 @@ First review
        0.501 V and ripple rose to 113 mV, and ff_hot stalled at 0.25 V. The clock path's float row
        (``clockgen_float``, at fs_cold and ff_hot) holds the remaining gap within 1 us, and its schematic met it in
        ``signoff run signoff/pump.toml`` of 2026-12-23 (0.88 us at fs_cold) with one minimal gate-tied-bulk
-       inverter and 5 fF on each phase. With the driver's input as its load the clock path does not divide at the
-       cold corners.
+       inverter and 5 fF on each phase. With the driver's input as its load the clock path does not divide at
+       fs_cold or sf_cold (Boosted driver, section Rows).
    * - 6
      - Extraction of the pump would not fit in CI.
      - 6 to 11 nF in 30 x 30 um MIM units is 4,800 to 7,500 units, 37 to 88 minutes for one Magic extraction.

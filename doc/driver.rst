@@ -207,8 +207,13 @@ In the pump the phases come from the clock path. With one minimal gate-tied-bulk
 far lighter than this driver's input, the clock path's least gap between the phases of one plate is much smaller
 than 0.3 us at ff_hot and much larger at the cold corners (``benches/clockgen_toggle.sp`` on the clock path
 schematic, 2026-12-23). The gate bench was run again at each corner with that gap (``--corner CORNER --set
-gap=GAP``). With the driver's input as its load the clock path does not run at fs_cold, ss_cold or sf_cold, so the
-table does not show the pump there.
+gap=GAP``). With the extracted driver as its load the clock path does not divide at fs_cold or sf_cold, and at
+ss_cold only CKN swings fully while CKP, CKBP and CKBN do not, so the table does not show the pump at the cold
+corners. At tt and ff_hot it divides, and at ff_hot it draws more than the 200 nW of ``clockgen_power``. These
+findings come from runs of 2026-12-24 through ``nukta_pump.sim.run`` of a copy of ``benches/clockgen_toggle.sp``
+in which the extracted driver of ``signoff extract signoff/pump.toml driver`` replaces the four inverters and the
+wiring capacitors, on a 0.3 V VIN of its own, with its plates and gate clocks loaded as in its own benches. The copy
+is not kept in the tree.
 
 .. list-table::
    :header-rows: 1
@@ -618,11 +623,18 @@ The resized front stages stop the pump from starting at ss_cold in the driven re
 10 us with every node at 0 V. The last stage's pfet side then holds its high node below VSS and its nfet side's
 low node above it, and the state persists for the whole 6 ms run. It was found on the last run of the day and has
 had no attempt yet. On its own, from VIN rising in 10 us with every node at 0 V, the extracted driver does not
-reach full plate swing at ss_cold, sf_cold, typical transistors at -20 C, or fs at 85 C. The blocks connected as
-the pump, from VIN and VINC rising with every node at 0 V, do not start at ss_cold, sf_cold or typical transistors
-at -20 C, and do not regulate at fs_cold, because the clock path does not move this driver's inputs there and the
-driver does not start from a rising VIN. A power-on start of the driver's own, on its benches as well as in the
-driven rerun, is the next step, and the driver stays open until the pump starts at every corner.
+reach full plate swing at ss_cold, sf_cold or fs at 85 C, and at typical transistors and -20 C its plates swing but
+its gate clocks miss edges. It reaches full swing at tt, fs_cold and ff_hot. These runs of 2026-12-24 used a deck
+that is not kept in the tree, with the loads and ideal phases of the edge bench, VIN rising from 0 to 0.3 V in
+10 us under ``uic``, and the plates and gate clocks judged from 120 to 200 us.
+
+The blocks connected as the pump (the clock path, this driver extracted, the core with its output capacitor and the
+extracted monitor, VINC a separate 0.3 V supply, VREF 0.25 V and a 5 uA load), from VIN and VINC rising in 10 us
+with every node at 0 V, do not start at ss_cold, sf_cold or typical transistors at -20 C, and do not regulate at
+fs_cold within 5 ms. That run's deck is not kept in the tree either. At fs_cold and sf_cold the clock path does
+not divide into this driver's input (section Rows), and at ss_cold and sf_cold the driver alone does not start
+from a rising VIN. A power-on start of the driver's own, on its benches as well as in the driven rerun, is the next
+step, and the driver stays open until the pump starts at every corner.
 
 The gate clock rows had three attempts. The first attempt swung 1.42 VIN at sf_cold and reached its high level
 1.67 us after its plate began to fall. The second widened the low-node restores of the last boost stage from 40 to

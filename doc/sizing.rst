@@ -74,12 +74,13 @@ The conditions at each corner are measured on the driver schematic at the plate 
 clock path schematic, by ``python -m nukta_pump.sizing.conditions``, which writes
 ``nukta_pump/sizing/conditions.toml``. The clock path's restart is taken by ``benches/clockgen_gate.sp`` with one
 minimal gate-tied-bulk inverter and 5 fF on each phase, far lighter than the driver's input, with which the clock path
-does not divide at fs_cold, ss_cold or sf_cold. A linear edge spends 0.8 of its length between 10 and 90 %. The gate
-clocks take the slower plate edge. The committed file was written on 2026-12-23 at the chosen point's plate load of
-6.72 nF, by the driver that makes the gate clocks (``doc/driver.rst``), whose gate clocks the bench still makes ideal.
-It was written again on the same day after the driver's last boost stage got wider restores and its benches began to
-find each edge instead of reading fixed times. The reruns of the next sections ran on the file before that change,
-whose figures differ from these by at most 0.26 us of plate rise (ss_cold) and 0.36 us of latency (sf_cold).
+does not divide at fs_cold or sf_cold and does not swing three of its phases fully at ss_cold (Boosted driver, section
+Rows). A linear edge spends 0.8 of its length between 10 and 90 %. The gate clocks take the slower plate edge. The
+committed file was written on 2026-12-23 at the chosen point's plate load of 6.72 nF, by the driver that makes the
+gate clocks (``doc/driver.rst``), whose gate clocks the bench still makes ideal. It was written again on the same day
+after the driver's last boost stage got wider restores and its benches began to find each edge instead of reading
+fixed times. The reruns of the next sections ran on the file before that change, whose figures differ from these by at
+most 0.26 us of plate rise (ss_cold) and 0.36 us of latency (sf_cold).
 
 .. list-table:: Conditions at the chosen point's plate load
    :header-rows: 1
